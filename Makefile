@@ -1,0 +1,48 @@
+# Tusqo build and checks
+
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := ota ccbank bias scnet th clkgen
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= 8
+
+.PHONY: netlist schematics codes demo test pytest signoff clean
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* names a missing symbol"; exit 1; }
+
+# Type out the generated sheets (bias, clkgen, th)
+schematics:
+	for cell in bias clkgen th; do python3 xschem/gen/gen_$$cell.py; done
+
+codes: netlist
+	python3 -m tusqo.trim --jobs $(JOBS) --out benches/codes.inc
+
+demo: netlist
+	signoff sim signoff/tusqo.toml conversion --corner tt
+
+pytest:
+	@if ls tests/test_*.py >/dev/null 2>&1; then python3 -m pytest -q tests; else echo "no Python tests"; fi
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: netlist pytest signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+Tusqo core offset in unity gain
+.include $ROOT/spice/core.spice
+
+* supply and reference
+vsupply vdd 0 {vdd}
+vreference ref 0 1.4
+rreference ref inp 100
+
+* bias lines from the bench current
+ibias vdd vbn 5u
+xmbias vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+icascode vdd vbc 5u
+xmcascode vbc vbc 0 0 sg13_hv_nmos w=1u l=5u ng=1 m=1
+
+* code 0, reset branch open
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+
+* unity gain, vo tied to inn
+xcore inp vo c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core
+cload vo 0 2.2p
+
+.control
+set num_threads=1
+op
+let vos_mv = 1000*(v(vo) - v(ref))
+echo "vos_mv = $&vos_mv"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Tusqo readout: trim search and model."""
