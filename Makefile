@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 
-.PHONY: netlist schematics codes demo test pytest signoff clean
+.PHONY: netlist schematics codes plots demo test pytest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -28,6 +28,9 @@ schematics:
 
 codes: netlist
 	python3 -m tusqo.trim --jobs $(JOBS) --out benches/codes.inc
+
+plots: netlist
+	python3 -m tusqo.plots --out doc/plots
 
 demo: netlist
 	signoff sim signoff/tusqo.toml conversion --corner tt
