@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Compensation bank, Cc = C0 + code * Cu} -580 -760 0 0 0.5 0.5 {}
-T {Unit cap_cmim 8.9u x 8.9u = 0.12 pF. C0 = 3 units = 0.36 pF, code 0 to 7 adds 0 to 0.84 pF, top 1.20 pF.
+T {Unit cap_cmim 8.9u x 8.9u = 0.12 pF. C0 = 2 units = 0.24 pF, code 0 to 7 adds 0 to 0.84 pF, top 1.08 pF.
 Every plate on c1 is a top plate and every switch sits on the vo side. c1 is the high-impedance node and stays
 at 2.0 to 2.4 V, so the junctions of closed switches load the low-impedance vo instead, and the reset capacitor
 keeps its c1 plate still when its branch reconnects. An open unit is parked on c1 and holds no charge.
@@ -26,20 +26,19 @@ C {devices/lab_pin.sym} 0 -470 0 0 {name=l2 lab=vo}
 C {sg13g2_pr/cap_cmim.sym} 80 -500 0 0 {name=C0B model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -530 0 0 {name=l3 lab=c1}
 C {devices/lab_pin.sym} 80 -470 0 0 {name=l4 lab=vo}
-C {sg13g2_pr/cap_cmim.sym} 160 -500 0 0 {name=C0C model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 160 -530 0 0 {name=l5 lab=c1}
-C {devices/lab_pin.sym} 160 -470 0 0 {name=l6 lab=vo}
-T {C0A to C0C, fixed part C0 = 0.36 pF
-Sets Q near 0.54 for the 8 pF sensor at code 0.
-More than 5 times the 70 fF that c1 carries at code 0.
-c1 = 2.40 V, vo = 1.4 to 2.4 V} 0 -450 0 0 0.2 0.2 {}
+T {C0A, C0B, fixed part C0 = 0.24 pF
+Sets Q near 0.65 for the 8 pF sensor at code 0, where its
+settling rings inside the band and holds within 5% for
++-5% of Cc. More than 3 times the 70 fF that c1 carries.
+c1 = 2.39 V, vo = 1.4 to 2.4 V} 0 -450 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=C1A model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -530 0 0 {name=l7 lab=c1}
 C {devices/lab_pin.sym} 400 -470 0 0 {name=l8 lab=sw0}
 T {C1A, bit 0 (one unit, 0.12 pF)
-Cu is the step that keeps two codes inside Q 0.5 to 0.707
-for the 1 and 4 pF sensors.} 400 -450 0 0 0.2 0.2 {}
+Cu is the step that keeps four codes inside Q 0.5 to 0.707
+for the 1 and 4 pF sensors and two for 8 pF. The 1 pF window
+starts at code 4 (0.72 pF), three times the 8 pF code 0.} 400 -450 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2A model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l9 lab=c1}
