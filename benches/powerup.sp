@@ -57,7 +57,7 @@ xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out tusqo
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(clk) v(xdut.xreadout.vbn)
+save v(out) v(vdd) v(clk)
 
 * Start from the operating point with every supply at 0
 tran 1n 51.3u 0 4n
