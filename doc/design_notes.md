@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 At ss, 3.0 V and −40 °C with code 0, the operating point failed in both gmin and source stepping, and the transient started from a state with vo at 0 V. The plate of an open bank unit had no DC path except junction leakage, which is tiny when cold. Each open unit's plate is now parked on c1 by a small PMOS (1 um / 0.4 um) whose gate is the unit's trim bit, so an open unit holds no charge and adds about 1 fF to c1.
 
 ## The reset branch node floats in the amplify phase
-The node between Crst and Rz has no DC path while the reset switch is open, which is intended, since Crst must keep its charge so that the branch rejoins without a kick. ngspice reports a singular matrix at that node and recovers by gmin stepping. It was seen in one mismatch sample at ss_cold. The benches that start in the amplify phase therefore set an initial guess for that node.
+The node between Crst and Rz has no DC path while the reset switch is open, which is intended, since Crst must keep its charge so that the branch rejoins without a kick. ngspice reports a singular matrix at that node and recovers by gmin stepping. It was seen in one mismatch sample at ss_cold. The node is left floating, and the loop-gain and noise benches stop with an error when their operating point does not tie sens to vo.
 
 ## The hand formula for Cc is about 25 % low
 The Cc formula of the seed lecture (section "Basic Two-Stage Op Amp") gave 0.84, 0.45 and 0.26 pF for Q = 0.55 with 1, 4 and 8 pF sensors. In the AC runs every code came out with a Q 10 to 14 % higher than predicted, because the formula leaves out the 70 fF on c1, the parasitics on vo and the switch resistance in series with each unit. C0 and Cu were sized from the AC runs, which need about 1.25 times the hand value.
@@ -16,3 +16,36 @@ A scratch deck with `.param ln=...` stopped the MOS models, since ngspice reads 
 
 ## The shell's PDK variable picked the wrong xschem set-up
 With PDK set to another kit in the environment, `make netlist` loaded that kit's xschemrc and wrote netlists in which every device was missing. The Makefile now sets PDK itself and deletes a netlist whose build failed, so a broken netlist never counts as up to date.
+
+## Bias cascode drain sat too high
+The first bias cell held the drain of every cascoded sink at 0.45 V at tt and 0.49 V at ss_cold, because the replica's source sat higher than planned. The replica resistor went from 160 to 141 kΩ, which gives 0.37 to 0.44 V over the corners.
+
+## Phase generator drew too much current
+The first cut drew 2.2 uA at tt and 2.46 uA at ff_cold. Its drivers were about four times larger than their loads need, the slow-edge inverters were 1 um wide and the delay capacitors 123 fF. Smaller drivers, minimum-width slow-edge inverters and 79 fF delay capacitors with longer resistors bring it to 1.5 to 1.8 uA.
+
+## Gap measurement depended on the time step
+With a 1 ns maximum step the gaps read 0.7 ns short. The clktiming bench steps at 0.2 ns.
+
+## Buffer phase margin and fall time
+The buffer's first cut had 49° of phase margin with a 5 kΩ nulling resistor, which 15 kΩ raised to 75°. Its 1 V fall took 150 to 174 ns to settle to 0.1 %, because a 35 uA sink limited the falling slew on 2 pF and the output PMOS gate swung to 2.6 V. The sink is now 50 uA with a 15 uA tail, at the cost of about 20 uA over the planned 45 uA.
+
+## Charge injection of the reset switch
+With equal NMOS and PMOS widths the held step was 8 mV high. A wider PMOS fixed tt but left 3.4 mV at ff_cold, since the NMOS channel charge grows with the supply at 1.4 V and the PMOS charge does not. Half-size shorted dummies on sens leave about −1.5 mV at every corner, which offsets the T/H pedestal.
+
+## Floating hold node in the operating point
+The T/H holds during reset, so its hold node has no DC path and the operating point failed in the conversion, reset-loop and noise benches. Those benches set `rshunt` to 1 TΩ.
+
+## A failed operating point hid behind the inductor benches
+Where the operating point failed, ngspice took one from a transient in which the 1 GH inductor across Cf is open, and the phase margin read 70° in place of 76° with no error. Each such bench now checks that sens and vo agree within 1 mV and otherwise exits with an error.
+
+## Operating point with the phase generator
+loopgain at ss_cold and bufferloop at ff_cold failed to find an operating point with the transistor phase generator, though each cell converges alone. The loop benches set initial guesses at vref for the analog nodes and at the phase levels for the control nets, which converges at every corner.
+
+## A negative capacitor stalled the trim
+The trim first made −5 % of Cc with a negative bench capacitor, which stopped the transient with "timestep too small". It now uses the next lower code plus a bench capacitor, and judges code 0 on its +5 % step alone.
+
+## The code speed-up missed with the first OTA
+The first OTA gave a speed-up ratio of 0.431. The trim gave the 1 pF sensor code 3, since codes 4 to 7 moved their settling by 7 to 12 % for ±5 % of Cc, and the 8 pF sensor with code 3 took 0.727 us. At 1 pF the summing node jumps by 0.26 V, beyond the 0.15 V linear range of a pair at a gm/Id of 13, so the OTA slewed at IT/Cc and settling grew faster than Cc. The fixed part of the bank (0.36 pF) also put the 8 pF sensor at Q = 0.52, where settling is slow and sensitive. The tail now carries 20 uA and the pair runs at a gm/Id of 7 (12 um / 4 um), which keeps gmd at 68 uS and doubles the linear range. The fixed part is 0.24 pF. The ratio is 0.338.
+
+## A loop in the speed-up deck lost its vectors
+Each transient in a `.control` loop makes a new plot, so a vector set in the first run is gone in the second. The speed-up deck carries the first settling time in a string variable.
