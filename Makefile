@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 
-.PHONY: netlist schematics codes plots demo test pytest signoff clean
+.PHONY: netlist schematics codes plots crossings demo test pytest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -28,6 +28,12 @@ schematics:
 
 codes: netlist
 	python3 -m tusqo.trim --jobs $(JOBS) --out benches/codes.inc
+
+# Run every bench once at the crossings of the corner ranges
+CROSSINGS := ff_low_hot,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_best_passives,ff_worst_passives
+crossings: netlist
+	signoff sim signoff/crossings/crossings.toml clktiming dc_gain offset bufferloop loopgain resetloop conversion conversion_nul \
+	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings -j $(JOBS) 2>&1 | tee build/crossings.log
 
 plots: netlist
 	python3 -m tusqo.plots --out doc/plots

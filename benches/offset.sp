@@ -6,11 +6,9 @@ vsupply vdd 0 {vdd}
 vreference ref 0 1.4
 rreference ref inp 100
 
-* bias lines from the bench current
-ibias vdd vbn 5u
-xmbias vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-icascode vdd vbc 5u
-xmcascode vbc vbc 0 0 sg13_hv_nmos w=1u l=5u ng=1 m=1
+* bias cell from the bench current
+ibias vdd ibias 5u
+xbias ibias vbn vbc vdd 0 bias
 
 * code 0, reset branch open
 vt0 t0 0 0

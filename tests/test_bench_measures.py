@@ -1,0 +1,250 @@
+"""Tests of the measurements inside the bench decks."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def control_section(deck_name):
+    text = (BENCHES / deck_name).read_text()
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def run_ngspice(deck, folder):
+    path = folder / "measure.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    figures = {}
+    for line in (result.stdout + result.stderr).splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return result, figures
+
+
+# Conversion: settling, held step and power
+
+def output_pwl(settle2_ns, settle3_ns, hold_v=2.45):
+    """Synthetic out with known last exits from the 1 mV band in the second and third conversions."""
+    points = [(0, 1.4), (7.5e-6, 1.4), (7.55e-6, 2.405)]
+    points += [(7.5e-6 + settle2_ns * 1e-9, 2.405), (7.51e-6 + settle2_ns * 1e-9, 2.4)]
+    points += [(12.5e-6, 2.4), (12.52e-6, 1.4), (12.55e-6, 2.405)]
+    points += [(12.5e-6 + settle3_ns * 1e-9, 2.405), (12.51e-6 + settle3_ns * 1e-9, 2.4)]
+    points += [(15.02e-6, 2.4), (15.05e-6, hold_v), (17e-6, hold_v)]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def conversion_deck(settle2_ns, settle3_ns, hold_v=2.45, load_ohm=33e3):
+    return f"""Conversion measure test
+.param vdd=3.3
+vsup vdd 0 {{vdd}}
+rload vdd 0 {load_ohm}
+vvref vref 0 1.4
+vclk clk 0 pulse({{vdd}} 0 2.5u 2n 2n {{2.5u - 2n}} 5u)
+vout out 0 {output_pwl(settle2_ns, settle3_ns, hold_v)}
+{control_section("conversion.sp")}
+.end
+"""
+
+
+# The band is left 8 ns into each 10 ns ramp from 2.405 V to 2.4 V
+@pytest.mark.parametrize("settle2_ns, settle3_ns", [(300, 150), (150, 300)])
+def test_conversion_takes_worse_settling(tmp_path, settle2_ns, settle3_ns):
+    print(f"conversion measure with exits at {settle2_ns} and {settle3_ns} ns")
+    result, figures = run_ngspice(conversion_deck(settle2_ns, settle3_ns), tmp_path)
+    assert result.returncode == 0
+    assert figures["settle_us"] == pytest.approx(0.308, abs=0.003)
+
+
+def test_conversion_reads_held_step_and_power(tmp_path):
+    print("conversion measure of the held step and the supply power")
+    result, figures = run_ngspice(conversion_deck(200, 100, hold_v=2.45, load_ohm=33e3), tmp_path)
+    assert result.returncode == 0
+    assert figures["step_v"] == pytest.approx(1.05, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(3.3 ** 2 / 33e3 * 1e3, rel=1e-3)
+
+
+def test_conversion_without_output_gives_no_settling(tmp_path):
+    print("conversion measure on an output that never moves")
+    deck = conversion_deck(200, 100).replace("vout out 0 pwl(", "vout out 0 dc 1.4 pwl(")
+    deck = re.sub(r"vout out 0 dc 1.4 pwl\([^)]*\)", "vout out 0 dc 1.4", deck)
+    result, figures = run_ngspice(deck, tmp_path)
+    log = result.stdout + result.stderr
+    assert "settle_us" not in figures
+    assert "error" in log.lower()
+
+
+# Loop gain: phase margin from the two-injection probe
+
+LOOP_DECKS = ["loopgain.sp", "resetloop.sp", "bufferloop.sp"]
+
+
+def loop_deck(deck_name, gain, pole1_hz, pole2_hz):
+    """The bench's probe and control section around a known two-pole inverting amplifier."""
+    text = (BENCHES / deck_name).read_text()
+    probe = [line for line in text.splitlines() if re.match(r"^(vprobe|iprobe|lfb)\s", line)]
+    into_loop, out_of_amplifier = probe[[line.split()[0] for line in probe].index("vprobe")].split()[1:3]
+    stage1_ohm, stage2_ohm = 100e3, 100e3
+    stage1_siemens = math.sqrt(gain) / stage1_ohm
+    stage2_siemens = math.sqrt(gain) / stage2_ohm
+    cap1 = 1 / (2 * math.pi * pole1_hz * stage1_ohm)
+    cap2 = 1 / (2 * math.pi * pole2_hz * stage2_ohm)
+    return f"""Loop probe test
+vref ref 0 1.4
+g1 n1 ref {into_loop} ref {stage1_siemens}
+r1 n1 ref {stage1_ohm}
+c1 n1 ref {cap1}
+g2 n2 ref n1 ref {stage2_siemens}
+r2 n2 ref {stage2_ohm}
+c2 n2 ref {cap2}
+e3 {out_of_amplifier} ref n2 ref -1
+rvo vo ref 1meg
+{chr(10).join(probe)}
+{control_section(deck_name)}
+.end
+"""
+
+
+def two_pole_margin(gain, pole1_hz, pole2_hz):
+    frequencies = np.logspace(3, 9, 200001)
+    magnitude = gain / np.sqrt((1 + (frequencies / pole1_hz) ** 2) * (1 + (frequencies / pole2_hz) ** 2))
+    unity = frequencies[np.argmin(np.abs(magnitude - 1))]
+    return 180 - math.degrees(math.atan(unity / pole1_hz) + math.atan(unity / pole2_hz)), unity
+
+
+@pytest.mark.parametrize("deck_name", LOOP_DECKS)
+@pytest.mark.parametrize("pole2_hz", [3e6, 30e6])
+def test_loop_probe_known_margin(tmp_path, deck_name, pole2_hz):
+    gain, pole1_hz = 1000.0, 10e3
+    margin, unity = two_pole_margin(gain, pole1_hz, pole2_hz)
+    print(f"{deck_name}: two-pole loop with a margin of {margin:.1f} deg")
+    result, figures = run_ngspice(loop_deck(deck_name, gain, pole1_hz, pole2_hz), tmp_path)
+    assert result.returncode == 0
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("deck_name", LOOP_DECKS)
+def test_loop_probe_without_crossover_gives_no_margin(tmp_path, deck_name):
+    print(f"{deck_name}: a loop that never reaches unity gain")
+    result, figures = run_ngspice(loop_deck(deck_name, 0.5, 10e3, 3e6), tmp_path)
+    assert "pm_deg" not in figures
+
+
+# Open-loop DC gain: the lower of the two output points
+
+def dc_gain_deck(gain_low, gain_high):
+    return f"""DC gain measure test
+vinlo inn_lo 0 dc 0 ac 1
+vinhi inn_hi 0 dc 0 ac 1
+elo vo_lo 0 inn_lo 0 {-gain_low}
+ehi vo_hi 0 inn_hi 0 {-gain_high}
+{control_section("dc_gain.sp")}
+.end
+"""
+
+
+@pytest.mark.parametrize("gain_low, gain_high", [(1000.0, 3000.0), (3000.0, 1000.0)])
+def test_dc_gain_takes_lower_point(tmp_path, gain_low, gain_high):
+    print(f"DC gain measure with gains of {gain_low:g} and {gain_high:g}")
+    result, figures = run_ngspice(dc_gain_deck(gain_low, gain_high), tmp_path)
+    assert result.returncode == 0
+    assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["gain_lo_db"] == pytest.approx(20 * math.log10(gain_low), abs=0.01)
+
+
+# Phase generator: gaps between break-before-make edges
+
+RESET_STATE = {"rst": 1, "rstb": 0, "exc_p": 1, "exc_pb": 0, "ref_p": 0, "ref_pb": 1, "trk": 0, "trkb": 1}
+
+
+def clktiming_deck(after_rise_ns, after_fall_ns):
+    """Known phase edges after the rising clock at 5.5 us and the falling clock at 8 us."""
+    text = (BENCHES / "clktiming.sp").read_text()
+    kept = [line for line in text[:text.index(".control")].splitlines()
+            if not re.match(r"^[Xx]", line)]
+    sources = ["rload vdd 0 3.3meg"]
+    for signal, reset_level in RESET_STATE.items():
+        amplify, reset = (1 - reset_level) * 3.3, reset_level * 3.3
+        rise_edge = 5.5e-6 + after_rise_ns[signal] * 1e-9
+        fall_edge = 8.0e-6 + after_fall_ns[signal] * 1e-9
+        points = [(0, amplify), (rise_edge - 0.5e-9, amplify), (rise_edge + 0.5e-9, reset),
+                  (fall_edge - 0.5e-9, reset), (fall_edge + 0.5e-9, amplify)]
+        pwl = " ".join(f"{time:.9g} {value:g}" for time, value in points)
+        sources.append(f"v{signal} {signal} 0 pwl({pwl})")
+    return "\n".join(kept + sources) + "\n.param vdd=3.3\n" + control_section("clktiming.sp") + "\n.end\n"
+
+
+RISE_EDGES = {"trk": 4, "trkb": 5, "exc_p": 16, "exc_pb": 17, "ref_p": 18, "ref_pb": 19, "rst": 30, "rstb": 31}
+FALL_EDGES = {"rst": 5, "rstb": 6, "exc_p": 20, "exc_pb": 19, "trk": 21, "trkb": 22, "ref_p": 23, "ref_pb": 24}
+
+
+def test_clktiming_gaps_known_edges(tmp_path):
+    print("phase generator measure on edges with gaps of 11 to 17 ns")
+    result, figures = run_ngspice(clktiming_deck(RISE_EDGES, FALL_EDGES), tmp_path)
+    assert result.returncode == 0
+    expected = {"gap_rst_exc_ns": 13, "gap_rst_trk_ns": 15, "gap_rst_ref_ns": 17, "gap_trk_exc_ns": 11,
+                "gap_trk_ref_ns": 13, "gap_exc_rst_ns": 13, "gap_ref_rst_ns": 11, "gap_min_ns": 11}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.3), name
+    # The bench clock crosses half supply 1 ns into its 2 ns fall at 8 us
+    assert figures["exc_delay_ns"] == pytest.approx(19.0, abs=0.3)
+    assert figures["idd_ua"] == pytest.approx(1.0, rel=0.01)
+
+
+@pytest.mark.parametrize("shift", ["first", "last"])
+def test_clktiming_minimum_in_both_orders(tmp_path, shift):
+    print(f"phase generator measure with the short gap placed {shift}")
+    rise, fall = dict(RISE_EDGES), dict(FALL_EDGES)
+    if shift == "first":
+        fall["exc_pb"], fall["exc_p"] = 12, 13
+        smallest = "gap_rst_exc_ns"
+    else:
+        rise["rst"], rise["rstb"] = 25, 26
+        smallest = "gap_ref_rst_ns"
+    result, figures = run_ngspice(clktiming_deck(rise, fall), tmp_path)
+    assert result.returncode == 0
+    assert figures["gap_min_ns"] == pytest.approx(6.0, abs=0.3)
+    assert figures[smallest] == pytest.approx(6.0, abs=0.3)
+
+
+# Code speed-up: own-code settling over 1 pF-code settling
+
+def speedup_deck(own_ns, reference_ns):
+    """An output that settles in own_ns on code 0 and in reference_ns on the 1 pF code."""
+    return f"""Speed-up measure test
+.param vdd=3.3
+.param code_1p=4
+.param code=0
+.param own_selected={{code > 0.5 ? 0 : 1}}
+vsup vdd 0 {{vdd}}
+vclk clk 0 pulse({{vdd}} 0 2.5u 2n 2n {{2.5u - 2n}} 5u)
+vown own 0 {output_pwl(own_ns, own_ns)}
+vreference reference 0 {output_pwl(reference_ns, reference_ns)}
+bout out 0 v=own_selected*v(own) + (1 - own_selected)*v(reference)
+vt0 t0 0 {{(code - 2*floor(code/2))*vdd}}
+vt1 t1 0 {{(floor(code/2) - 2*floor(code/4))*vdd}}
+vt2 t2 0 {{floor(code/4)*vdd}}
+{control_section("speedup.sp")}
+.end
+"""
+
+
+def test_speedup_ratio_known_settling(tmp_path):
+    print("speed-up measure with 100 ns on the own code and 300 ns on the 1 pF code")
+    result, figures = run_ngspice(speedup_deck(100, 300), tmp_path)
+    assert result.returncode == 0
+    assert figures["ratio"] == pytest.approx(108 / 308, abs=0.01)
