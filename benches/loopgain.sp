@@ -59,6 +59,9 @@ iprobe 0 vo_net dc 0 ac 0
 
 xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo_amp vo_net out readout
 
+* Give the bank's open reset branch a DC path, since it floats on leakage with the clock held low and stalls gmin stepping at cold
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(vo_amp) v(vo_net) v(sens) i(vprobe)

@@ -67,12 +67,7 @@ xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo vo out readout
 .control
 set num_threads=1
 
-* Integrate the amplify-phase noise at out
-noise v(out) vvref dec 20 100k 1g
-let amp_mv = onoise_total*1e3
-set amp_mv = $&amp_mv
-
-* Read the bench constants and stop where the inductor did not tie sens to vo
+* Stop where the inductor did not tie sens to vo, and read the bench constants
 let dc_error = 1
 op
 let dc_error = abs(v(vo) - v(sens))
@@ -86,6 +81,11 @@ let hold_mv = sqrt(1.380649e-23*v(temp_k)/1p)*1e3
 set vdd_v = $&vdd_v
 set gain_reset = $&gain_reset
 set hold_mv = $&hold_mv
+
+* Integrate the amplify-phase noise at out
+noise v(out) vvref dec 20 100k 1g
+let amp_mv = onoise_total*1e3
+set amp_mv = $&amp_mv
 
 * Hold the clock high and check that reset is closed
 alter vclk dc = $vdd_v
