@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and a second set of cases was added later. Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` on the schematics unless a row says otherwise.
+The table holds the faults that were found in the plan before any circuit was built, and a second set of cases found in the plan later. Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` on the schematics unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -49,3 +49,6 @@ The first OTA gave a speed-up ratio of 0.431. The trim gave the 1 pF sensor code
 
 ## A loop in the speed-up deck lost its vectors
 Each transient in a `.control` loop makes a new plot, so a vector set in the first run is gone in the second. The speed-up deck carries the first settling time in a string variable.
+
+## Operating point of the loop benches at the cold crossings
+At sf, 3.6 V, −40 °C and at ss with best-case passives, 3.0 V, −40 °C, the loop benches lost their operating point. Gmin and source stepping failed, and ngspice fell back to a transient operating point in which the inductor across Cf is open, so vo sat 1.6 V away from sens. With the clock held low, the reset branch's switch node in the bank connects only to off switches and Crst, and its level is set by leakage, which is tiny when cold. The loop-gain and buffer-loop benches now set `rshunt` to 1 TΩ, as the reset-loop and noise benches already did, and every phase margin at tt moved by less than 0.005°. The noise bench now checks its operating point before its first noise analysis, since the check came too late to protect that result.
