@@ -42,7 +42,9 @@ Every figure below comes from `signoff run signoff/tusqo.toml` on the schematics
 | held step with `nul` high, 4 pF, every corner | 0.85 to 1.15 V | 0.878 to 1.147 V | ss and ff |
 | model against transistors | at most 15 % | not built | |
 
-The held step moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The code table, the pins and the trim procedure are in the datasheet (`doc/datasheet.md`). The plots in `doc/plots/` were made by `make plots` at tt.
+The held step moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The power-up bench also holds the third conversion after a 10 us supply ramp within 1 mV of the steady value at every corner. The same benches were run once at the crossings of the corner ranges, where every row held (`doc/crossings.md`).
+
+The code table, the pins and the trim procedure are in the datasheet (`doc/datasheet.md`). The plots in `doc/plots/` were made by `make plots` at tt. The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
 ## Getting started
 
@@ -53,11 +55,13 @@ make demo    # the conversion at tt for 1, 4 and 8 pF: settling, step and power
 make test    # what CI runs: netlists, pytest, signoff run on every configuration, the pending list
 ```
 
-`make codes` reruns the trim search at tt and rewrites `benches/codes.inc`, which every bench reads. `make schematics` types out the generated sheets of `bias`, `clkgen` and `th` from their scripts in `xschem/gen/`.
+`make codes` reruns the trim search at tt and rewrites `benches/codes.inc`, which every bench reads. It takes about 5 minutes with 4 workers. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` redraws the plots, and `make schematics` types out the generated sheets of `bias`, `clkgen` and `th` from their scripts in `xschem/gen/`.
+
+pytest checks the trim search and the measurements inside the bench decks, each on synthetic signals with known answers. The noise and power-up decks' own arithmetic has no such test yet.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner and holds each figure to the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench.
+The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner and holds each figure to the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Two planted faults in `tests/faults/` (a swapped Cref phase and a reset switch that bypasses the nulling resistor) are applied to a copy of the project in every run, and each must make its row fail.
 
 A whole `make test` took about 5 minutes on 8 cores (`.ci/run`, see the design notes for the run).
 
