@@ -4,8 +4,7 @@ import os
 from sch import Sheet
 
 s = Sheet()
-for i, (kind, net) in enumerate([("ipin", "ibias"), ("opin", "vbn"), ("opin", "vbc"), ("iopin", "vdd"), ("iopin", "vss")]):
-    s.port(kind, net, -600, -400 + 20 * i)
+s.port_list([("ipin", "ibias"), ("opin", "vbn"), ("opin", "vbc"), ("iopin", "vdd"), ("iopin", "vss")], -600, -400)
 s.text(-600, -560, "Cascoded NMOS bias mirror", 0.4)
 s.text(-600, -510, "Master: 5 uA pin current through M2 (cascode) and M1 (unit). Gate line vbn copies 5 uA per w=2u l=2u unit.\n"
        "Cascode line vbc: replica M5 at the cascode current density over R1 puts every unit drain at about 0.4 V.\n"

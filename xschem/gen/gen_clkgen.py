@@ -14,8 +14,7 @@ CNOTE = f"{1.5*float(CW[:-1])**2+0.08*float(CW[:-1]):.0f} fF"
 s = Sheet()
 ports = [("ipin", "clk"), ("ipin", "nul"), ("opin", "rst"), ("opin", "rstb"), ("opin", "exc_p"), ("opin", "exc_pb"),
          ("opin", "ref_p"), ("opin", "ref_pb"), ("opin", "trk"), ("opin", "trkb"), ("iopin", "vdd"), ("iopin", "vss")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, -1400, -900 + 20 * i)
+s.port_list(ports, -1400, -900)
 s.text(-1400, -1100, "Non-overlapping phase generator", 0.4)
 s.text(-1400, -1050, "a = buffered clk, b = a delayed by D, c = b delayed by D, D about 13 ns.\n"
        "rst = a AND c, exc_p = b, trk = NOR(a, b), ref_p = nul AND NOT b.\n"

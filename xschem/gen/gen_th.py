@@ -24,8 +24,7 @@ def ff(side):
 s = Sheet()
 ports = [("ipin", "vo"), ("opin", "out"), ("ipin", "fb"), ("ipin", "trk"), ("ipin", "trkb"),
          ("ipin", "vbn"), ("ipin", "vbc"), ("iopin", "vdd"), ("iopin", "vss")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, -1400, -700 + 20 * i)
+s.port_list(ports, -1400, -700)
 s.text(-1400, -900, "Track-and-hold with unity-gain buffer", 0.4)
 s.text(-1400, -850, "trk high: the TG tracks vo onto the 1 pF hold capacitor. trk low: hold.\n"
        "Half-size dummies on the hold node, driven by the opposite phase, take back the channel charge.\n"

@@ -20,6 +20,11 @@ class Sheet:
         self.n += 1
         self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{self.n} lab={net}}}")
 
+    def port_list(self, ports, x, y):
+        """Place (kind, net) ports in a column downwards from (x, y), 20 units apart."""
+        for i, (kind, net) in enumerate(ports):
+            self.port(kind, net, x, y + 20 * i)
+
     def text(self, x, y, s, size=0.2):
         s = s.replace("{", "(").replace("}", ")")
         self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
