@@ -23,8 +23,14 @@ cload vo 0 2.2p
 
 .control
 set num_threads=1
+* Stop where vo or ref is missing, since the figure would then be left unset
+let vos_mv = 1e6
 op
 let vos_mv = 1000*(v(vo) - v(ref))
+if abs(vos_mv) > 1e5
+  echo "error: no output or reference voltage to compare"
+  quit 1
+end
 echo "vos_mv = $&vos_mv"
 .endc
 .end

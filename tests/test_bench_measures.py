@@ -248,3 +248,125 @@ def test_speedup_ratio_known_settling(tmp_path):
     result, figures = run_ngspice(speedup_deck(100, 300), tmp_path)
     assert result.returncode == 0
     assert figures["ratio"] == pytest.approx(108 / 308, abs=0.01)
+
+
+# Offset: output minus reference, with its sign
+
+def offset_deck(vo_v, ref_v):
+    return f"""Offset measure test
+vvo vo 0 {vo_v}
+vvref ref 0 {ref_v}
+{control_section("offset.sp")}
+.end
+"""
+
+
+@pytest.mark.parametrize("vo_v, expected_mv", [(1.405, 5.0), (1.397, -3.0)])
+def test_offset_keeps_sign(tmp_path, vo_v, expected_mv):
+    print(f"offset measure with vo at {vo_v} V over a 1.4 V reference")
+    result, figures = run_ngspice(offset_deck(vo_v, 1.4), tmp_path)
+    assert result.returncode == 0
+    assert figures["vos_mv"] == pytest.approx(expected_mv, abs=1e-3)
+
+
+def test_offset_without_reference_fails(tmp_path):
+    print("offset measure on a deck with no reference node")
+    deck = offset_deck(1.405, 1.4).replace("vvref ref 0 1.4", "vvref other 0 1.4")
+    result, figures = run_ngspice(deck, tmp_path)
+    assert result.returncode != 0
+    assert "vos_mv" not in figures
+
+
+# Noise: the amplify, reset and hold terms and their sum
+
+BOLTZMANN = 1.380649e-23
+ROOM_K = 300.15
+
+
+def rc_noise_v(ohm, farad, low_hz=100e3, high_hz=1e9):
+    """RMS thermal noise of a resistor on a capacitor, integrated over the bench's band."""
+    pole_hz = 1 / (2 * math.pi * ohm * farad)
+    power = 4 * BOLTZMANN * ROOM_K * ohm * pole_hz * (math.atan(high_hz / pole_hz) - math.atan(low_hz / pole_hz))
+    return math.sqrt(power)
+
+
+def noise_deck(out_ohm, out_farad, sens_ohm, sens_farad, gain, vo_v=1.4, reset_follows_clock=True):
+    """RC noise at out and at sens, a known reset gain, and a reset node that copies the clock."""
+    reset = "v=v(clk)" if reset_follows_clock else "v=0"
+    return f"""Noise measure test
+.param vdd=3.3
+vsup vdd 0 {{vdd}}
+vgain gain 0 {gain}
+btemp temp_k 0 v=temper+273.15
+vvref vref 0 dc 1.4 ac 1
+vclk clk 0 0
+rout vref out {out_ohm}
+cout out 0 {out_farad}
+rsens vref sens {sens_ohm}
+csens sens 0 {sens_farad}
+vvo vo 0 {vo_v}
+.subckt phases clk
+brst rst 0 {reset}
+.ends
+xdut clk phases
+{control_section("noise.sp")}
+.end
+"""
+
+
+def test_noise_terms_known_sources(tmp_path):
+    print("noise measure on 1 kOhm on 10 pF at out and 10 kOhm on 1 pF at sens, reset gain 5")
+    result, figures = run_ngspice(noise_deck(1e3, 10e-12, 10e3, 1e-12, 5), tmp_path)
+    assert result.returncode == 0
+    amp_mv = rc_noise_v(1e3, 10e-12) * 1e3
+    reset_mv = rc_noise_v(10e3, 1e-12) * 1e3 * 5
+    hold_mv = math.sqrt(BOLTZMANN * ROOM_K / 1e-12) * 1e3
+    assert figures["noise_amp_mv"] == pytest.approx(amp_mv, rel=0.03)
+    assert figures["noise_reset_mv"] == pytest.approx(reset_mv, rel=0.03)
+    assert figures["noise_hold_mv"] == pytest.approx(hold_mv, rel=1e-3)
+    assert figures["vout_mv"] == pytest.approx(math.sqrt(amp_mv ** 2 + reset_mv ** 2 + hold_mv ** 2), rel=0.03)
+
+
+def test_noise_without_dc_path_fails(tmp_path):
+    print("noise measure where vo and sens sit 0.1 V apart")
+    result, figures = run_ngspice(noise_deck(1e3, 10e-12, 10e3, 1e-12, 5, vo_v=1.5), tmp_path)
+    assert result.returncode != 0
+    assert "vout_mv" not in figures
+
+
+def test_noise_with_reset_open_fails(tmp_path):
+    print("noise measure where reset stays open with the clock high")
+    result, figures = run_ngspice(noise_deck(1e3, 10e-12, 10e3, 1e-12, 5, reset_follows_clock=False), tmp_path)
+    assert result.returncode != 0
+    assert "vout_mv" not in figures
+
+
+# Power-up: third held output against the steady one
+
+def powerup_deck(third_v, steady_v, clock_delay_us=2.5):
+    """A supply ramp, the bench clock, and an output held at third_v in the third hold and steady_v later."""
+    return f"""Power-up measure test
+.param vdd=3.3
+vsup vdd 0 pwl(0 0 10u {{vdd}})
+vclk clk 0 pulse({{vdd}} 0 {clock_delay_us}u 2n 2n {{2.5u - 2n}} 5u)
+vout out 0 pwl(0 0 25u 0 25.1u {third_v} 50u {third_v} 50.1u {steady_v} 52u {steady_v})
+{control_section("powerup.sp")}
+.end
+"""
+
+
+@pytest.mark.parametrize("third_v, steady_v", [(2.43, 2.40), (2.40, 2.43)])
+def test_powerup_error_both_orders(tmp_path, third_v, steady_v):
+    print(f"power-up measure with the third hold at {third_v} V and the steady hold at {steady_v} V")
+    result, figures = run_ngspice(powerup_deck(third_v, steady_v), tmp_path)
+    assert result.returncode == 0
+    assert figures["err_mv"] == pytest.approx(30.0, abs=0.1)
+    assert figures["held_third_v"] == pytest.approx(third_v, abs=1e-4)
+    assert figures["held_steady_v"] == pytest.approx(steady_v, abs=1e-4)
+
+
+def test_powerup_with_late_clock_fails(tmp_path):
+    print("power-up measure with a clock that starts 1 us late")
+    result, figures = run_ngspice(powerup_deck(2.43, 2.40, clock_delay_us=3.5), tmp_path)
+    assert result.returncode != 0
+    assert "err_mv" not in figures
