@@ -32,8 +32,21 @@ cinject_hi inn_hi drive 1
 
 vdrive drive 0 dc 0 ac 1
 
+* Give the bank's open reset branch a DC path, since it floats on leakage with rst low and stalls gmin stepping at cold
+.option rshunt=1e12
+
 .control
 set num_threads=1
+
+* Stop where a servo did not hold its input at inp, as when ngspice takes a transient operating point
+let servo_error = 1
+op
+let servo_error = max(abs(v(inn_lo) - v(inp)), abs(v(inn_hi) - v(inp)))
+if servo_error > 10m
+  echo "error: no DC operating point, a servoed input is $&servo_error V from inp"
+  quit 1
+end
+
 ac lin 1 1 1
 let gain_lo_db = db(v(vo_lo)/v(inn_lo))
 let gain_hi_db = db(v(vo_hi)/v(inn_hi))

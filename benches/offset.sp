@@ -21,6 +21,9 @@ vrstb rstb 0 {vdd}
 xcore inp vo c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core
 cload vo 0 2.2p
 
+* Give the bank's open reset branch a DC path, since it floats on leakage with rst low and stalls gmin stepping at cold
+.option rshunt=1e12
+
 .control
 set num_threads=1
 * Stop where vo or ref is missing, since the figure would then be left unset

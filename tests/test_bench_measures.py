@@ -146,9 +146,10 @@ def test_loop_probe_without_crossover_gives_no_margin(tmp_path, deck_name):
 
 # Open-loop DC gain: the lower of the two output points
 
-def dc_gain_deck(gain_low, gain_high):
+def dc_gain_deck(gain_low, gain_high, input_offset_v=0):
     return f"""DC gain measure test
-vinlo inn_lo 0 dc 0 ac 1
+vinp inp 0 dc 0
+vinlo inn_lo 0 dc {input_offset_v} ac 1
 vinhi inn_hi 0 dc 0 ac 1
 elo vo_lo 0 inn_lo 0 {-gain_low}
 ehi vo_hi 0 inn_hi 0 {-gain_high}
@@ -164,6 +165,13 @@ def test_dc_gain_takes_lower_point(tmp_path, gain_low, gain_high):
     assert result.returncode == 0
     assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["gain_lo_db"] == pytest.approx(20 * math.log10(gain_low), abs=0.01)
+
+
+def test_dc_gain_without_servo_fails(tmp_path):
+    print("DC gain measure where the low servo left its input 0.5 V from inp")
+    result, figures = run_ngspice(dc_gain_deck(1000.0, 3000.0, input_offset_v=0.5), tmp_path)
+    assert result.returncode != 0
+    assert "gain_db" not in figures
 
 
 # Phase generator: gaps between break-before-make edges

@@ -52,3 +52,6 @@ Each transient in a `.control` loop makes a new plot, so a vector set in the fir
 
 ## Operating point of the loop benches at the cold crossings
 At sf, 3.6 V, −40 °C and at ss with best-case passives, 3.0 V, −40 °C, the loop benches lost their operating point. Gmin and source stepping failed, and ngspice fell back to a transient operating point in which the inductor across Cf is open, so vo sat 1.6 V away from sens. With the clock held low, the reset branch's switch node in the bank connects only to off switches and Crst, and its level is set by leakage, which is tiny when cold. The loop-gain and buffer-loop benches now set `rshunt` to 1 TΩ, as the reset-loop and noise benches already did, and every phase margin at tt moved by less than 0.005°. The noise bench now checks its operating point before its first noise analysis, since the check came too late to protect that result.
+
+## Operating point of the core benches at ss_cold
+In the clean-clone `.ci/run` of 2026-12-25, dc_gain read −139 dB at ss_cold. Gmin stepping failed with a singular matrix at the bank's reset-branch node, which floats with rst low, as in the loop benches, and ngspice fell back to a transient operating point in which both servo inductors are open. The dc_gain and offset benches now set `rshunt` to 1 TΩ, and `signoff sim` of dc_gain gave 90.3 dB at ss_cold and 94.2 dB at tt. The dc_gain bench now checks that each servo holds its input within 10 mV of inp before the AC run and exits with an error otherwise; without `rshunt` it stops there at ss_cold.
