@@ -229,6 +229,14 @@ def test_clktiming_minimum_in_both_orders(tmp_path, shift):
     assert figures[smallest] == pytest.approx(6.0, abs=0.3)
 
 
+def test_clktiming_with_a_still_phase_gives_no_gap(tmp_path):
+    print("phase generator measure where trk never moves")
+    deck = re.sub(r"^vtrk trk 0 pwl\(.*\)$", "vtrk trk 0 0", clktiming_deck(RISE_EDGES, FALL_EDGES), flags=re.M)
+    result, figures = run_ngspice(deck, tmp_path)
+    assert "gap_min_ns" not in figures
+    assert "gap_rst_trk_ns" not in figures
+
+
 # Code speed-up: own-code settling over 1 pF-code settling
 
 def speedup_deck(own_ns, reference_ns):
@@ -256,6 +264,14 @@ def test_speedup_ratio_known_settling(tmp_path):
     result, figures = run_ngspice(speedup_deck(100, 300), tmp_path)
     assert result.returncode == 0
     assert figures["ratio"] == pytest.approx(108 / 308, abs=0.01)
+
+
+def test_speedup_without_reference_settling_gives_no_ratio(tmp_path):
+    print("speed-up measure where the 1 pF-code output never moves")
+    deck = re.sub(r"^vreference reference 0 pwl\(.*\)$", "vreference reference 0 1.4", speedup_deck(100, 300),
+                  flags=re.M)
+    result, figures = run_ngspice(deck, tmp_path)
+    assert "ratio" not in figures
 
 
 # Offset: output minus reference, with its sign

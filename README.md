@@ -20,16 +20,16 @@ Each 200 kHz clock period is one conversion. While `clk` is high the OTA is rese
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tusqo.toml` on the schematics (with junction areas and estimated wire loads), at the five corners of the specification, with each sensor on the code that the trim search chose at tt. Nothing is drawn yet, so no figure is from an extracted layout.
+Every figure below comes from `signoff run signoff/tusqo.toml` in the clean-clone `.ci/run` of 2026-12-25 (commit a9e2c82), on the schematics (with junction areas and estimated wire loads), at the five corners of the specification, with each sensor on the code that the trim search chose at tt. Nothing is drawn yet, so no figure is from an extracted layout.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | settling to ±1 mV, 1, 4 and 8 pF | at most 1.5 us | 0.289 us | ss_hot, 8 pF |
 | settling (stretch) | at most 1.0 us | 0.289 us | ss_hot, 8 pF |
 | amplify-phase phase margin | 55 to 80° | 65.7 to 69.9° | every corner |
-| DC gain of the core | at least 68 dB | 86.9 dB | ss_hot |
+| DC gain of the core | at least 68 dB | 86.5 dB | ss_hot |
 | code speed-up at 8 pF | at most 0.4 | 0.338 | tt |
-| input offset sigma, 50 samples | at most 4 mV | 1.65 mV | tt |
+| input offset sigma, 50 samples | at most 4 mV | 1.74 mV | tt |
 | power | at most 0.6 mW | 0.421 mW | tt |
 | output noise at 8 pF (estimate from .noise, stretch) | at most 2 mV | 1.31 mV | ff_hot |
 | held step, tt | 0.97 to 1.03 V | 0.999 V | tt |
@@ -42,7 +42,7 @@ Every figure below comes from `signoff run signoff/tusqo.toml` on the schematics
 | held step with `nul` high, 4 pF, every corner | 0.85 to 1.15 V | 0.878 to 1.147 V | ss and ff |
 | model against transistors | at most 15 % | not built | |
 
-The held step moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The power-up bench also holds the third conversion after a 10 us supply ramp within 1 mV of the steady value at every corner. The same benches were run once at the crossings of the corner ranges, where every row held (`doc/crossings.md`).
+The held step moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The power-up bench also holds the third conversion after a 10 us supply ramp within 1 mV of the steady value at every corner (0.002 mV at worst, ff_cold). The same benches were run once at the crossings of the corner ranges, where every row held (`doc/crossings.md`).
 
 The code table, the pins and the trim procedure are in the datasheet (`doc/datasheet.md`). The plots in `doc/plots/` were made by `make plots` at tt. The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
@@ -57,13 +57,13 @@ make test    # what CI runs: netlists, pytest, signoff run on every configuratio
 
 `make codes` reruns the trim search at tt and rewrites `benches/codes.inc`, which every bench reads. It takes about 5 minutes with 4 workers. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` redraws the plots, and `make schematics` types out the generated sheets of `bias`, `clkgen` and `th` from their scripts in `xschem/gen/`.
 
-pytest checks the trim search and the measurements inside the bench decks, each on synthetic signals with known answers. The noise and power-up decks' own arithmetic has no such test yet.
+pytest checks the trim search and the measurements inside the bench decks, each on synthetic signals with known answers. That covers the conversion, loop-probe, DC-gain, offset, noise, power-up, phase-generator and speed-up decks; each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner and holds each figure to the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Two planted faults in `tests/faults/` (a swapped Cref phase and a reset switch that bypasses the nulling resistor) are applied to a copy of the project in every run, and each must make its row fail.
 
-A whole `make test` took about 5 minutes on 8 cores (`.ci/run`, see the design notes for the run).
+The clean-clone `.ci/run` of 2026-12-25 (commit a9e2c82) took 149 s on 8 cores, `make test` included.
 
 ## Blocks
 
