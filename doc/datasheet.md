@@ -2,7 +2,7 @@
 
 Tusqo reads an off-chip capacitive sensor of 1 to 8 pF once every clock period and holds the result on `out`. You connect the sensor between `exc` and `sens`, feed the reference pins and a 5 uA bias current, and set the compensation code on `t[2:0]` for your sensor. The output step is (vexh − vexl)·Cx/Cf above `vref`, with Cf = 1 pF, so you choose vexl = vexh − 1 pF·1 V/Cx for a 1 V step.
 
-All figures here are from the schematics (junction areas and estimated wire loads, nothing extracted) and name the run that made them. `signoff run` means `signoff run signoff/tusqo.toml`. `trim search` means `make codes` at tt (3.3 V, 27 °C).
+All figures here are from the schematics (junction areas and estimated wire loads, nothing extracted) and name the run that made them. `signoff run` means `signoff run signoff/tusqo.toml`, here in the clean-clone `.ci/run` of 2026-12-25 (commit a9e2c82), whose figures match those given. `trim search` means `make codes` at tt (3.3 V, 27 °C).
 
 ## Pins
 
@@ -59,7 +59,7 @@ The held step over vref for a nominal 1 V step (conversion bench in signoff run)
 |---|---|---|---|
 | tt | 0.9992 V | 0.9990 V | 0.9990 V |
 | ss_cold, ss_hot | 0.909 V | 0.909 V | 0.909 V |
-| ff_cold, ff_hot | 1.110 V | 1.110 V | 1.109 V |
+| ff_cold, ff_hot | 1.109 to 1.110 V | 1.109 to 1.110 V | 1.109 to 1.110 V |
 
 At tt the gain error is −0.08 to −0.10 %. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
 
