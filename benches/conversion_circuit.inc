@@ -1,0 +1,53 @@
+* Clocked conversion bench around tusqo, read by conversion.sp and speedup.sp.
+* The deck sets csens and nul and includes codes.inc, core.spice and tusqo.spice first.
+
+* code and excitation of the sensor
+.param code={csens < 2.5p ? code_1p : (csens < 6p ? code_4p : code_8p)}
+.param bit2={floor(code/4)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit0={code - 2*floor(code/2)}
+.param vexh_v=2.0
+.param vexl_v={nul > 0.5 ? vexh_v - 1p/(csens - 1p) : vexh_v - 1p/csens}
+
+* supply and bias feed
+vsup vdd 0 {vdd}
+ibias vdd ibias dc 5u
+
+* reference pins
+vvref vref_src 0 1.4
+rvref vref_src vref 20
+cvref vref 0 1n
+vvexh vexh_src 0 {vexh_v}
+rvexh vexh_src vexh 20
+cvexh vexh 0 1n
+vvexl vexl_src 0 pwl(0 {vexh_v} 5.1u {vexh_v} 5.2u {vexl_v})
+rvexl vexl_src vexl 20
+cvexl vexl 0 1n
+
+* clock, reset while high
+vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n {2.5u - 2n} 5u)
+rclk clk_src clk 100
+
+* trim and mode pins
+vt0 t0_src 0 {bit0*vdd}
+rt0 t0_src t0 1k
+vt1 t1_src 0 {bit1*vdd}
+rt1 t1_src t1 1k
+vt2 t2_src 0 {bit2*vdd}
+rt2 t2_src t2 1k
+vnul nul_src 0 {nul*vdd}
+rnul nul_src nul 1k
+
+* sensor with its pads, and the output load
+cx exc sens {csens}
+cpad_sens sens 0 0.5p
+cpad_exc exc 0 0.5p
+cout out 0 2p
+
+* Start the operating point search at vref, where the loops settle
+.nodeset v(sens)=1.4 v(xdut.vo)=1.4
+
+xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out tusqo
+
+* Give the floating hold node a DC path, since the run starts in hold
+.option rshunt=1e12

@@ -87,7 +87,7 @@ The clean-clone `.ci/run` of 2026-12-25 (commit a9e2c82) took 149 s on 8 cores, 
 |---|---|
 | xschem/ | leaf schematics, and in gen/ the scripts that type out the generated ones |
 | spice/ | core, readout and tusqo |
-| benches/ | ngspice decks and the code table codes.inc |
+| benches/ | ngspice decks, the code table codes.inc, and conversion_circuit.inc, the clocked bench circuit that the conversion and speed-up decks share |
 | tusqo/ | trim search and plots (Python) |
 | tests/ | pytest cases |
 | signoff/ | configuration, locked limits and the pending list |
