@@ -30,7 +30,7 @@ All figures here are from the schematics (junction areas and estimated wire load
 
 ## Code table
 
-The trim search ran the readout for every code at 1, 4 and 8 pF at tt and chose the code in `benches/codes.inc`. Each sensor keeps its code at every corner. Cc is the bank capacitance between the OTA's first-stage output and vo. Q is the closed-loop pole Q from the amplify-phase phase margin.
+The trim search ran the readout for every code at 1, 4 and 8 pF at tt and chose the code in `benches/codes.inc`. Each sensor keeps its code at every corner. Cc is the bank capacitance between the OTA's first-stage output and vo. Q is the closed-loop pole Q from the amplify-phase phase margin. The table is from the `make codes` run of 2026-12-25.
 
 | code | Cc (pF) | Q at 1 pF | Q at 4 pF | Q at 8 pF |
 |---|---|---|---|---|
