@@ -33,4 +33,4 @@ Every row holds at every crossing. The tt windows of the held step (0.97 to 1.03
 
 Note that the held step with `nul` high reaches 1.1498 V with best-case capacitors, 0.2 mV under the top of its window. The step is (vexh − vexl)·(Cx − Cref)/Cf, and with Cf and Cref both 10 % low it is 1.148 V for a 4 pF sensor, so the margin is set by the capacitor corner, not by the circuit.
 
-The first run of the crossings lost the operating point of the loop-gain and buffer-loop benches at sf_high_cold and ss_best_passives. The cause and the fix are in the design notes. The results above are from the run after the fix.
+The first run of the crossings lost the operating point of the loop-gain and buffer-loop benches at sf_high_cold and ss_best_passives. The cause and the fix are in the design notes. The results above are from the run after the fix. The dc_gain and offset benches later gained `rshunt` and an operating-point check (see the design notes); `signoff sim` of those two benches at the seven crossings then gave the same DC gain, 86.6 to 97.1 dB, and a systematic offset of 0.05 to 0.14 mV. The other benches were not rerun.
