@@ -22,12 +22,16 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* names a missing symbol"; exit 1; }
 
-# Type out the generated sheets (bias, clkgen, th)
+# Type out the phase generator's delay chain sheet
 schematics:
-	for cell in bias clkgen th; do python3 xschem/gen/gen_$$cell.py; done
+	python3 xschem/gen/gen_clkgen.py
 
+# Rerun the trim bench at tt and take its picks as the code table
+TRIM_DIR := build/signoff/tusqo.sim.trim/spec/trim/tt
 codes: netlist
-	python3 -m tusqo.trim --jobs $(JOBS) --out benches/codes.inc
+	signoff sim signoff/tusqo.toml trim --corner tt -j 1
+	cp $(TRIM_DIR)/codes.inc benches/codes.inc
+	cp $(TRIM_DIR)/table.csv build/trim_table.csv
 
 # Run every bench once at the crossings of the corner ranges
 CROSSINGS := ff_low_hot,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_best_passives,ff_worst_passives

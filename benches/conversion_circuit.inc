@@ -1,11 +1,7 @@
 * Clocked conversion bench around tusqo, read by conversion.sp and speedup.sp.
 * The deck sets csens and nul and includes codes.inc, core.spice and tusqo.spice first.
 
-* code and excitation of the sensor
-.param code={csens < 2.5p ? code_1p : (csens < 6p ? code_4p : code_8p)}
-.param bit2={floor(code/4)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
+* excitation of the sensor
 .param vexh_v=2.0
 .param vexl_v={nul > 0.5 ? vexh_v - 1p/(csens - 1p) : vexh_v - 1p/csens}
 
@@ -29,12 +25,7 @@ vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n {2.5u - 2n} 5u)
 rclk clk_src clk 100
 
 * trim and mode pins
-vt0 t0_src 0 {bit0*vdd}
-rt0 t0_src t0 1k
-vt1 t1_src 0 {bit1*vdd}
-rt1 t1_src t1 1k
-vt2 t2_src 0 {bit2*vdd}
-rt2 t2_src t2 1k
+.include $ROOT/benches/trim_pins.inc
 vnul nul_src 0 {nul*vdd}
 rnul nul_src nul 1k
 

@@ -4,11 +4,7 @@ Tusqo power-up
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 
-* code and excitation of the sensor
-.param code={csens < 2.5p ? code_1p : (csens < 6p ? code_4p : code_8p)}
-.param bit2={floor(code/4)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
+* excitation of the sensor
 .param vexh_v=2.0
 .param vexl_v={vexh_v - 1p/csens}
 
@@ -36,12 +32,7 @@ bclk clk_src 0 v=v(phase)*v(vdd_src)
 rclk clk_src clk 100
 
 * trim and mode pins
-bt0 t0_src 0 v={bit0}*v(vdd_src)
-rt0 t0_src t0 1k
-bt1 t1_src 0 v={bit1}*v(vdd_src)
-rt1 t1_src t1 1k
-bt2 t2_src 0 v={bit2}*v(vdd_src)
-rt2 t2_src t2 1k
+.include $ROOT/benches/trim_pins.inc
 rnul nul 0 1k
 
 * sensor with its pads, and the output load

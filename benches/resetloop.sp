@@ -4,11 +4,7 @@ Tusqo reset-phase loop gain
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 
-* code and excitation of the sensor
-.param code={csens < 2.5p ? code_1p : (csens < 6p ? code_4p : code_8p)}
-.param bit2={floor(code/4)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
+* excitation of the sensor
 .param vexh_v=2.0
 .param vexl_v={vexh_v - 1p/csens}
 
@@ -32,12 +28,7 @@ vclk clk_src 0 {vdd}
 rclk clk_src clk 100
 
 * trim and mode pins
-vt0 t0_src 0 {bit0*vdd}
-rt0 t0_src t0 1k
-vt1 t1_src 0 {bit1*vdd}
-rt1 t1_src t1 1k
-vt2 t2_src 0 {bit2*vdd}
-rt2 t2_src t2 1k
+.include $ROOT/benches/trim_pins.inc
 vnul nul 0 0
 
 * sensor with its pads, and the output load

@@ -135,6 +135,9 @@ def test_loop_probe_known_margin(tmp_path, deck_name, pole2_hz):
     assert result.returncode == 0
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+    if deck_name == "loopgain.sp":
+        q = math.sqrt(math.cos(math.radians(margin))) / math.sin(math.radians(margin))
+        assert figures["q"] == pytest.approx(q, abs=0.01)
 
 
 @pytest.mark.parametrize("deck_name", LOOP_DECKS)
@@ -142,6 +145,7 @@ def test_loop_probe_without_crossover_gives_no_margin(tmp_path, deck_name):
     print(f"{deck_name}: a loop that never reaches unity gain")
     result, figures = run_ngspice(loop_deck(deck_name, 0.5, 10e3, 3e6), tmp_path)
     assert "pm_deg" not in figures
+    assert "q" not in figures
 
 
 # Open-loop DC gain: the lower of the two output points

@@ -2,6 +2,7 @@
 
 import csv
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -79,50 +80,120 @@ def test_sensitivity_takes_the_larger_move():
     print("checking the settling sensitivity in both orders of the Cc steps")
     assert trim.sensitivity(0.5, 0.52, 0.46) == pytest.approx(0.08)
     assert trim.sensitivity(0.5, 0.46, 0.52) == pytest.approx(0.08)
-    assert trim.sensitivity(0.5, 0.53, None) == pytest.approx(0.06)
 
 
-def test_sensitivity_refuses_bad_input():
-    print("checking that a zero settling time or no step is an error")
+@pytest.mark.parametrize("plus, minus", [(0.5, None), (None, 0.5), (0.0, 0.5), (0.5, math.nan)])
+def test_sensitivity_needs_both_steps(plus, minus):
+    print(f"checking that steps of {plus} and {minus} us are refused")
+    with pytest.raises(ValueError):
+        trim.sensitivity(0.5, plus, minus)
+
+
+def test_sensitivity_refuses_zero_nominal():
+    print("checking that a zero nominal settling time is refused")
     with pytest.raises(ValueError):
         trim.sensitivity(0.0, 0.5, 0.5)
-    with pytest.raises(ValueError):
-        trim.sensitivity(0.5, None, None)
 
 
-def test_choose_code_prefers_stable_code_nearest_target():
+def row(code, q, settle_us, move):
+    return {"code": code, "q": q, "settle_us": settle_us, "sensitivity": move}
+
+
+@pytest.mark.parametrize("q, expected", [(0.514, False), (0.516, True), (0.685, True), (0.687, False),
+                                         (None, False)])
+def test_window_edges(q, expected):
+    print(f"checking a code at Q {q} against the window 0.515 to 0.686")
+    assert trim.qualifies(row(1, q, 0.3, 0.01)) is expected
+
+
+@pytest.mark.parametrize("plus, minus, expected", [(0.3147, 0.3, True), (0.3153, 0.3, False),
+                                                   (0.3, 0.3147, True), (0.3, 0.3153, False),
+                                                   (0.2853, 0.3, True), (0.3, 0.2847, False)])
+def test_five_percent_test_on_each_side(plus, minus, expected):
+    print(f"checking settling of 0.3 us that moves to {plus} and {minus} us")
+    move = trim.sensitivity(0.3, plus, minus)
+    assert trim.qualifies(row(2, 0.6, 0.3, move)) is expected
+
+
+def test_unmeasured_sensitivity_does_not_qualify():
+    print("checking that a code with no Cc steps run does not qualify")
+    assert not trim.qualifies(row(2, 0.6, 0.3, None))
+
+
+def test_choose_code_from_stored_rows():
     print("choosing among the stored rows in file order and reversed")
     rows = load_rows()
     for order in (rows, list(reversed(rows))):
-        best, stable = trim.choose_code(order)
-        assert best["code"] == 4
-        assert stable
+        assert trim.choose_code(order)["code"] == 4
 
 
-def test_choose_code_picks_nearer_q_in_both_orders():
-    print("choosing between two stable codes of unequal Q in both orders")
-    near = {"code": 5, "q": 0.56, "settle_us": 0.6, "sensitivity": 0.01}
-    far = {"code": 2, "q": 0.68, "settle_us": 0.4, "sensitivity": 0.01}
-    assert trim.choose_code([near, far])[0]["code"] == 5
-    assert trim.choose_code([far, near])[0]["code"] == 5
+def test_choose_code_picks_the_faster_code_in_both_orders():
+    print("choosing between two qualifying codes of unequal settling in both orders")
+    slow = row(5, 0.56, 0.6, 0.01)
+    fast = row(2, 0.68, 0.4, 0.01)
+    assert trim.choose_code([slow, fast])["code"] == 2
+    assert trim.choose_code([fast, slow])["code"] == 2
 
 
-def test_choose_code_falls_back_when_none_is_stable():
-    print("checking the choice when every code in the Q window moves by 5% or more")
-    rows = [{"code": 3, "q": 0.62, "settle_us": 0.5, "sensitivity": 0.09},
-            {"code": 4, "q": 0.53, "settle_us": 0.6, "sensitivity": 0.07}]
-    best, stable = trim.choose_code(rows)
-    assert best["code"] == 4
-    assert not stable
+def test_choose_code_passes_over_a_faster_code_on_a_ring_edge():
+    print("checking that a faster code whose settling moves by 9 % is passed over")
+    edge = row(3, 0.6, 0.25, 0.09)
+    steady = row(4, 0.55, 0.3, 0.02)
+    assert trim.choose_code([edge, steady])["code"] == 4
+    assert trim.choose_code([steady, edge])["code"] == 4
 
 
-def test_choose_code_fails_without_q_in_window():
-    print("checking that a sensor with no Q in the window is an error")
-    rows = [{"code": 0, "q": 0.9, "settle_us": 0.5, "sensitivity": 0.01},
-            {"code": 1, "q": None, "settle_us": 0.6, "sensitivity": 0.01}]
-    with pytest.raises(trim.TrimError):
+def test_choose_code_breaks_a_tie_with_the_lower_code():
+    print("checking that equal settling goes to the lower code in both orders")
+    assert trim.choose_code([row(6, 0.6, 0.3, 0.01), row(3, 0.6, 0.3, 0.01)])["code"] == 3
+    assert trim.choose_code([row(3, 0.6, 0.3, 0.01), row(6, 0.6, 0.3, 0.01)])["code"] == 3
+
+
+def test_choose_code_fails_without_a_qualifying_code():
+    print("checking that a sensor with no qualifying code is an error")
+    rows = [row(0, 0.704, 0.25, 0.01), row(1, 0.554, 0.28, 0.0965), row(2, None, 0.3, None)]
+    with pytest.raises(trim.TrimError, match="no code"):
         trim.choose_code(rows)
 
+
+# Code file
+
+def test_read_codes_of_the_committed_table():
+    print("reading the committed code table")
+    codes = trim.read_codes(Path(__file__).resolve().parents[1] / "benches" / "codes.inc")
+    assert set(codes) == {"1p", "4p", "8p"}
+    assert all(code in range(8) for code in codes.values())
+
+
+def test_read_codes_fails_on_missing_file(tmp_path):
+    print("checking that a missing code file is an error")
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.read_codes(tmp_path / "codes.inc")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param code_1p=4\n.param code_4p=x1\n.param code_8p=0\n", "not a code"),
+    (".param code_1p=4\n.param code_4p=9\n.param code_8p=0\n", "not a code"),
+    (".param code_1p=4\n.param code_8p=0\n", "no code for 4p"),
+])
+def test_read_codes_fails_on_garbled_file(tmp_path, text, message):
+    print(f"checking that a garbled code file is an error: {message}")
+    path = tmp_path / "codes.inc"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError, match=message):
+        trim.read_codes(path)
+
+
+def test_codes_changed_counts_moved_and_missing_picks():
+    print("counting picks against the committed codes")
+    committed = {"1p": 4, "4p": 1, "8p": 0}
+    assert trim.codes_changed({"1p": 4, "4p": 1, "8p": 0}, committed) == 0
+    assert trim.codes_changed({"1p": 5, "4p": 1, "8p": 0}, committed) == 1
+    assert trim.codes_changed({"1p": 4, "4p": 1}, committed) == 1
+    assert trim.codes_changed({}, committed) == 3
+
+
+# Deck text
 
 def test_cap_cmim_size_gives_the_capacitance():
     print("checking the bench capacitor size against the cap_cmim area and edge terms")
@@ -133,24 +204,69 @@ def test_cap_cmim_size_gives_the_capacitance():
 
 def test_bench_deck_swaps_the_code_file(tmp_path):
     print("building a trim deck from a bench text")
-    bench = "Title\n.include $ROOT/benches/codes.inc\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    deck = trim.bench_deck(bench, tmp_path, ".temp 27\n", 5, [".param csens=4p"])
+    bench = ("Title\n.include $ROOT/benches/codes.inc\n.include $ROOT/spice/core.spice\n"
+             "r1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    deck = trim.bench_deck(bench, tmp_path, [".include header.spice"], 5, [".param csens=4p"])
     lines = deck.splitlines()
     assert lines[0] == "Title"
+    assert lines[1] == ".include header.spice"
     assert ".param code_1p=5 code_4p=5 code_8p=5" in lines
+    assert not any("core.spice" in line for line in lines)
     assert lines.index(".param csens=4p") < lines.index(".control")
     assert lines[-1] == ".end"
     assert "$ROOT" not in deck
 
 
+def test_includes_take_the_core_from_its_levels_only_when_the_netlist_lacks_it(tmp_path):
+    print("checking where the core comes from")
+    assert any("core.spice" in line for line in trim.includes("h", "n", False, tmp_path))
+    assert not any("core.spice" in line for line in trim.includes("h", "n", True, tmp_path))
+
+
 def test_bench_deck_needs_the_code_file(tmp_path):
     print("checking that a bench without the code file is refused")
     with pytest.raises(trim.TrimError):
-        trim.bench_deck("Title\nr1 a 0 1k\n.control\n.endc\n.end\n", tmp_path, "", 1, [])
+        trim.bench_deck("Title\nr1 a 0 1k\n.control\n.endc\n.end\n", tmp_path, [], 1, [])
 
 
 def test_bench_deck_needs_a_control_section(tmp_path):
     print("checking that a bench without a .control section is refused")
     with pytest.raises(trim.TrimError):
         trim.bench_deck("Title\n.include $ROOT/benches/codes.inc\nr1 a 0 1k\n.end\n",
-                        tmp_path, "", 1, [])
+                        tmp_path, [], 1, [])
+
+
+@pytest.mark.parametrize("code, levels", [(5, ("1*vdd", "0*vdd", "1*vdd")), (2, ("0*vdd", "1*vdd", "0*vdd"))])
+def test_port_deck_sets_the_trim_bits(code, levels):
+    print(f"checking the trim pins of code {code}")
+    deck = trim.port_cc_deck([], code)
+    for bit, level in enumerate(levels):
+        assert f"vt{bit} t{bit} 0 {{{level}}}" in deck
+
+
+def capacitance_deck(lines):
+    return "\n".join(["Bench step test",
+                       "vdrive xdut.xreadout.c1 0 dc 0 ac 1",
+                       "vhold xdut.vo 0 dc 0",
+                       "cbank xdut.xreadout.c1 xdut.vo 1p"] + lines + [
+                       ".control", "ac lin 1 100k 100k",
+                       "let cc_ff = imag(i(vhold))/(2*pi*100e3)*1e15",
+                       'echo "cc_ff = $&cc_ff"', ".endc", ".end"]) + "\n"
+
+
+def test_minus_step_takes_five_percent_off(tmp_path):
+    print("measuring 1 pF with the -5 % step across it")
+    (tmp_path / "minus.sp").write_text(capacitance_deck(trim.minus_step_lines(1e-12)))
+    result = subprocess.run(["ngspice", "-b", "minus.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    figures = trim.parse_figures(result.stdout + result.stderr, ["cc_ff"])
+    assert figures["cc_ff"] == pytest.approx(950.0, rel=1e-3)
+
+
+def test_capacitance_deck_reads_the_bare_capacitor(tmp_path):
+    print("measuring 1 pF with no step")
+    (tmp_path / "plain.sp").write_text(capacitance_deck([]))
+    result = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    figures = trim.parse_figures(result.stdout + result.stderr, ["cc_ff"])
+    assert figures["cc_ff"] == pytest.approx(1000.0, rel=1e-3)

@@ -15,15 +15,16 @@ from pathlib import Path
 
 SENSORS = {"1p": 1e-12, "4p": 4e-12, "8p": 8e-12}
 CODES = range(8)
-CELLS = ("ota", "ccbank", "bias", "scnet", "th", "clkgen")
-Q_TARGET = 0.55
-Q_LOW = 0.5
-Q_HIGH = 0.707
+Q_LOW = 0.515
+Q_HIGH = 0.686
 SENSITIVITY_LIMIT = 0.05
 CC_STEP = 0.05
+CC_FREQUENCY = 100e3
 TIMEOUT_S = 900
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+CODE_LINE = re.compile(r"^\.param\s+code_(\w+)\s*=\s*(\S+)\s*$")
+SUBCKT_CORE = re.compile(r"^\.subckt\s+core\s", re.IGNORECASE | re.MULTILINE)
 
 
 class TrimError(RuntimeError):
@@ -60,30 +61,51 @@ def parse_figures(text, names):
 
 
 def sensitivity(settle_nominal, settle_plus, settle_minus):
-    """Largest relative move of the settling time over the Cc steps that were run."""
-    if settle_nominal <= 0.0:
-        raise ValueError(f"settling time {settle_nominal} is not positive")
-    moves = [abs(value - settle_nominal) / settle_nominal
-             for value in (settle_plus, settle_minus) if value is not None]
-    if not moves:
-        raise ValueError("no Cc step was run")
-    return max(moves)
+    """Larger relative move of the settling time for +5 % and for -5 % of Cc."""
+    values = (settle_nominal, settle_plus, settle_minus)
+    if any(value is None or not math.isfinite(value) or value <= 0.0 for value in values):
+        raise ValueError(f"settling times {values} are not all positive")
+    return max(abs(settle_plus - settle_nominal), abs(settle_minus - settle_nominal)) / settle_nominal
+
+
+def qualifies(row):
+    """A code qualifies with Q inside the window and settling that holds for +-5 % of Cc."""
+    return (row["q"] is not None and Q_LOW <= row["q"] <= Q_HIGH
+            and row["sensitivity"] is not None and row["sensitivity"] < SENSITIVITY_LIMIT)
 
 
 def choose_code(rows):
-    """Pick the code with Q nearest the target inside the window, preferring stable settling.
-
-    rows: dicts with code, q (None where no Q exists), settle_us and sensitivity.
-    Returns (row, stable) or raises TrimError when no code has Q inside the window.
-    """
-    candidates = [row for row in rows
-                  if row["q"] is not None and Q_LOW <= row["q"] <= Q_HIGH]
+    """Pick the fastest qualifying code; the lower code wins a tie."""
+    candidates = [row for row in rows if qualifies(row)]
     if not candidates:
-        raise TrimError("no code has its pole Q between %.3f and %.3f" % (Q_LOW, Q_HIGH))
-    stable = [row for row in candidates if row["sensitivity"] < SENSITIVITY_LIMIT]
-    pool = stable or candidates
-    best = min(pool, key=lambda row: (abs(row["q"] - Q_TARGET), row["settle_us"], row["code"]))
-    return best, bool(stable)
+        raise TrimError("no code has Q in %.3f to %.3f with settling that moves under %d %% "
+                        "for +-%d %% of Cc" % (Q_LOW, Q_HIGH, 100 * SENSITIVITY_LIMIT, 100 * CC_STEP))
+    return min(candidates, key=lambda row: (row["settle_us"], row["code"]))
+
+
+def read_codes(path):
+    """Codes of the three sensors from a code file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"code file {path} is missing")
+    codes = {}
+    for line in path.read_text().splitlines():
+        match = CODE_LINE.match(line.strip())
+        if not match:
+            continue
+        sensor, value = match.groups()
+        if not value.isdigit() or int(value) not in CODES:
+            raise TrimError(f"code file {path}: code_{sensor} = {value!r} is not a code 0 to 7")
+        codes[sensor] = int(value)
+    missing = [sensor for sensor in SENSORS if sensor not in codes]
+    if missing:
+        raise TrimError(f"code file {path} has no code for " + ", ".join(missing))
+    return codes
+
+
+def codes_changed(picked, committed):
+    """Count the sensors whose pick differs from the committed code, or that got none."""
+    return sum(1 for sensor in SENSORS if picked.get(sensor) != committed[sensor])
 
 
 # Deck text
@@ -95,30 +117,24 @@ def cap_cmim_size(farads):
     return side_um * 1e-6
 
 
-def header(root, pdk_root, cells):
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = [
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        ".temp 27",
-        ".param vdd=3.3",
-        ".option method=gear reltol=1e-4",
-    ]
-    lines += [f".include {root / 'build' / 'netlist' / (cell + '.spice')}" for cell in cells]
-    return "\n".join(lines) + "\n"
+def includes(header_path, netlist_path, has_core, root):
+    lines = [f".include {header_path}", f".include {netlist_path}"]
+    if not has_core:
+        lines.append(f".include {root / 'spice' / 'core.spice'}")
+    return lines
 
 
-def bench_deck(bench_text, root, head, code, extra_lines):
+def bench_deck(bench_text, root, head_lines, code, extra_lines):
     """Turn a project bench into a trim deck with one code for every sensor."""
     lines = bench_text.splitlines()
     title, body = lines[0], lines[1:]
-    out = [title, head.rstrip("\n")]
+    out = [title] + head_lines
     replaced = False
     for line in body:
-        if line.strip().lower() == ".end":
+        stripped = line.strip()
+        if stripped.lower() == ".end" or stripped == ".include $ROOT/spice/core.spice":
             continue
-        if line.strip() == ".include $ROOT/benches/codes.inc":
+        if stripped == ".include $ROOT/benches/codes.inc":
             out.append(f".param code_1p={code} code_4p={code} code_8p={code}")
             replaced = True
             continue
@@ -134,28 +150,49 @@ def bench_deck(bench_text, root, head, code, extra_lines):
     return "\n".join(out) + "\n"
 
 
-def bank_deck(head, code):
-    """Cc as the AC current into vo for a drive on c1, both held at mid-range DC levels."""
+def port_cc_deck(head_lines, code):
+    """Cc at the core's ports: AC drive on c1 with vo held, from the imaginary current into vo."""
     bits = [(code >> bit) & 1 for bit in range(3)]
-    return f"""Compensation bank capacitance
-{head}
-vsup vdd 0 {{vdd}}
-vc1 c1 0 dc 2.3 ac 1
-vvo vo 0 dc 1.9
-vt0 t0 0 {{{bits[0]}*vdd}}
-vt1 t1 0 {{{bits[1]}*vdd}}
-vt2 t2 0 {{{bits[2]}*vdd}}
-vrst rst 0 0
-vrstb rstb 0 {{vdd}}
-xbank c1 vo t0 t1 t2 rst rstb vdd 0 ccbank
-.control
-set num_threads=1
-ac lin 1 100k 100k
-let cc_ff = abs(imag(i(vvo)))/(2*pi*100e3)*1e15
-echo "cc_ff = $&cc_ff"
-.endc
-.end
-"""
+    return "\n".join(["Compensation capacitance at the core ports"] + head_lines + [
+        "vsup vdd 0 {vdd}",
+        "ibias vdd ibias dc 5u",
+        "xbias ibias vbn vbc vdd 0 bias",
+        "vinp inp 0 1.4",
+        "vinn inn 0 1.4",
+        "vc1 c1 0 dc 2.3 ac 1",
+        "vvo vo 0 dc 1.9",
+        f"vt0 t0 0 {{{bits[0]}*vdd}}",
+        f"vt1 t1 0 {{{bits[1]}*vdd}}",
+        f"vt2 t2 0 {{{bits[2]}*vdd}}",
+        "vrst rst 0 0",
+        "vrstb rstb 0 {vdd}",
+        "xcore inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core",
+        ".option rshunt=1e12",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {CC_FREQUENCY:g} {CC_FREQUENCY:g}",
+        f"let cc_ff = imag(i(vvo))/(2*pi*{CC_FREQUENCY:g})*1e15",
+        'echo "cc_ff = $&cc_ff"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def plus_step_lines(cc_farads):
+    side = cap_cmim_size(CC_STEP * cc_farads)
+    return ["* Add 5 % of Cc across the core with a bench capacitor",
+            f"xcc_plus xdut.xreadout.c1 xdut.vo cap_cmim w={side:.4e} l={side:.4e} m=1"]
+
+
+def minus_step_lines(cc_farads):
+    # A plain negative capacitor stalls the transient, so -5 % of Cc is a positive capacitor
+    # from each node to a grounded source that mirrors the other node across it
+    value = CC_STEP * cc_farads
+    return ["* Take 5 % of Cc off with a negative capacitor of two controlled sources",
+            "bminus_c1 minus_c1 0 v=2*v(xdut.xreadout.c1)-v(xdut.vo)",
+            f"cminus_c1 xdut.xreadout.c1 minus_c1 {value:.4e}",
+            "bminus_vo minus_vo 0 v=2*v(xdut.vo)-v(xdut.xreadout.c1)",
+            f"cminus_vo xdut.vo minus_vo {value:.4e}"]
 
 
 # Runs
@@ -163,14 +200,14 @@ echo "cc_ff = $&cc_ff"
 class Runner:
     """Bounded pool of ngspice runs, one run folder per worker."""
 
-    def __init__(self, root, jobs, spiceinit):
+    def __init__(self, root, base, jobs, spiceinit):
         self.folders = queue.Queue()
         for index in range(jobs):
-            folder = root / "build" / "trim" / f"worker{index}"
+            folder = base / f"worker{index}"
             folder.mkdir(parents=True, exist_ok=True)
             shutil.copy(spiceinit, folder / ".spiceinit")
             self.folders.put(folder)
-        self.environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", ROOT=str(root))
         self.lock = threading.Lock()
         self.done = 0
         self.total = 0
@@ -222,163 +259,171 @@ class Runner:
         return results
 
 
-def search(root, jobs, out_path, command):
+def search(root, jobs, header_path, netlist_path, work):
+    """Measure every code on the netlist given, and pick each sensor's code."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise TrimError("PDK_ROOT is not set")
     spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    needed = [root / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
-    needed += [root / "spice" / "core.spice", root / "spice" / "tusqo.spice", spiceinit]
-    absent = [str(path) for path in needed if not path.is_file()]
+    needed = [header_path, netlist_path, spiceinit, root / "spice" / "core.spice",
+              root / "spice" / "tusqo.spice"]
+    absent = [str(path) for path in needed if not Path(path).is_file()]
     if absent:
         raise TrimError("missing inputs: " + ", ".join(absent))
-    head = header(root, pdk_root, CELLS)
+    has_core = bool(SUBCKT_CORE.search(Path(netlist_path).read_text()))
+    head = includes(header_path, netlist_path, has_core, root)
     loopgain_text = (root / "benches" / "loopgain.sp").read_text()
     conversion_text = (root / "benches" / "conversion.sp").read_text()
-    runner = Runner(root, jobs, spiceinit)
+    runner = Runner(root, work, jobs, spiceinit)
+    print(f"== trim search on {netlist_path}, core {'from the netlist' if has_core else 'from its schematic levels'}",
+          flush=True)
 
-    # Measure the bank capacitance of every code
-    print("== bank capacitance of each code", flush=True)
-    tasks = [(code, f"bank_code{code}", bank_deck(head, code), ["cc_ff"]) for code in CODES]
+    # Measure Cc of every code at the core's ports
+    print("== compensation capacitance of each code", flush=True)
+    tasks = [(code, f"cc_code{code}", port_cc_deck(head, code), ["cc_ff"]) for code in CODES]
     bank = {code: figures["cc_ff"] * 1e-15 for code, figures in runner.run_all(jobs, tasks).items()}
     for code in CODES:
+        if bank[code] <= 0.0:
+            raise TrimError(f"code {code} reads Cc = {bank[code]:.4g} F, not positive")
         if code and bank[code] <= bank[code - 1]:
-            raise TrimError(f"bank capacitance does not rise from code {code - 1} to {code}")
+            raise TrimError(f"Cc does not rise from code {code - 1} to {code}")
 
-    # Run loop gain and conversions with the nominal and stepped bank
-    print("== loop gain and conversions", flush=True)
+    # Take the loop gain of every code
+    print("== loop gain of every code", flush=True)
     tasks = []
     for sensor in SENSORS:
-        sensor_line = f".param csens={sensor}"
         for code in CODES:
-            tasks.append(((sensor, code, "loop"), f"loopgain_{sensor}_code{code}",
-                          bench_deck(loopgain_text, root, head, code, [sensor_line]),
+            tasks.append(((sensor, code), f"loopgain_{sensor}_code{code}",
+                          bench_deck(loopgain_text, root, head, code, [f".param csens={sensor}"]),
                           ["pm_deg", "ugf_mhz"]))
-            tasks.append(((sensor, code, "nominal"), f"conversion_{sensor}_code{code}",
-                          bench_deck(conversion_text, root, head, code, [sensor_line]),
-                          ["settle_us", "step_v", "power_mw"]))
+    loops = runner.run_all(jobs, tasks)
 
-            # Add 5 percent of Cc across the core with a bench capacitor
-            plus = CC_STEP * bank[code]
-            side = cap_cmim_size(plus)
-            plus_line = (f"xcc_step xdut.xreadout.c1 xdut.vo cap_cmim w={side:.4e} l={side:.4e} m=1")
-            tasks.append(((sensor, code, "plus"), f"conversion_{sensor}_code{code}_plus",
-                          bench_deck(conversion_text, root, head, code, [sensor_line, plus_line]),
-                          ["settle_us"]))
-
-            # Take 5 percent off as the next lower code plus a bench capacitor.
-            # Code 0 has no lower code and a negative bench capacitor stalls the
-            # transient, so code 0 is judged on the +5% step alone.
-            if code:
-                rest = (1 - CC_STEP) * bank[code] - bank[code - 1]
-                if rest <= 0:
-                    raise TrimError(f"unit capacitor of code {code} is below 5% of Cc")
-                side = cap_cmim_size(rest)
-                minus_line = (f"xcc_step xdut.xreadout.c1 xdut.vo cap_cmim w={side:.4e} l={side:.4e} m=1")
-                tasks.append(((sensor, code, "minus"), f"conversion_{sensor}_code{code}_minus",
-                              bench_deck(conversion_text, root, head, code - 1,
-                                         [sensor_line, minus_line]),
-                              ["settle_us"]))
-    results = runner.run_all(jobs, tasks)
-
-    # Tabulate every code
     table = []
     for sensor in SENSORS:
         for code in CODES:
-            loop = results[(sensor, code, "loop")]
-            nominal = results[(sensor, code, "nominal")]
-            plus = results[(sensor, code, "plus")]["settle_us"]
-            minus = results[(sensor, code, "minus")]["settle_us"] if code else None
+            loop = loops[(sensor, code)]
             try:
                 q = q_from_pm(loop["pm_deg"])
             except ValueError:
                 q = None
-            table.append({
-                "sensor": sensor, "code": code, "cc_pf": bank[code] * 1e12,
-                "pm_deg": loop["pm_deg"], "ugf_mhz": loop["ugf_mhz"], "q": q,
-                "settle_us": nominal["settle_us"], "settle_plus_us": plus,
-                "settle_minus_us": minus,
-                "sensitivity": sensitivity(nominal["settle_us"], plus, minus),
-                "step_v": nominal["step_v"], "power_mw": nominal["power_mw"],
-                "chosen": False, "stable": False,
-            })
+            table.append({"sensor": sensor, "code": code, "cc_pf": bank[code] * 1e12,
+                          "pm_deg": loop["pm_deg"], "ugf_mhz": loop["ugf_mhz"], "q": q,
+                          "settle_us": None, "settle_plus_us": None, "settle_minus_us": None,
+                          "sensitivity": None, "step_v": None, "chosen": False})
+
+    # Run the conversions of the codes inside the Q window, nominal and with Cc stepped
+    print("== conversions of the codes inside the Q window", flush=True)
+    tasks = []
+    for row in table:
+        if row["q"] is None or not Q_LOW <= row["q"] <= Q_HIGH:
+            continue
+        sensor, code = row["sensor"], row["code"]
+        sensor_line = f".param csens={sensor}"
+        steps = {"nominal": [], "plus": plus_step_lines(bank[code]),
+                 "minus": minus_step_lines(bank[code])}
+        for step, lines in steps.items():
+            tasks.append(((sensor, code, step), f"conversion_{sensor}_code{code}_{step}",
+                          bench_deck(conversion_text, root, head, code, [sensor_line] + lines),
+                          ["settle_us", "step_v"]))
+    conversions = runner.run_all(jobs, tasks)
+    for row in table:
+        key = (row["sensor"], row["code"])
+        if key + ("nominal",) not in conversions:
+            continue
+        row["settle_us"] = conversions[key + ("nominal",)]["settle_us"]
+        row["settle_plus_us"] = conversions[key + ("plus",)]["settle_us"]
+        row["settle_minus_us"] = conversions[key + ("minus",)]["settle_us"]
+        row["step_v"] = conversions[key + ("nominal",)]["step_v"]
+        row["sensitivity"] = sensitivity(row["settle_us"], row["settle_plus_us"],
+                                         row["settle_minus_us"])
 
     # Choose each sensor's code
-    chosen, failures = {}, []
+    picked = {}
     for sensor in SENSORS:
-        rows = [row for row in table if row["sensor"] == sensor]
         try:
-            best, stable = choose_code(rows)
+            best = choose_code([row for row in table if row["sensor"] == sensor])
         except TrimError as error:
-            failures.append(f"{sensor}: {error}")
+            print(f"{sensor}: {error}", flush=True)
             continue
         best["chosen"] = True
-        best["stable"] = stable
-        chosen[sensor] = best
-
-    write_table(root / "build" / "trim" / "table.csv", table)
-    print_summary(table, chosen)
-    if failures:
-        raise TrimError("; ".join(failures) + f"; {out_path} left as it was")
-    write_codes(out_path, command, chosen)
-    print(f"wrote {out_path} and {root / 'build' / 'trim' / 'table.csv'}", flush=True)
+        picked[sensor] = best
+    return table, picked
 
 
 def write_table(path, table):
     fields = ["sensor", "code", "cc_pf", "pm_deg", "ugf_mhz", "q", "settle_us",
-              "settle_plus_us", "settle_minus_us", "sensitivity_pct", "step_v",
-              "power_mw", "chosen"]
+              "settle_plus_us", "settle_minus_us", "sensitivity_pct", "step_v", "chosen"]
+
+    def number(value, digits):
+        return "" if value is None else f"{value:.{digits}f}"
+
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(fields)
         for row in table:
-            writer.writerow([
-                row["sensor"], row["code"], f"{row['cc_pf']:.4f}", f"{row['pm_deg']:.2f}",
-                f"{row['ugf_mhz']:.3f}", "" if row["q"] is None else f"{row['q']:.4f}",
-                f"{row['settle_us']:.4f}", f"{row['settle_plus_us']:.4f}",
-                "" if row["settle_minus_us"] is None else f"{row['settle_minus_us']:.4f}",
-                f"{100 * row['sensitivity']:.2f}", f"{row['step_v']:.5f}",
-                f"{row['power_mw']:.4f}", int(row["chosen"]),
-            ])
+            sensitivity_pct = None if row["sensitivity"] is None else 100 * row["sensitivity"]
+            writer.writerow([row["sensor"], row["code"], number(row["cc_pf"], 4),
+                             number(row["pm_deg"], 2), number(row["ugf_mhz"], 3),
+                             number(row["q"], 4), number(row["settle_us"], 4),
+                             number(row["settle_plus_us"], 4), number(row["settle_minus_us"], 4),
+                             number(sensitivity_pct, 2), number(row["step_v"], 5),
+                             int(row["chosen"])])
 
 
-def print_summary(table, chosen):
+def print_summary(table):
     print("sensor code  Cc/pF  PM/deg     Q  settle/us  move/%", flush=True)
     for row in table:
         q = "  none" if row["q"] is None else f"{row['q']:6.3f}"
+        settle = "         -" if row["settle_us"] is None else f"{row['settle_us']:10.4f}"
+        move = "      -" if row["sensitivity"] is None else f"{100 * row['sensitivity']:7.2f}"
         mark = " <" if row["chosen"] else ""
         print(f"{row['sensor']:>6} {row['code']:4d} {row['cc_pf']:6.3f} {row['pm_deg']:7.2f}"
-              f" {q} {row['settle_us']:10.4f} {100 * row['sensitivity']:7.2f}{mark}", flush=True)
-    for sensor, row in chosen.items():
-        note = "" if row["stable"] else ", no code in the Q window holds settling within 5%"
-        print(f"{sensor}: code {row['code']}, Q {row['q']:.3f}, PM {row['pm_deg']:.1f} deg, "
-              f"settling {row['settle_us']:.3f} us{note}", flush=True)
+              f" {q} {settle} {move}{mark}", flush=True)
 
 
-def write_codes(path, command, chosen):
+def write_codes(path, command, picked):
     lines = [f"* written by {command}"]
-    for sensor, row in chosen.items():
+    for sensor, row in picked.items():
         lines.append(f"* {sensor}: Q {row['q']:.3f}, PM {row['pm_deg']:.1f} deg, "
                      f"settling {row['settle_us']:.3f} us at tt")
-    for sensor, row in chosen.items():
+    for sensor, row in picked.items():
         lines.append(f".param code_{sensor}={row['code']}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tusqo.trim", description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
-    parser.add_argument("--out", default="benches/codes.inc", help="code file to write")
+    parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
+                        help="ngspice runs at a time")
+    parser.add_argument("--codes", default="benches/codes.inc", help="committed code file")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     root = Path.cwd()
-    command = "python3 -m tusqo.trim --jobs %d --out %s" % (args.jobs, args.out)
     try:
-        search(root, args.jobs, root / args.out, command)
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise TrimError(f"{name} is not set; run the trim through signoff "
+                                "(make codes, or signoff sim signoff/tusqo.toml trim --corner tt)")
+        work = Path(os.environ["SIGNOFF_DIR"])
+        committed = read_codes(root / args.codes)
+        table, picked = search(root, args.jobs, Path(os.environ["SIGNOFF_HEADER"]),
+                               Path(os.environ["SIGNOFF_NETLIST"]), work)
     except TrimError as error:
         print(f"trim search failed: {error}", file=sys.stderr, flush=True)
         return 1
+
+    # Report the picks against the committed codes
+    write_table(work / "table.csv", table)
+    print_summary(table)
+    if len(picked) == len(SENSORS):
+        write_codes(work / "codes.inc", "make codes", picked)
+        print(f"wrote {work / 'codes.inc'}", flush=True)
+    for sensor in SENSORS:
+        pick = picked[sensor]["code"] if sensor in picked else "none"
+        print(f"{sensor}: picked code {pick}, committed code {committed[sensor]}", flush=True)
+    print(f"codes_changed = {codes_changed({s: r['code'] for s, r in picked.items()}, committed)}",
+          flush=True)
     return 0
 
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Compensation bank, Cc = C0 + code * Cu} -580 -760 0 0 0.5 0.5 {}
-T {Unit cap_cmim 8.9u x 8.9u = 0.12 pF. C0 = 2 units = 0.24 pF, code 0 to 7 adds 0 to 0.84 pF, top 1.08 pF.
+T {Unit cap_cmim 9.76u x 9.76u = 0.145 pF. C0 = 2 units = 0.29 pF, code 0 to 7 adds 0 to 1.01 pF, top 1.30 pF.
 Every plate on c1 is a top plate and every switch sits on the vo side. c1 is the high-impedance node and stays
 at 2.0 to 2.4 V, so the junctions of closed switches load the low-impedance vo instead, and the reset capacitor
 keeps its c1 plate still when its branch reconnects. An open unit is parked on c1 and holds no charge.
@@ -20,47 +20,48 @@ C {devices/ipin.sym} -540 -380 0 0 {name=p7 lab=rstb}
 C {devices/iopin.sym} -540 -350 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -540 -320 0 0 {name=p9 lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=C0A model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=C0A model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l1 lab=c1}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l2 lab=vo}
-C {sg13g2_pr/cap_cmim.sym} 80 -500 0 0 {name=C0B model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -500 0 0 {name=C0B model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -530 0 0 {name=l3 lab=c1}
 C {devices/lab_pin.sym} 80 -470 0 0 {name=l4 lab=vo}
-T {C0A, C0B, fixed part C0 = 0.24 pF
-Sets Q near 0.65 for the 8 pF sensor at code 0, where its
-settling rings inside the band and holds within 5% for
-+-5% of Cc. More than 3 times the 70 fF that c1 carries.
+T {C0A, C0B, fixed part C0 = 0.29 pF
+Puts the 8 pF sensor at Q 0.66 on code 0, inside the band
+of Q 0.63 to 0.686 where its settling holds within 5% for
++-5% of Cc. About 4 times the 70 fF that c1 carries.
 c1 = 2.39 V, vo = 1.4 to 2.4 V} 0 -450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=C1A model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=C1A model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -530 0 0 {name=l7 lab=c1}
 C {devices/lab_pin.sym} 400 -470 0 0 {name=l8 lab=sw0}
-T {C1A, bit 0 (one unit, 0.12 pF)
-Cu is the step that keeps four codes inside Q 0.5 to 0.707
-for the 1 and 4 pF sensors and two for 8 pF. The 1 pF window
-starts at code 4 (0.72 pF), three times the 8 pF code 0.} 400 -450 0 0 0.2 0.2 {}
+T {C1A, bit 0 (one unit, 0.145 pF)
+With C0 it puts code 1 (0.44 pF) on the 4 pF sensor and
+code 4 (0.87 pF) on the 1 pF sensor, each about 5% inside
+its band of steady settling. A 0.12 pF unit left the 8 pF
+sensor at Q 0.70 on code 0 and 9.7% on code 1.} 400 -450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2A model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C2A model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l9 lab=c1}
 C {devices/lab_pin.sym} 700 -470 0 0 {name=l10 lab=sw1}
-C {sg13g2_pr/cap_cmim.sym} 780 -500 0 0 {name=C2B model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 -500 0 0 {name=C2B model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -530 0 0 {name=l11 lab=c1}
 C {devices/lab_pin.sym} 780 -470 0 0 {name=l12 lab=sw1}
-T {C2A, C2B, bit 1 (two units, 0.24 pF)} 700 -450 0 0 0.2 0.2 {}
+T {C2A, C2B, bit 1 (two units, 0.29 pF)} 700 -450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=C3A model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=C3A model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -530 0 0 {name=l13 lab=c1}
 C {devices/lab_pin.sym} 1000 -470 0 0 {name=l14 lab=sw2}
-C {sg13g2_pr/cap_cmim.sym} 1080 -500 0 0 {name=C3B model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -500 0 0 {name=C3B model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -530 0 0 {name=l15 lab=c1}
 C {devices/lab_pin.sym} 1080 -470 0 0 {name=l16 lab=sw2}
-C {sg13g2_pr/cap_cmim.sym} 1160 -500 0 0 {name=C3C model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 -500 0 0 {name=C3C model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -530 0 0 {name=l17 lab=c1}
 C {devices/lab_pin.sym} 1160 -470 0 0 {name=l18 lab=sw2}
-C {sg13g2_pr/cap_cmim.sym} 1240 -500 0 0 {name=C3D model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 -500 0 0 {name=C3D model=cap_cmim w=9.76u l=9.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -530 0 0 {name=l19 lab=c1}
 C {devices/lab_pin.sym} 1240 -470 0 0 {name=l20 lab=sw2}
-T {C3A to C3D, bit 2 (four units, 0.48 pF)} 1000 -450 0 0 0.2 0.2 {}
+T {C3A to C3D, bit 2 (four units, 0.58 pF)} 1000 -450 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -250 0 0 {name=MN0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l21 lab=t0}
@@ -108,7 +109,7 @@ C {devices/lab_pin.sym} 1020 -100 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l44 lab=sw2}
 C {sg13g2_pr/annotate_fet_params.sym} 1060 -160 0 0 {name=annotp2 ref=MP2}
 T {MN2, MP2 bit 2 switch, same as bit 0
-With 0.48 pF its R*C is under 1 ns, far above crossover.
+With 0.58 pF its R*C is under 1 ns, far above crossover.
 vo = 1.4 to 2.4 V, no DC current} 1060 -50 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 0 {name=MI0N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -180,14 +181,24 @@ and the node has a DC path. A floating plate stopped the operating
 point at ss, 3.0 V, -40 C with code 0. Minimum size: each adds
 about 1 fF on c1. c1 = 2.0 to 2.4 V, no DC current} 1360 100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1500 -500 0 0 {name=CRST model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -530 0 0 {name=l69 lab=c1}
-C {devices/lab_pin.sym} 1500 -470 0 0 {name=l70 lab=rz}
-T {CRST reset capacitor, 57.7u x 57.7u = 5.0 pF
+C {sg13g2_pr/cap_cmim.sym} 1500 -500 0 0 {name=CRA model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -530 0 0 {name=l100 lab=c1}
+C {devices/lab_pin.sym} 1500 -470 0 0 {name=l101 lab=rz}
+C {sg13g2_pr/cap_cmim.sym} 1580 -500 0 0 {name=CRB model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -530 0 0 {name=l102 lab=c1}
+C {devices/lab_pin.sym} 1580 -470 0 0 {name=l103 lab=rz}
+C {sg13g2_pr/cap_cmim.sym} 1660 -500 0 0 {name=CRC model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -530 0 0 {name=l104 lab=c1}
+C {devices/lab_pin.sym} 1660 -470 0 0 {name=l105 lab=rz}
+C {sg13g2_pr/cap_cmim.sym} 1740 -500 0 0 {name=CRD model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -530 0 0 {name=l106 lab=c1}
+C {devices/lab_pin.sym} 1740 -470 0 0 {name=l107 lab=rz}
+T {CRA to CRD reset capacitor, four 28.85u x 28.85u units = 5.0 pF
 In unity gain the RHP zero gmo/Cc sits only gmo/gmd above
 crossover, so a capacitor alone cannot reach 45 deg with
 10 pF on vo. 5 pF with RZ gives 65 deg at 10 pF.
-c1 = 2.40 V, rz = vo = 1.4 V in reset, floats in amplify} 1540 -520 0 0 0.2 0.2 {}
+Four units, since a cap_cmim is at most 30 um on a side.
+c1 = 2.40 V, rz = vo = 1.4 V in reset, floats in amplify} 1840 -520 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1500 -350 0 0 {name=RZ w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -380 0 0 {name=l71 lab=rz}
@@ -219,3 +230,26 @@ T {MNR, MPR reset branch switch, closed while rst is high
 On the vo side: Crst keeps its c1 plate at 2.40 V, so the branch
 rejoins without a charge step on c1. Its resistance adds to RZ.
 vo = 1.4 V in reset, up to 2.4 V when open, no DC current} 1560 0 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1800 -200 0 0 {name=CPR model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -230 0 0 {name=l120 lab=rz}
+C {devices/lab_pin.sym} 1800 -170 0 0 {name=l121 lab=vss}
+T {Crst bottom plates to substrate, estimate
+Metal5 of four 28.85 um units. In amplify it sits in
+series with Crst, so it loads c1 almost in full.} 1830 -210 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 400 -380 0 0 {name=CP0 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 400 -410 0 0 {name=l122 lab=sw0}
+C {devices/lab_pin.sym} 400 -350 0 0 {name=l123 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -380 0 0 {name=CP1 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 700 -410 0 0 {name=l124 lab=sw1}
+C {devices/lab_pin.sym} 700 -350 0 0 {name=l125 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -380 0 0 {name=CP2 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -410 0 0 {name=l126 lab=sw2}
+C {devices/lab_pin.sym} 1000 -350 0 0 {name=l127 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 -380 0 0 {name=CPC0 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 100 -410 0 0 {name=l128 lab=vo}
+C {devices/lab_pin.sym} 100 -350 0 0 {name=l129 lab=vss}
+T {Unit bottom plates to substrate, estimate
+About 2 fF a unit. An open unit is parked on c1,
+so its plate load lands on c1.} 1100 -400 0 0 0.2 0.2 {}
