@@ -41,9 +41,6 @@ Where the operating point failed, ngspice took one from a transient in which the
 ## Operating point with the phase generator
 loopgain at ss_cold and bufferloop at ff_cold failed to find an operating point with the transistor phase generator, though each cell converges alone. The loop benches set initial guesses at vref for the analog nodes and at the phase levels for the control nets, which converges at every corner.
 
-## A negative capacitor stalled the trim
-The trim first made −5 % of Cc with a negative bench capacitor, which stopped the transient with "timestep too small". It now uses the next lower code plus a bench capacitor, and judges code 0 on its +5 % step alone.
-
 ## The code speed-up missed with the first OTA
 The first OTA gave a speed-up ratio of 0.431. The trim gave the 1 pF sensor code 3, since codes 4 to 7 moved their settling by 7 to 12 % for ±5 % of Cc, and the 8 pF sensor with code 3 took 0.727 us. At 1 pF the summing node jumps by 0.26 V, beyond the 0.15 V linear range of a pair at a gm/Id of 13, so the OTA slewed at IT/Cc and settling grew faster than Cc. The fixed part of the bank (0.36 pF) also put the 8 pF sensor at Q = 0.52, where settling is slow and sensitive. The tail now carries 20 uA and the pair runs at a gm/Id of 7 (12 um / 4 um), which keeps gmd at 68 uS and doubles the linear range. The fixed part is 0.24 pF. The ratio is 0.338.
 
@@ -55,3 +52,12 @@ At sf, 3.6 V, −40 °C and at ss with best-case passives, 3.0 V, −40 °C, the
 
 ## Operating point of the core benches at ss_cold
 In the clean-clone `.ci/run` of 2026-12-25, dc_gain read −139 dB at ss_cold. Gmin stepping failed with a singular matrix at the bank's reset-branch node, which floats with rst low, as in the loop benches, and ngspice fell back to a transient operating point in which both servo inductors are open. The dc_gain and offset benches now set `rshunt` to 1 TΩ, and `signoff sim` of dc_gain gave 90.3 dB at ss_cold and 94.2 dB at tt. The dc_gain bench now checks that each servo holds its input within 10 mV of inp before the AC run and exits with an error otherwise; without `rshunt` it stops there at ss_cold.
+
+## A negative capacitor stalled the trim
+The trim first made −5 % of Cc with a negative bench capacitor, which stopped the transient with "timestep too small". It then used the next lower code plus a bench capacitor, which left code 0 without a −5 % step. The −5 % step is now a positive capacitor from each of c1 and vo to a grounded behavioural source at twice its own node less the other node, which the transient takes without trouble and which applies to code 0 as well.
+
+## The first −5 % step changed nothing
+The first form of that step drove each capacitor from a voltage-controlled source floating on its own node, so the capacitor's current returned through the source into the same node and the trim table showed identical settling for −5 % and nominal. The pytest case that measures 1 pF with the step across it read 1000 fF in place of 950 fF. The sources are grounded now, and the case reads 950 fF.
+
+## The 8 pF sensor had no qualifying code
+With the plate estimates on c1 and the trim window narrowed to Q 0.515 to 0.686 with the ±5 % settling test on both sides, the trim of 2026-12-25 on the schematic found no code for the 8 pF sensor: code 0 (0.247 pF at the core's ports) gave Q 0.704, and code 1 (0.367 pF) gave Q 0.554 with settling that moved by 9.7 %. A sweep of Cc with a bench capacitor at each sensor showed one band of steady settling per sensor, from the window's upper edge down to where the first overshoot leaves the ±1 mV band: about 0.26 to 0.32 pF at 8 pF, 0.42 to 0.50 pF at 4 pF and 0.82 to 0.91 pF at 1 pF. A unit of 0.145 pF (9.76 um) in place of 0.12 pF puts code 0, 1 and 4 inside those bands with about 5 % to spare, and keeps the nine-unit array. The trim then chose the same codes (4, 1 and 0) with Q 0.653, 0.666 and 0.631 and settling moves of 2.6, 3.5 and 2.9 %.
