@@ -11,7 +11,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 
-.PHONY: netlist schematics codes plots crossings demo test pytest signoff clean
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: netlist layout rules picture schematics codes plots crossings demo test pytest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -22,39 +25,56 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* names a missing symbol"; exit 1; }
 
+# Draw the hard core, then add the resistor block layer that Magic leaves off
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q 'core: wrote' build/layout.log || { tail -20 build/layout.log; echo "Magic did not write the core"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Measure the substrate-tie distance and the wide-line spacing on the core
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/core.gds
+
+# Draw the layout picture for the datasheet
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/plots/core_layout.png
+
 # Type out the phase generator's delay chain sheet
 schematics:
 	python3 xschem/gen/gen_clkgen.py
 
 # Rerun the trim bench at tt and take its picks as the code table
 TRIM_DIR := build/signoff/tusqo.sim.trim/spec/trim/tt
-codes: netlist
+codes: netlist layout
 	signoff sim signoff/tusqo.toml trim --corner tt -j 1
 	cp $(TRIM_DIR)/codes.inc benches/codes.inc
 	cp $(TRIM_DIR)/table.csv build/trim_table.csv
 
 # Run every bench once at the crossings of the corner ranges
 CROSSINGS := ff_low_hot,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_best_passives,ff_worst_passives
-crossings: netlist
+crossings: netlist layout
 	signoff sim signoff/crossings/crossings.toml clktiming dc_gain offset bufferloop loopgain resetloop conversion conversion_nul \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings -j $(JOBS) 2>&1 | tee build/crossings.log
 
-plots: netlist
+plots: netlist layout
 	python3 -m tusqo.plots --out doc/plots
 
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/tusqo.toml conversion --corner tt
 
 pytest:
 	@if ls tests/test_*.py >/dev/null 2>&1; then python3 -m pytest -q tests; else echo "no Python tests"; fi
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: netlist pytest signoff
+test: netlist layout rules pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

@@ -1,5 +1,6 @@
 Tusqo core open-loop DC gain
 .include $ROOT/spice/core.spice
+.include $ROOT/build/netlist/bias.spice
 
 * supply and reference
 vsupply vdd 0 {vdd}

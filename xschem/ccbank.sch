@@ -209,11 +209,6 @@ the margin that the third pole on c1 takes, which moves
 the zero into the left half-plane below p2.
 Reset current only, no DC} 1540 -370 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 1800 -350 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -380 0 0 {name=l73 lab=rz}
-C {devices/lab_pin.sym} 1800 -320 0 0 {name=l74 lab=vss}
-T {rz wire between CRST and RZ} 1830 -360 0 0 0.2 0.2 {}
-
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l75 lab=rst}
 C {devices/lab_pin.sym} 1520 -230 0 1 {name=l76 lab=rsw}
@@ -230,26 +225,3 @@ T {MNR, MPR reset branch switch, closed while rst is high
 On the vo side: Crst keeps its c1 plate at 2.40 V, so the branch
 rejoins without a charge step on c1. Its resistance adds to RZ.
 vo = 1.4 V in reset, up to 2.4 V when open, no DC current} 1560 0 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1800 -200 0 0 {name=CPR model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -230 0 0 {name=l120 lab=rz}
-C {devices/lab_pin.sym} 1800 -170 0 0 {name=l121 lab=vss}
-T {Crst bottom plates to substrate, estimate
-Metal5 of four 28.85 um units. In amplify it sits in
-series with Crst, so it loads c1 almost in full.} 1830 -210 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 400 -380 0 0 {name=CP0 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -410 0 0 {name=l122 lab=sw0}
-C {devices/lab_pin.sym} 400 -350 0 0 {name=l123 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -380 0 0 {name=CP1 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 700 -410 0 0 {name=l124 lab=sw1}
-C {devices/lab_pin.sym} 700 -350 0 0 {name=l125 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -380 0 0 {name=CP2 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -410 0 0 {name=l126 lab=sw2}
-C {devices/lab_pin.sym} 1000 -350 0 0 {name=l127 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 -380 0 0 {name=CPC0 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 100 -410 0 0 {name=l128 lab=vo}
-C {devices/lab_pin.sym} 100 -350 0 0 {name=l129 lab=vss}
-T {Unit bottom plates to substrate, estimate
-About 2 fF a unit. An open unit is parked on c1,
-so its plate load lands on c1.} 1100 -400 0 0 0.2 0.2 {}

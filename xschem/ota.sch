@@ -100,13 +100,3 @@ C {devices/lab_pin.sym} 780 110 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/annotate_fet_params.sym} 820 20 0 0 {name=annot8 ref=M6}
 T {M6 sink, six vbn units (12u/2u), 30 uA nominal
 sink = 0.40 V} 820 130 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1200 -380 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -410 0 0 {name=l33 lab=c1}
-C {devices/lab_pin.sym} 1200 -350 0 0 {name=l34 lab=vss}
-T {c1 wire to the bank} 1230 -390 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1200 -150 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -180 0 0 {name=l35 lab=vo}
-C {devices/lab_pin.sym} 1200 -120 0 0 {name=l36 lab=vss}
-T {vo wire to the bank} 1230 -160 0 0 0.2 0.2 {}
