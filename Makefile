@@ -60,7 +60,7 @@ crossings: netlist layout
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings -j $(JOBS) 2>&1 | tee build/crossings.log
 
 plots: netlist layout
-	python3 -m tusqo.plots --out doc/plots
+	signoff sim signoff/plots/plots.toml plots --corner tt -j 1
 
 demo: netlist layout
 	signoff sim signoff/tusqo.toml conversion --corner tt

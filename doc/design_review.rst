@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults that were found in the plan before any circuit was built, and a second set of cases found in the plan later. Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` on the schematics unless a row says otherwise.
+The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit 47e90f3), with the extracted core inside the readout, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The table holds the faults that were found in the plan before any circuit was bu
      - Reset phase with an 8 pF sensor. The OTA is a unity-gain follower with about 10 pF on vo, and at a feedback factor of 1 the right-half-plane zero sits only gmo/gmd above the crossover whatever Cc is, so a plain reset capacitor cannot reach 45°.
      - Misses the reset phase margin at 4 and 8 pF.
      - A reset branch of 5 pF cap_cmim in series with a 7.9 kΩ rppd nulling resistor joins the bank while ``rst`` is high, which moves the zero into the left half-plane.
-     - resetloop at 1, 4 and 8 pF, every corner: at least 59.6° (ff_hot, 8 pF). The conversion's held step carries any reset residue: 0.999 V at tt.
+     - resetloop at 1, 4 and 8 pF, every corner: at least 58.9° (ff_hot, 8 pF). The conversion's held step carries any reset residue: 0.999 V at tt.
    * - 2
      - Code speed-up at 8 pF. With a fast OTA and 0.1 us of delay that no code shortens, the ratio of own-code to 1 pF-code settling comes out at 0.43 to 0.50.
      - Misses the code speed-up row.
-     - Falling clock to excitation within 40 ns, p2 = gmo/CL of about 8·10⁷ rad/s, a trim that prefers codes whose settling is insensitive to Cc. The first cut still gave 0.431, and a second pass widened the input pair's linear range and cut the fixed part of the bank to 0.24 pF.
-     - speedup at tt: 0.338. clktiming: falling clock to excitation 15.6 ns at tt.
+     - Falling clock to excitation within 40 ns, p2 = gmo/CL of about 8·10⁷ rad/s, a trim that prefers codes whose settling is insensitive to Cc. The first cut still gave 0.431, and a second pass widened the input pair's linear range and cut the fixed part of the bank to 0.24 pF. The bank later grew to 0.29 pF with 0.145 pF units (row 11).
+     - speedup at tt: 0.330. clktiming: falling clock to excitation 15.6 ns at tt.
    * - 3
      - Each track starts with the 1 pF hold capacitor up to 1 V away from vo. A buffer on 25 uA with the large Miller capacitor that a unity-gain buffer needs slews at 2 to 6 V/us, which lands in the settling time.
      - Degrades settling and feeds case 2.
      - The buffer runs at about 65 uA with a 0.6 pF Miller capacitor and a 15 kΩ rppd nulling resistor. The conversion bench measures at ``out`` with the hold capacitor starting once a full step away and once at the previous result, and takes the worse.
-     - bufferloop, every corner: at least 67.1°. conversion: settling at most 0.289 us (ss_hot, 8 pF).
+     - bufferloop, every corner: at least 67.1°. conversion: settling at most 0.351 us (ss_hot, 8 pF).
    * - 4
      - The bench's settling contains the clock-to-excitation delay, slewing, the buffer and the hold start, and jumps where a ring crosses the band edge. A bare two-pole model is 21 to 42 % low.
      - Misses the model agreement row.
      - The model is to predict the bench's own quantity. The trim prefers codes whose settling moves by less than 5 % for ±5 % of Cc.
-     - The model is not built yet, and the row is on the pending list. The trim's table shows the chosen codes moving by 3.0 to 4.2 %.
+     - The model is not built yet, and the row is on the pending list. The trim bench shows the chosen codes moving by 2.8 to 4.8 %.
    * - 5
      - The loop benches must break the loop at vo and at the buffer's inverting input, which ``tusqo`` does not expose, and the core alone lacks the network and the sensor load.
      - Three binding rows cannot be measured.
@@ -46,14 +46,54 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The noise bench has no DC point on sens with reset open, and a bare kT/C for the reset ignores the gain of (Ctot − Cf)/Cf from sens to the output.
      - The stretch noise row is misread.
      - A 1 GH inductor across Cf gives sens its DC point, and the reset-sampled noise comes from a reset-phase .noise at sens times (Ctot − Cf)/Cf. The three terms are printed apart.
-     - noise at 8 pF, every corner: at most 1.31 mV (ff_hot), an estimate.
+     - noise at 8 pF, every corner: at most 1.22 mV (ff_hot), an estimate.
    * - 8
      - Settling and phase margin respond to the layout's capacitance, but only the DC gain was planned to run on the extracted core. About 60 fF between c1 and vo moves the 8 pF code's Cc by a quarter, so the extracted core could ship out of limits while every schematic row passes.
      - Binding rows unjudged after extraction.
      - ``signoff/core.toml`` is to run the conversion and the loop gain with the extracted core inside ``tusqo`` and ``readout`` for 1, 4 and 8 pF at every corner, besides the DC gain, and the tt codes are to be confirmed on the extracted core.
-     - Not built yet, since the core is not drawn. It stands on the pending list.
+     - Built. Every bench of ``signoff/tusqo.toml`` simulates the extracted core: settling at most 0.351 us (ss_hot, 8 pF), phase margin 67.3 to 71.0°, DC gain at least 86.5 dB, and the trim bench at tt keeps codes 4, 1 and 0 on the extracted core.
    * - 9
      - Every bench ties ``nul`` low, so a swapped Cref phase or a missing ``nul`` gate changes no figure. With ``nul`` high at 4 pF the step would then be 1.67 V in place of 1.0 V and drive vo out of range.
      - The reference subtraction is never simulated.
      - The conversion bench takes ``nul`` as a parameter and sets vexl for a 1 V step with ``nul`` high. Two project rows hold that step to the tt and corner windows of the main conversion rows.
      - conversion_nul at 4 pF: 0.999 V at tt, 0.878 to 1.147 V over the corners.
+   * - 10
+     - The drawn core loads c1 with plates that the schematic leaves out: the bottom plate of Crst in series with Crst while the reset switch is open, and the bottom plates of the open units parked on c1. About 37 fF more on c1 takes the 4 pF code to Q 0.735 and the 1 pF code to 0.71, outside the window, while the phase margin row still passes.
+     - The bank's Q claim fails on the first extracted run, and the trim moves codes.
+     - The bank schematic carried the plate loads as estimates before the drawing, and the trim ran again on it. A loop-gain Q row holds 0.5 to 0.707 for each sensor on its code at every corner. The drawn core then replaced the estimates with its extraction.
+     - loopgain, pole Q row on the extracted core: 0.604 to 0.673 over the five corners. Trim bench at tt on the extracted core: codes 4, 1 and 0 kept.
+   * - 11
+     - A trim target of Q = 0.55 sits on a ring edge, where the 0.1 % settling jumps by about 20 % for a small change of Q. Code 0 was checked at +5 % of Cc alone.
+     - Codes sit on edges, and the model cannot agree near them.
+     - No Q target inside the window. A code qualifies with Q in 0.515 to 0.686 and settling that moves by less than 5 % for +5 % and for −5 % of Cc, code 0 included, and the fastest qualifying code is picked. With the plate estimates the 8 pF sensor had no qualifying code, so the bank unit grew from 0.12 to 0.145 pF.
+     - Trim bench at tt on the extracted core: moves of 4.8, 3.7 and 2.8 % on codes 4, 1 and 0. pytest covers the rule on both sides of each window edge and of the 5 % test.
+   * - 12
+     - The bench's Q comes from the phase margin through the two-pole relation, while the closed-loop dominant pair of a loop with a right-half-plane zero has a lower Q. A model that picks by the pair's Q accepts codes that the Q row fails.
+     - Wrong codes for sensors between the table values.
+     - The model is to pick by the same phase-margin Q as the trim and print both, and a row is to hold its codes for 1, 4 and 8 pF at tt to the code table.
+     - The model is not built yet, and it stands on the pending list.
+   * - 13
+     - Once the core is listed with its layout, the netlist has no ``ccbank`` subcircuit, so a deck that measures Cc on the bank alone fails at every corner, and a schematic bank would miss the extracted coupling of c1 to vo.
+     - Trim and model stop on the extracted core.
+     - Cc at each code is measured at the core's ports as the imaginary current into a held vo per volt on c1. The trim search runs as a command bench through the sign-off netlist.
+     - Trim bench at tt on the extracted core: Cc of 0.323 to 1.328 pF, rising with every code.
+   * - 14
+     - A bank unit missing from one bit moves the 4 pF sensor to Q 0.87 and 57.5°, which the 55 to 80° row passes. The model measures the faulty bank and predicts the same settling.
+     - A planted fault on a model figure catches nothing.
+     - That fault is to point at the model's row against the code table, whose choice at tt it changes.
+     - The model and this fault are not built yet, and they stand on the pending list.
+   * - 15
+     - The bank's Metal5 plates are wider than 10 um, so two plates that face each other over more than 10 um need 0.6 um, not 0.24 um.
+     - DRC errors in the bank array.
+     - The unit pitch keeps 0.6 um between plates. The project's own rule script measures the wide-line spacing, and its cases include a 10.1 um plate at 0.59 and 0.61 um.
+     - Kit DRC of the core in ``signoff/core.toml``: no error. ``make rules``: no violation, tightest space 0.600 um on Metal5.
+   * - 16
+     - The datasheet gave a sensor between the table values the code of the nearest table sensor. 2.6 pF on the 4 pF code leaves Q outside the window although every locked row holds.
+     - The bank's Q claim fails between the table values.
+     - A sensor between the table values takes its code from the model, confirmed on transistors. Until the model exists, the datasheet gives codes only for the characterised sensors.
+     - loopgain at tt, 2.6 pF on the 4 pF code: Q 0.773 (62.2°), outside the window, as the case says. The datasheet's trim procedure now states codes only for 1, 4 and 8 pF.
+   * - 17
+     - The trim search wrote its own header with the schematic netlists, so once the core is drawn it still searches on the schematic, and a code that extraction moves goes unnoticed.
+     - Stale codes on the extracted core.
+     - The trim search is a command bench of ``signoff/tusqo.toml`` through the sign-off header and netlist at tt, with a row that holds the code table to its picks.
+     - trim_codes row at tt: 0 sensors changed.

@@ -9,16 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
-from tusqo.trim import CELLS, TrimError, header
+from tusqo.trim import SUBCKT_CORE, TrimError, includes
 
 SENSORS = ("1p", "4p", "8p")
 
 
-def plot_deck(bench_text, root, head, csens, saves):
-    """Bench text with the typical header, one sensor and a wrdata of the saved vectors."""
+def plot_deck(bench_text, root, head_lines, csens, saves):
+    """Bench text with the run's header and cells, one sensor and a wrdata of the saved vectors."""
     lines = bench_text.splitlines()
-    out = [lines[0], head.rstrip("\n")]
+    out = [lines[0]] + head_lines
     for line in lines[1:]:
+        if line.strip() == ".include $ROOT/spice/core.spice":
+            continue
         if re.match(r"^\.param csens=", line.strip()):
             line = f".param csens={csens}"
         if line.strip().lower() == ".endc":
@@ -32,7 +34,7 @@ def run(deck, folder, saves):
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     (folder / ".spiceinit").write_text(spiceinit.read_text())
     (folder / "plot.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2", ROOT=str(Path.cwd()))
     result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=900)
     (folder / "plot.log").write_text(result.stdout + result.stderr)
@@ -54,8 +56,16 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # Take the corner's models and the cells from the signoff run
     root = Path.cwd()
-    head = header(root, os.environ["PDK_ROOT"], CELLS)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            print(f"{name} is not set; run the plots through signoff (make plots)", file=sys.stderr)
+            return 1
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    work = Path(os.environ["SIGNOFF_DIR"])
+    head = includes(os.environ["SIGNOFF_HEADER"], netlist, bool(SUBCKT_CORE.search(netlist.read_text())), root)
+    view = "extracted core" if SUBCKT_CORE.search(netlist.read_text()) else "schematic"
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -65,7 +75,7 @@ def main(argv=None):
     for csens in SENSORS:
         print(f"conversion at tt, {csens} sensor", flush=True)
         table = run(plot_deck(conversion, root, head, csens, ["v(out)"]),
-                    root / "build" / "plots" / f"conversion_{csens}", ["v(out)"])
+                    work / f"conversion_{csens}", ["v(out)"])
         time_us, out_v = table[:, 0] * 1e6, table[:, 1]
         whole.plot(time_us, out_v, label=f"{csens}F sensor")
         final = np.interp(14.98, time_us, out_v)
@@ -73,7 +83,7 @@ def main(argv=None):
         zoom.plot((time_us[window] - 12.5) * 1e3, (out_v[window] - final) * 1e3, label=f"{csens}F sensor")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("out (V)")
-    whole.set_title("Conversions at tt, 3.3 V, 27 C (schematic)")
+    whole.set_title(f"Conversions at tt, 3.3 V, 27 C ({view})")
     whole.legend()
     zoom.axhspan(-1, 1, color="grey", alpha=0.2)
     zoom.set_ylim(-10, 10)
@@ -90,11 +100,11 @@ def main(argv=None):
     for csens in SENSORS:
         print(f"loop gain at tt, {csens} sensor", flush=True)
         table = run(plot_deck(loopgain, root, head, csens, ["loop_mag", "loop_phase"]),
-                    root / "build" / "plots" / f"loopgain_{csens}", ["loop_mag", "loop_phase"])
+                    work / f"loopgain_{csens}", ["loop_mag", "loop_phase"])
         magnitude.semilogx(table[:, 0], 20 * np.log10(table[:, 1]), label=f"{csens}F sensor")
         phase.semilogx(table[:, 0], table[:, 3])
     magnitude.set_ylabel("loop gain (dB)")
-    magnitude.set_title("Amplify-phase loop gain at tt (schematic)")
+    magnitude.set_title(f"Amplify-phase loop gain at tt ({view})")
     magnitude.legend()
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
@@ -103,6 +113,7 @@ def main(argv=None):
     figure.tight_layout()
     figure.savefig(out / "loopgain_tt.png", dpi=90)
     print(f"wrote {out / 'conversion_tt.png'} and {out / 'loopgain_tt.png'}")
+    print("plots_written = 2")
     return 0
 
 

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Compensation bank, Cc = C0 + code * Cu} -580 -760 0 0 0.5 0.5 {}
+T {Drawn with the OTA in layout/core.tcl. Plate and wire loads come from its extraction.} -580 -630 0 0 0.25 0.25 {}
 T {Unit cap_cmim 9.76u x 9.76u = 0.145 pF. C0 = 2 units = 0.29 pF, code 0 to 7 adds 0 to 1.01 pF, top 1.30 pF.
 Every plate on c1 is a top plate and every switch sits on the vo side. c1 is the high-impedance node and stays
 at 2.0 to 2.4 V, so the junctions of closed switches load the low-impedance vo instead, and the reset capacitor

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Two-stage Miller OTA} -580 -620 0 0 0.5 0.5 {}
+T {Drawn with the bank in layout/core.tcl. The wire loads come from its extraction.} -580 -530 0 0 0.25 0.25 {}
 T {inn is the inverting input: vo rises when inn falls.
 Typical point (tt, 3.3 V, 27 C, inp = 1.4 V, vo = 1.4 V): 20 uA in the pair, 29 uA in the second stage.} -580 -570 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -540 -480 0 0 {name=p1 lab=inp}

@@ -20,62 +20,69 @@ Each 200 kHz clock period is one conversion. While `clk` is high the OTA is rese
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tusqo.toml` in the clean-clone `.ci/run` of 2026-12-25 (commit a9e2c82), on the schematics (with junction areas and estimated wire loads), at the five corners of the specification, with each sensor on the code that the trim search chose at tt. Nothing is drawn yet, so no figure is from an extracted layout.
+The OTA and the bank are drawn as one hard core (`layout/core.tcl`). Every bench simulates the core's extracted layout (capacitance only) inside the readout, with the other blocks on their schematics (junction areas and estimated wire loads). Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit 47e90f3), at the five corners of the specification, with each sensor on the code that the trim bench picks at tt. The DC gain row of the core alone and the layout rows come from `signoff run signoff/core.toml`, the rest from `signoff run signoff/tusqo.toml`.
 
-| row | limit | worst figure | where |
-|---|---|---|---|
-| settling to ±1 mV, 1, 4 and 8 pF | at most 1.5 us | 0.289 us | ss_hot, 8 pF |
-| settling (stretch) | at most 1.0 us | 0.289 us | ss_hot, 8 pF |
-| amplify-phase phase margin | 55 to 80° | 65.7 to 69.9° | every corner |
-| DC gain of the core | at least 68 dB | 86.5 dB | ss_hot |
-| code speed-up at 8 pF | at most 0.4 | 0.338 | tt |
-| input offset sigma, 50 samples | at most 4 mV | 1.74 mV | tt |
-| power | at most 0.6 mW | 0.421 mW | tt |
-| output noise at 8 pF (estimate from .noise, stretch) | at most 2 mV | 1.31 mV | ff_hot |
-| held step, tt | 0.97 to 1.03 V | 0.999 V | tt |
-| held step, every corner | 0.85 to 1.15 V | 0.909 to 1.110 V | ss and ff |
-| reset-phase phase margin | at least 45° | 59.6° | ff_hot, 8 pF |
-| buffer phase margin | at least 55° | 67.1° | ff_hot |
-| phase generator gap | at least 10 ns | 10.7 ns | ff_cold |
-| falling clock to excitation | at most 40 ns | 15.6 ns | tt |
-| held step with `nul` high, 4 pF, tt | 0.97 to 1.03 V | 0.999 V | tt |
-| held step with `nul` high, 4 pF, every corner | 0.85 to 1.15 V | 0.878 to 1.147 V | ss and ff |
-| model against transistors | at most 15 % | not built | |
+| row | limit | worst figure | where | core |
+|---|---|---|---|---|
+| settling to ±1 mV, 1, 4 and 8 pF | at most 1.5 us | 0.351 us | ss_hot, 8 pF | extracted |
+| settling (stretch) | at most 1.0 us | 0.351 us | ss_hot, 8 pF | extracted |
+| amplify-phase phase margin | 55 to 80° | 67.3 to 71.0° | every corner | extracted |
+| pole Q, each sensor on its code | 0.5 to 0.707 | 0.604 to 0.673 | every corner | extracted |
+| DC gain of the core alone | at least 68 dB | 86.5 dB | ss_hot | extracted |
+| DC gain of the core in the readout's deck | at least 68 dB | 86.5 dB | ss_hot | extracted |
+| code speed-up at 8 pF | at most 0.4 | 0.330 | tt | extracted |
+| input offset sigma, 50 samples | at most 4 mV | 1.95 mV | tt | extracted |
+| power | at most 0.6 mW | 0.421 mW | tt | extracted |
+| output noise at 8 pF (estimate from .noise, stretch) | at most 2 mV | 1.22 mV | ff_hot | extracted |
+| held step, tt | 0.97 to 1.03 V | 0.999 V | tt | extracted |
+| held step, every corner | 0.85 to 1.15 V | 0.909 to 1.110 V | ss and ff | extracted |
+| reset-phase phase margin | at least 45° | 58.9° | ff_hot, 8 pF | extracted |
+| buffer phase margin | at least 55° | 67.1° | ff_hot | extracted |
+| phase generator gap | at least 10 ns | 10.7 ns | ff_cold | schematic only |
+| falling clock to excitation | at most 40 ns | 15.6 ns | tt | schematic only |
+| held step with `nul` high, 4 pF, tt | 0.97 to 1.03 V | 0.999 V | tt | extracted |
+| held step with `nul` high, 4 pF, every corner | 0.85 to 1.15 V | 0.878 to 1.147 V | ss and ff | extracted |
+| third conversion after a supply ramp against the steady value | at most 1 mV | 0.008 mV | ss_hot | extracted |
+| trim picks against the code table | 0 changed | 0 | tt | extracted |
+| kit DRC of the core | no error | none | | layout |
+| LVS of the core | match | 39 devices and 13 ports match | | layout |
+| own check of LU.b and wide-line spacing | no violation | none, tightest space 0.600 um on Metal5 | | layout |
+| model against transistors | at most 15 % | not built | | |
 
-The held step moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The power-up bench also holds the third conversion after a 10 us supply ramp within 1 mV of the steady value at every corner (0.002 mV at worst, ff_cold). The same benches were run once at the crossings of the corner ranges, where every row held (`doc/crossings.md`).
+The held step moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The offset is from fixed-seed mismatch on the extracted core's devices. The same benches were run once at the crossings of the corner ranges, with the extracted core, where every row held (`doc/crossings.md`).
 
-The code table, the pins and the trim procedure are in the datasheet (`doc/datasheet.md`). The plots in `doc/plots/` were made by `make plots` at tt. The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
+The code table, the pins and the trim procedure are in the datasheet (`doc/datasheet.md`). The conversion and loop-gain plots in `doc/plots/` were made by `make plots` at tt, and the layout picture by `make picture`. The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
 ## Getting started
 
-You need ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`.
+You need ngspice, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (the layout scripts use the `klayout` module of `$PYTHON_EXE`, or of `python3` where that is not set), and `signoff`.
 
 ```
 make demo    # the conversion at tt for 1, 4 and 8 pF: settling, step and power
-make test    # what CI runs: netlists, pytest, signoff run on every configuration, the pending list
+make test    # what CI runs: netlists, layout, rule check, pytest, signoff run on both configurations, the pending list
 ```
 
-`make codes` reruns the trim search at tt and rewrites `benches/codes.inc`, which every bench reads. Its run of 2026-12-25 took 153 s with 8 workers and chose the same codes. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` redraws the plots, and `make schematics` types out the generated sheets of `bias`, `clkgen` and `th` from their scripts in `xschem/gen/`.
+`make layout` runs `layout/core.tcl` in Magic and writes `build/layout/core.gds`, and `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on it. `make codes` runs the trim bench at tt on the extracted core and copies its picks to `benches/codes.inc`, which every bench reads. The trim bench took about 70 s with 8 workers. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`.
 
-pytest checks the trim search and the measurements inside the bench decks, each on synthetic signals with known answers. That covers the conversion, loop-probe, DC-gain, offset, noise, power-up, phase-generator and speed-up decks; each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured.
+pytest checks the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. That covers the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator and speed-up decks; each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner and holds each figure to the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Two planted faults in `tests/faults/` (a swapped Cref phase and a reset switch that bypasses the nulling resistor) are applied to a copy of the project in every run, and each must make its row fail.
+The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with the extracted core and holds each figure to the locked limits of the specification. `signoff run signoff/core.toml` checks the drawn core alone: the kit's DRC, LVS against the schematics of `ota` and `ccbank`, and the DC gain of its extraction at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Three planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase, a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), and an input-pair finger wired with the other side in the layout, which LVS must catch.
 
-The clean-clone `.ci/run` of 2026-12-25 (commit a9e2c82) took 149 s on 8 cores, `make test` included.
+The clean-clone `.ci/run` of 2026-12-25 (commit 47e90f3) took 238 s on 8 cores, `make test` included.
 
 ## Blocks
 
 | cell | kind | ports |
 |---|---|---|
-| ota | xschem | inp inn c1 vo vbn vbc vdd vss |
-| ccbank | xschem | c1 vo t0 t1 t2 rst rstb vdd vss |
-| bias | xschem (generated) | ibias vbn vbc vdd vss |
+| ota | xschem, drawn in the core | inp inn c1 vo vbn vbc vdd vss |
+| ccbank | xschem, drawn in the core | c1 vo t0 t1 t2 rst rstb vdd vss |
+| bias | xschem | ibias vbn vbc vdd vss |
 | scnet | xschem | sens vo exc vexh vexl rst rstb exc_p exc_pb ref_p ref_pb vdd vss |
-| th | xschem (generated) | vo out fb trk trkb vbn vbc vdd vss |
+| th | xschem | vo out fb trk trkb vbn vbc vdd vss |
 | clkgen | xschem (generated) | clk nul rst rstb exc_p exc_pb ref_p ref_pb trk trkb vdd vss |
-| core | SPICE, `spice/core.spice` | inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd vss |
+| core | SPICE, `spice/core.spice`; layout, `layout/core.tcl` | inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd vss |
 | readout | SPICE, `spice/tusqo.spice` | vdd vss clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo_amp vo_net fb |
 | tusqo | SPICE, `spice/tusqo.spice` | vdd vss clk ibias vref vexh vexl t0 t1 t2 nul sens exc out |
 
@@ -85,10 +92,11 @@ The clean-clone `.ci/run` of 2026-12-25 (commit a9e2c82) took 149 s on 8 cores, 
 
 | folder | content |
 |---|---|
-| xschem/ | leaf schematics, and in gen/ the scripts that type out the generated ones |
+| xschem/ | leaf schematics, and in gen/ the script that types out the phase generator's sheet |
 | spice/ | core, readout and tusqo |
-| benches/ | ngspice decks, the code table codes.inc, and conversion_circuit.inc, the clocked bench circuit that the conversion and speed-up decks share |
+| layout/ | the core's Magic script, the resistor block step, the rule check and the layout picture script |
+| benches/ | ngspice decks, the code table codes.inc, trim_pins.inc (the code's trim pins), and conversion_circuit.inc, the clocked bench circuit that the conversion and speed-up decks share |
 | tusqo/ | trim search and plots (Python) |
-| tests/ | pytest cases |
-| signoff/ | configuration, locked limits and the pending list |
+| tests/ | pytest cases, test inputs in cases/, planted faults in faults/ |
+| signoff/ | configurations, locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, plots |

@@ -60,7 +60,7 @@ The trim first made −5 % of Cc with a negative bench capacitor, which stopped 
 The first form of that step drove each capacitor from a voltage-controlled source floating on its own node, so the capacitor's current returned through the source into the same node and the trim table showed identical settling for −5 % and nominal. The pytest case that measures 1 pF with the step across it read 1000 fF in place of 950 fF. The sources are grounded now, and the case reads 950 fF.
 
 ## The 8 pF sensor had no qualifying code
-With the plate estimates on c1 and the trim window narrowed to Q 0.515 to 0.686 with the ±5 % settling test on both sides, the trim of 2026-12-25 on the schematic found no code for the 8 pF sensor: code 0 (0.247 pF at the core's ports) gave Q 0.704, and code 1 (0.367 pF) gave Q 0.554 with settling that moved by 9.7 %. A sweep of Cc with a bench capacitor at each sensor showed one band of steady settling per sensor, from the window's upper edge down to where the first overshoot leaves the ±1 mV band: about 0.26 to 0.32 pF at 8 pF, 0.42 to 0.50 pF at 4 pF and 0.82 to 0.91 pF at 1 pF. A unit of 0.145 pF (9.76 um) in place of 0.12 pF puts code 0, 1 and 4 inside those bands with about 5 % to spare, and keeps the nine-unit array. The trim then chose the same codes (4, 1 and 0) with Q 0.653, 0.666 and 0.631 and settling moves of 2.6, 3.5 and 2.9 %.
+With the plate estimates on c1 and the trim window narrowed to Q 0.515 to 0.686 with the ±5 % settling test on both sides, the trim of 2026-12-25 on the schematic found no code for the 8 pF sensor: code 0 (0.247 pF at the core's ports) gave Q 0.704, and code 1 (0.367 pF) gave Q 0.554 with settling that moved by 9.7 %. A sweep at tt on the schematic, code 0 with a bench cap_cmim across the core for 13 values of Cc per sensor (a scratch script, not kept), showed one band of steady settling per sensor, from the window's upper edge down to where the first overshoot leaves the ±1 mV band: about 0.26 to 0.32 pF at 8 pF, 0.42 to 0.50 pF at 4 pF and 0.82 to 0.91 pF at 1 pF. A unit of 0.145 pF (9.76 um) in place of 0.12 pF puts code 0, 1 and 4 inside those bands with about 5 % to spare, and keeps the nine-unit array. The trim then chose the same codes (4, 1 and 0) with Q 0.653, 0.666 and 0.631 and settling moves of 2.6, 3.5 and 2.9 %.
 
 ## Extraction against the schematic's estimates
 `signoff extract signoff/core.toml core` on the first drawn core gave 32 fF from c1 to substrate, 36 fF on the node between Crst and Rz, 11.7 fF from vo to substrate, and 6 fF between c1 and vo. The schematics had carried 10 fF of wire on c1 and on vo, 35 fF on the Crst node, and 2 fF a unit on the bit nets, which came out at 3.3, 7.6 and 16.9 fF for bits 0, 1 and 2. The larger surprise is coupling between the bank's Metal3 and Metal4 runs: 11.7 fF from the bit 0 net to vo and 16.6 fF between the bit 1 and bit 2 nets. An open bit is parked on c1, so that coupling adds to Cc. Cc at the core's ports came out 9 % higher at code 0 (0.323 pF against 0.296 pF) and 3 to 8 % higher at the other codes. The trim on the extracted core kept codes 4, 1 and 0, with settling moves of 4.8, 3.7 and 2.8 % against 2.6, 3.5 and 2.9 % on the schematic. The 1 pF code is now near the 5 % edge, so a later revision of the bank should space the bit runs from vo and from each other.
