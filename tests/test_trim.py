@@ -270,3 +270,16 @@ def test_capacitance_deck_reads_the_bare_capacitor(tmp_path):
                             text=True, timeout=60)
     figures = trim.parse_figures(result.stdout + result.stderr, ["cc_ff"])
     assert figures["cc_ff"] == pytest.approx(1000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("farads, expected_ff", [("1p", 1000.0), ("0.5p", 500.0)])
+def test_port_deck_reads_a_known_capacitor(tmp_path, farads, expected_ff):
+    print(f"measuring {farads} between c1 and vo with the port deck's own lines")
+    deck = trim.port_cc_deck([".param vdd=3.3"], 3)
+    kept = [line for line in deck.splitlines() if not line.startswith(("xcore", "xbias", ".option"))]
+    kept.insert(kept.index(".control"), f"cknown c1 vo {farads}")
+    (tmp_path / "port.sp").write_text("\n".join(kept) + "\n")
+    result = subprocess.run(["ngspice", "-b", "port.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    figures = trim.parse_figures(result.stdout + result.stderr, ["cc_ff"])
+    assert figures["cc_ff"] == pytest.approx(expected_ff, rel=1e-3)
