@@ -357,6 +357,16 @@ proc ccbank::gate {x ygate track} {
     via via2 $x $track
 }
 
+# Wire a transmission gate between a switched net's track and vo's track
+proc ccbank::tgate {x_n x_p y switched vo gate_n gate_p} {
+    riser [expr {$x_n - 0.415}] $y $switched
+    riser [expr {$x_n + 0.415}] $y $vo
+    riser [expr {$x_p - 0.39}] $y $vo
+    riser [expr {$x_p + 0.39}] $y $switched
+    gate $x_n [expr {$y + 1.22}] $gate_n
+    gate $x_p [expr {$y + 2.22}] $gate_p
+}
+
 # Paint a Metal4 spine with a via3 at each Metal3 track it joins
 proc ccbank::spine {x ys} {
     set ys [lsort -real $ys]
@@ -593,18 +603,13 @@ proc draw_ccbank {} {
         set vo $track($n,3)
         set tb $track($n,4)
         set t $track($n,5)
+        ccbank::tgate $x_mn $x_mp $y $sw $vo $t $tb
         ccbank::riser [expr {$x_min + 0.415}] $y $tb
-        ccbank::riser [expr {$x_mn - 0.415}] $y $sw
-        ccbank::riser [expr {$x_mn + 0.415}] $y $vo
         ccbank::riser [expr {$x_mip + 0.39}] $y $tb
-        ccbank::riser [expr {$x_mp - 0.39}] $y $vo
-        ccbank::riser [expr {$x_mp + 0.39}] $y $sw
         ccbank::riser [expr {$x_mk - 0.39}] $y $sw
         ccbank::riser [expr {$x_mk + 0.39}] $y $c1
         ccbank::gate $x_min [expr {$y + 0.72}] $t
-        ccbank::gate $x_mn [expr {$y + 1.22}] $t
         ccbank::gate $x_mip [expr {$y + 1.22}] $t
-        ccbank::gate $x_mp [expr {$y + 2.22}] $tb
         ccbank::gate $x_mk [expr {$y + 0.72}] $t
 
         # Draw the band's tracks out to the pins and spines
@@ -623,12 +628,7 @@ proc draw_ccbank {} {
     set vo $track(reset,3)
     set rst $track(reset,4)
     set rstb $track(reset,5)
-    ccbank::riser [expr {$x_mn - 0.415}] $y $rsw
-    ccbank::riser [expr {$x_mn + 0.415}] $y $vo
-    ccbank::riser [expr {$x_mp - 0.39}] $y $vo
-    ccbank::riser [expr {$x_mp + 0.39}] $y $rsw
-    ccbank::gate $x_mn [expr {$y + 1.22}] $rst
-    ccbank::gate $x_mp [expr {$y + 2.22}] $rstb
+    ccbank::tgate $x_mn $x_mp $y $rsw $vo $rst $rstb
     ccbank::hline metal3 $rsw [expr {$x_mn - 0.565}] [expr {$x_rz + 0.15}]
     ccbank::hline metal3 $vo [expr {$x_mn + 0.265}] [expr {$x_vo + 0.15}]
     ccbank::hline metal3 $rst 0 [expr {$x_mn + 0.15}]
