@@ -14,7 +14,7 @@ JOBS ?= 8
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: netlist layout rules picture schematics codes plots crossings demo test pytest signoff clean
+.PHONY: netlist layout rules picture schematics codes model curves confirm plots crossings demo test pytest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -59,8 +59,23 @@ crossings: netlist layout
 	signoff sim signoff/crossings/crossings.toml clktiming dc_gain offset bufferloop loopgain resetloop conversion conversion_nul \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings -j $(JOBS) 2>&1 | tee build/crossings.log
 
+# Run the model bench at every corner, which leaves each corner's parameters for the model's command
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+MODEL_DIR := build/signoff/tusqo.sim.model/spec/model
+model: netlist layout
+	signoff sim signoff/tusqo.toml model --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/model.log
+
+# Draw the model's settling against Cx for every code and corner, and write the code ranges at tt
+curves:
+	python3 -m tusqo.curves --runs $(MODEL_DIR) --ranges benches/code_ranges.csv --out doc/plots 2>&1 | tee build/curves.log
+
+# Run sensors between the table values on their model codes, on transistors at every corner
+confirm: netlist layout
+	signoff sim signoff/confirm/confirm.toml confirm --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/confirm.log
+
 plots: netlist layout
-	signoff sim signoff/plots/plots.toml plots --corner tt -j 1
+	signoff sim signoff/plots/plots.toml plots --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS)
+	python3 -m tusqo.plots --merge build/plots --out doc/plots
 
 demo: netlist layout
 	signoff sim signoff/tusqo.toml conversion --corner tt

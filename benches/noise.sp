@@ -8,10 +8,8 @@ Tusqo output noise estimate
 .param vexh_v=2.0
 .param vexl_v={vexh_v - 1p/csens}
 
-* Ctot at sens, with 0.3 pF taken for the OTA input and wiring
-.param cf=1p
-.param ctot={csens + 0.5p + cf + 1p + 0.3p}
-vgain gain 0 {(ctot - cf)/cf}
+* sensor value and temperature for the control section
+vcsens csens_f 0 {csens}
 btemp temp_k 0 v=temper+273.15
 
 * supply and bias feed
@@ -52,6 +50,9 @@ lfb sens vo 1g
 
 xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo vo out readout
 
+* Cf and the chip's own load on sens, measured on a second readout
+.include $ROOT/benches/sens_load.inc
+
 * Give the floating hold node a DC path, since the T/H holds during reset
 .option rshunt=1e12
 
@@ -67,11 +68,32 @@ if dc_error > 1m
   quit 1
 end
 let vdd_v = v(vdd)
-let gain_reset = v(gain)
+let csens = v(csens_f)
 let hold_mv = sqrt(1.380649e-23*v(temp_k)/1p)*1e3
 set vdd_v = $&vdd_v
-set gain_reset = $&gain_reset
+set csens = $&csens
 set hold_mv = $&hold_mv
+
+* Measure Cf as the current into the held sens with vo driven
+alter @vload_net_ac[acmag]=1
+ac dec 1 1k 1meg
+let omega = 2*pi*frequency[3]
+let cf = imag(i(vload_sens_ac)[3])/omega
+set cf = $&cf
+alter @vload_net_ac[acmag]=0
+
+* Measure the chip's load on sens with vo held, Cf taken out
+alter @vload_sens_ac[acmag]=1
+ac dec 1 1k 1meg
+let omega = 2*pi*frequency[3]
+let sens_chip = -imag(i(vload_sens_ac)[3])/omega - $cf
+set sens_chip = $&sens_chip
+alter @vload_sens_ac[acmag]=0
+
+* Take the reset gain from Ctot, with the 0.5 pF sensor pad
+let ctot = $csens + 0.5p + $cf + $sens_chip
+let gain_reset = (ctot - $cf)/$cf
+set gain_reset = $&gain_reset
 
 * Integrate the amplify-phase noise at out
 noise v(out) vvref dec 20 100k 1g
@@ -96,6 +118,10 @@ let vout_mv = sqrt($amp_mv^2 + reset_mv^2 + $hold_mv^2)
 echo "noise_amp_mv = $amp_mv"
 echo "noise_reset_mv = $&reset_mv"
 echo "noise_hold_mv = $hold_mv"
+let sens_chip_pf = $sens_chip*1e12
+let cf_pf = $cf*1e12
+echo "sens_chip_pf = $&sens_chip_pf"
+echo "cf_pf = $&cf_pf"
 echo "vout_mv = $&vout_mv"
 .endc
 .end

@@ -319,12 +319,18 @@ def rc_noise_v(ohm, farad, low_hz=100e3, high_hz=1e9):
 
 
 def noise_deck(out_ohm, out_farad, sens_ohm, sens_farad, gain, vo_v=1.4, reset_follows_clock=True):
-    """RC noise at out and at sens, a known reset gain, and a reset node that copies the clock."""
+    """RC noise at out and at sens, a reset gain from a known sens load, and a reset node that copies the clock."""
     reset = "v=v(clk)" if reset_follows_clock else "v=0"
     return f"""Noise measure test
 .param vdd=3.3
 vsup vdd 0 {{vdd}}
-vgain gain 0 {gain}
+vcsens csens_f 0 {(gain - 2) * 1e-12}
+vload_sens_ac load_sens_ac 0 dc 0 ac 0
+cload_sens_ac load_sens_ac load_sens 1
+vload_net_ac load_net_ac 0 dc 0 ac 0
+cload_net_ac load_net_ac load_vo_net 1
+cload_cf load_vo_net load_sens 1p
+cload_chip load_sens 0 1.5p
 btemp temp_k 0 v=temper+273.15
 vvref vref 0 dc 1.4 ac 1
 vclk clk 0 0

@@ -1,0 +1,458 @@
+"""Tests of the port parameter runs and their reader."""
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tusqo import ports, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+ROOM_K = 300.15
+
+# Known core: unequal gm, conductances, capacitances, clip currents and series resistors
+GMD = 70e-6
+GMO = 180e-6
+G1 = 0.2e-6
+G2 = 1.3e-6
+C1 = 130e-15
+C2 = 70e-15
+CIN = 110e-15
+CC0 = 400e-15
+CU = 100e-15
+CRESET = 4.5e-12
+IUP = 21e-6
+IDOWN = 17e-6
+MIRROR_POLE = 40e6
+MIRROR_C = 1e-12
+RZ = 600.0
+RSW = 2e3
+
+# Half of inn reaches the stage through an RC pole, so gmd from inn is the doublet with its pole at
+# MIRROR_POLE; inp stays direct, which keeps the input noise of the noise test flat
+FAKE_CORE = f""".param vdd=3.3
+.subckt bias ibias vbn vbc vdd vss
+rbias ibias vss 100k
+rbn vbn vss 1meg
+rbc vbc vss 1meg
+.ends bias
+.subckt core inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd vss
+einn inn_copy vss inn vss 1
+rmirror inn_copy inn_late {1 / (2 * math.pi * MIRROR_POLE * MIRROR_C)} noisy=0
+cmirror inn_late vss {MIRROR_C}
+bstage vss c1 i=min(max({GMD}*((v(inn)+v(inn_late))/2-v(inp)+OFFSET), -{IDOWN}), {IUP})
+r1 c1 c1ref {1 / G1}
+vc1ref c1ref vss 2.0
+cpar1 c1 vss {C1}
+gout vo vss c1 c1ref {GMO}
+r2 vo voref {1 / G2} noisy=0
+vvoref voref vss 2.4
+cpar2 vo vss {C2}
+cin inn vss {CIN}
+rz c1 zero {RZ} noisy=0
+cc0 zero vo {CC0}
+bbit0 c1 unit0 i=v(c1,unit0)*(v(t0,vss) > 1.65 ? {1 / RSW} : 1e-12)
+cbit0 unit0 vo {CU}
+bbit1 c1 unit1 i=v(c1,unit1)*(v(t1,vss) > 1.65 ? {1 / RSW} : 1e-12)
+cbit1 unit1 vo {2 * CU}
+bbit2 c1 unit2 i=v(c1,unit2)*(v(t2,vss) > 1.65 ? {1 / RSW} : 1e-12)
+cbit2 unit2 vo {4 * CU}
+breset c1 unitr i=v(c1,unitr)*(v(rst,vss) > 1.65 ? 1 : 1e-12)
+creset unitr vo {CRESET}
+.ends core
+"""
+
+# Known readout: Cf, the chip's load on sens (part of it to c1) and on vo, and the driver at exc
+CF = 1.1e-12
+SENS_GROUND = 1.3e-12
+SENS_C1 = 0.4e-12
+NET_GROUND = 2.3e-12
+REXC = 470.0
+
+FAKE_READOUT = f"""* Known readout loads
+.subckt readout vdd vss clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo_amp vo_net fb
+gamp vss vo_amp vref sens 100u
+ramp vo_amp vref 1meg
+ccore vo_amp vss 0.6p
+ccc c1 vo_amp 0.8p
+rc1 c1 vss 1meg
+cinput sens c1 {SENS_C1}
+cf vo_net sens {CF}
+cref sens vss {SENS_GROUND}
+cth vo_net vss {NET_GROUND}
+rexc exc vss {REXC}
+cexc exc vss 5p
+rfb out fb 1
+rphases rst rstb 1meg
+rexcitation exc_p exc_pb 1meg
+rreference ref_p ref_pb 1meg
+rtrack trk trkb 1meg
+.ends readout
+"""
+
+
+def fake_head(offset=0.0):
+    return FAKE_CORE.replace("OFFSET", f"{offset:g}").splitlines()
+
+
+def run_deck(tmp_path, name, deck, names):
+    spiceinit = tmp_path / "spiceinit"
+    spiceinit.write_text("* no kit models\n")
+    runner = trim.Runner(ROOT, tmp_path / "runs", 1, spiceinit)
+    return runner.run_all(1, [(name, name, deck, names)])[name]
+
+
+def near(value, rel=0.02):
+    """Relative match alone, since the default absolute margin of 1e-12 swallows every femtofarad."""
+    return pytest.approx(value, rel=rel, abs=0.0)
+
+
+def bank(code):
+    return CC0 + CU * code
+
+
+def bank_series_ohm(code):
+    """Series resistance of the bank as the rise of Re Y11, sum of R C^2 over the bank's C squared."""
+    units = [CU * 2 ** bit for bit in range(3) if (code >> bit) & 1]
+    return (RZ * CC0 ** 2 + sum(RSW * unit ** 2 for unit in units)) / bank(code) ** 2
+
+
+def doublet_phase_deg(pole_hz, frequency_hz=1e6):
+    ratio = frequency_hz / pole_hz
+    return math.degrees(math.atan(ratio / 2) - math.atan(ratio))
+
+
+# Core port decks on a known core
+
+@pytest.mark.parametrize("code", [0, 5, 6])
+def test_core_port_figures_known_answer(tmp_path, code):
+    print(f"port figures of a known core on code {code}, each within 2 %")
+    figures = run_deck(tmp_path, f"ports_code{code}", ports.core_port_deck(fake_head(), code),
+                       ports.CORE_NAMES)
+    expected = {"vdd_v": 3.3, "temp_c": 27.0, "gmd_s": GMD, "gmo_s": GMO, "g1_s": G1, "g2_s": G2,
+                "c1_f": C1, "c2_f": C2, "cc_f": bank(code), "cin_f": CIN,
+                "islew_up_a": IUP, "islew_down_a": IDOWN, "bank_r_ohm": bank_series_ohm(code),
+                "gmd_phase_deg": doublet_phase_deg(MIRROR_POLE)}
+    for name, value in expected.items():
+        assert figures[name] == near(value), name
+    assert ports.mirror_pole_hz(figures["gmd_phase_deg"]) == near(MIRROR_POLE)
+
+
+def test_reset_branch_known_answer(tmp_path):
+    print("Cc with the reset branch in, code 0, within 2 %")
+    figures = run_deck(tmp_path, "ports_reset", ports.core_port_deck(fake_head(), 0, reset=True),
+                       ports.RESET_NAMES)
+    assert figures["cc_reset_f"] == near(CC0 + CRESET)
+
+
+def test_core_noise_known_answer(tmp_path):
+    print("input noise of a known core: thermal noise of R1 over gmd at 21 points, within 2 %")
+    figures = run_deck(tmp_path, "ports_noise", ports.noise_deck(fake_head()), ports.NOISE_NAMES)
+    density = math.sqrt(4 * BOLTZMANN * ROOM_K * G1) / GMD
+    for k in range(ports.NOISE_POINTS):
+        assert figures[f"noise_freq_hz_{k}"] == near(1e5 * 10 ** (k / 5))
+        assert figures[f"noise_en_v_rthz_{k}"] == near(density)
+
+
+def test_core_deck_without_dc_point_fails(tmp_path):
+    print("a core 0.2 V off vref stops its run with a message naming the run")
+    with pytest.raises(trim.TrimError, match="ports_code0: ngspice exited with 1"):
+        run_deck(tmp_path, "ports_code0", ports.core_port_deck(fake_head(0.2), 0),
+                 ports.CORE_NAMES)
+    log = next((tmp_path / "runs").glob("worker*/ports_code0.log")).read_text()
+    assert "no DC operating point" in log
+
+
+def test_core_deck_with_a_short_sweep_fails(tmp_path):
+    print("a core deck whose sweep stops at 1 MHz, without the 10 MHz point, stops its run")
+    deck = ports.core_port_deck(fake_head(), 0).replace("ac dec 1 1k 10meg", "ac dec 1 1k 1meg")
+    with pytest.raises(trim.TrimError, match="ports_code0: ngspice exited with 1"):
+        run_deck(tmp_path, "ports_code0", deck, ports.CORE_NAMES)
+    log = next((tmp_path / "runs").glob("worker*/ports_code0.log")).read_text()
+    assert "4 AC points, 5 expected" in log
+
+
+# Readout loads on a known readout
+
+def test_readout_loads_known_answer(tmp_path):
+    print("Cf, sens and vo loads and the exc driver of a known readout, each within 2 %")
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "spice" / "tusqo.spice").write_text(FAKE_READOUT)
+    shutil.copy(ROOT / "benches" / "sens_load.inc", root / "benches" / "sens_load.inc")
+    figures = run_deck(tmp_path, "ports_readout", ports.readout_deck([".param vdd=3.3"], root),
+                       ports.READOUT_NAMES)
+    assert figures["cf_f"] == near(CF)
+    assert figures["csens_chip_f"] == near(SENS_GROUND + SENS_C1)
+    assert figures["cl_f"] == near(NET_GROUND)
+    assert figures["rexc_ohm"] == near(REXC)
+
+
+# Reader
+
+def test_reader_takes_every_figure_of_a_recorded_log():
+    print("reading every core figure from the recorded code 3 log at tt")
+    figures = trim.parse_figures((CASES / "ports_code3_tt.log").read_text(), ports.CORE_NAMES)
+    assert set(figures) == set(ports.CORE_NAMES)
+    assert figures["cc_f"] == near(7.64798e-13, rel=1e-6)
+    assert figures["g2_s"] == near(1.23156e-06, rel=1e-6)
+    assert figures["islew_up_a"] == near(2.04963e-05, rel=1e-6)
+    assert figures["gmd_phase_deg"] == near(-0.906151, rel=1e-6)
+    assert figures["bank_r_ohm"] == near(405.586, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [("ports_code3_missing.log", "missing figures: g2_s"),
+                                           ("ports_code3_nan.log", "figure cc_f is not finite"),
+                                           ("ports_code3_text.log", "figure g1_s is not a number")])
+def test_reader_fails_on_a_bad_log(case, message):
+    print(f"checking that {case} fails naming its figure")
+    with pytest.raises(trim.TrimError, match=message):
+        trim.parse_figures((CASES / case).read_text(), ports.CORE_NAMES)
+
+
+def test_measure_names_every_missing_input(tmp_path):
+    print("measuring with two benches, the netlist and the header absent")
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "spice", root / "spice")
+    shutil.copytree(ROOT / "benches", root / "benches")
+    (root / "benches" / "clktiming.sp").unlink()
+    (root / "benches" / "sens_load.inc").unlink()
+    with pytest.raises(ports.PortError) as error:
+        ports.measure(root, 1, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work")
+    for name in ("clktiming.sp", "sens_load.inc", "header.spice", "cells.spice"):
+        assert name in str(error.value)
+
+
+def every_run(phases_deg):
+    """Figures of every run: unequal per code, with the gmd phases given."""
+    results = {}
+    for code in range(8):
+        results[code] = {name: (code + 1) * 1e-6 for name in ports.CORE_NAMES}
+        results[code].update(vdd_v=3.3, temp_c=27.0, gmd_phase_deg=phases_deg[code])
+    results["reset"] = {"cc_reset_f": 4.9e-12}
+    results["noise"] = {f"noise_freq_hz_{k}": 1e5 * 10 ** (k / 5) for k in range(21)}
+    results["noise"].update({f"noise_en_v_rthz_{k}": (k + 1) * 1e-9 for k in range(21)})
+    results["readout"] = {"cf_f": 1.0e-12, "csens_chip_f": 1.2e-12, "cl_f": 1.1e-12, "rexc_ohm": 380.0}
+    results["buffer"] = {"pm_deg": 75.0, "ugf_mhz": 13.0}
+    results["clock"] = {"exc_delay_ns": 15.5}
+    return results
+
+
+def test_assemble_places_every_figure():
+    print("assembling unequal figures of every run, with ns and MHz turned into SI and phases into poles")
+    results = every_run([doublet_phase_deg((code + 1) * 10e6) for code in range(8)])
+    params = ports.assemble("tt", results)
+    assert params.cc_f == near([(code + 1) * 1e-6 for code in range(8)], rel=1e-9)
+    assert params.bank_r_ohm == near([(code + 1) * 1e-6 for code in range(8)], rel=1e-9)
+    assert params.mirror_pole_hz == near([(code + 1) * 10e6 for code in range(8)], rel=1e-9)
+    assert params.rexc_ohm == 380.0
+    assert params.noise_en_v_rthz[20] == near(21e-9, rel=1e-9)
+    assert (params.cf_f, params.csens_chip_f, params.cl_f) == (1.0e-12, 1.2e-12, 1.1e-12)
+    assert params.buffer_ugf_hz == near(13e6, rel=1e-9)
+    assert params.exc_delay_s == near(15.5e-9, rel=1e-9)
+    assert params.cc_reset_f == 4.9e-12
+
+
+@pytest.mark.parametrize("phase_deg, message", [(0.9, "is not a lag"), (0.0, "is not a lag"),
+                                                (math.nan, "is not a lag"),
+                                                (-19.48, "largest lag of -19.47 deg"),
+                                                (-120.0, "largest lag of -19.47 deg")])
+def test_assemble_refuses_a_phase_outside_the_doublet(phase_deg, message):
+    print(f"assembling with a gmd phase of {phase_deg} deg on code 6 fails naming mirror_pole_hz[6]")
+    phases_deg = [-0.9] * 8
+    phases_deg[6] = phase_deg
+    with pytest.raises(ports.PortError, match=rf"mirror_pole_hz\[6\]: .*{message}"):
+        ports.assemble("tt", every_run(phases_deg))
+
+
+# Doublet pole from the phase of gmd
+
+@pytest.mark.parametrize("pole_hz", [2e6, 30e6, 1e9])
+def test_mirror_pole_gives_a_known_pole_back(pole_hz):
+    print(f"a doublet with its pole at {pole_hz:g} Hz gives its phase at 1 MHz back as that pole")
+    phase_deg = doublet_phase_deg(pole_hz)
+    assert phase_deg < 0.0
+    assert ports.mirror_pole_hz(phase_deg) == near(pole_hz, rel=1e-9)
+    assert ports.mirror_pole_hz(phase_deg, 2e6) == near(2 * pole_hz, rel=1e-9)
+
+
+def test_mirror_pole_of_the_largest_lag():
+    print("a lag just short of -19.47 deg gives the small root near f/sqrt(2), and the limit fails")
+    assert ports.mirror_pole_hz(doublet_phase_deg(1e6 / 1.4)) == near(1e6 / 1.4, rel=1e-6)
+    with pytest.raises(ports.PortError, match="mirror_pole_hz: .*largest lag"):
+        ports.mirror_pole_hz(doublet_phase_deg(1e6 / math.sqrt(2)) - 1e-9)
+
+
+@pytest.mark.parametrize("phase_deg", [0.9, -0.0])
+def test_mirror_pole_refuses_a_lead(phase_deg):
+    print(f"a gmd phase of {phase_deg} deg, a lead or none, fails naming mirror_pole_hz")
+    with pytest.raises(ports.PortError, match="mirror_pole_hz: .*not a lag"):
+        ports.mirror_pole_hz(phase_deg)
+
+
+def test_corner_name_from_header(tmp_path):
+    print("reading the corner from the header's title line, and refusing a header without one")
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.param vdd=3.0\n")
+    assert ports.corner_name(header) == "ss_cold"
+    header.write_text(".param vdd=3.0\n")
+    with pytest.raises(ports.PortError, match="header.spice"):
+        ports.corner_name(header)
+
+
+def test_clock_deck_takes_the_run_header():
+    print("turning the clock bench into a deck on the run's header and cells")
+    deck = ports.clock_deck((ROOT / "benches" / "clktiming.sp").read_text(),
+                            [".include HEADER", ".include CELLS"]).splitlines()
+    assert deck[:3] == ["* Phase generator timing", ".include HEADER", ".include CELLS"]
+    assert deck[-1] == ".end"
+    assert sum(1 for line in deck if line.strip().lower() == ".end") == 1
+
+
+def test_clock_deck_without_control_fails():
+    print("checking that a clock bench without a control section is refused")
+    with pytest.raises(ports.PortError, match="no .control"):
+        ports.clock_deck("* Phase generator timing\nx1 a b clkgen\n.end\n", [])
+
+
+def test_command_without_environment_fails(monkeypatch, capsys):
+    print("running the command without SIGNOFF_HEADER set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert ports.main(["--jobs", "1"]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+# Parameter set
+
+def recorded():
+    return json.loads((CASES / "ports_tt.json").read_text())
+
+
+def write_copy(tmp_path, record):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_load_recorded_parameters():
+    print("loading the recorded tt parameters")
+    params = ports.Params.load(CASES / "ports_tt.json")
+    assert params.corner == "tt"
+    assert len(params.cc_f) == 8
+    assert all(later > earlier for earlier, later in zip(params.cc_f, params.cc_f[1:]))
+    assert len(params.noise_freq_hz) == len(params.noise_en_v_rthz) == 21
+
+
+def test_save_and_load_round_trip(tmp_path):
+    print("saving and loading the recorded parameters unchanged")
+    params = ports.Params.load(CASES / "ports_tt.json")
+    params.save(tmp_path / "again.json")
+    assert ports.Params.load(tmp_path / "again.json") == params
+
+
+def edit_missing(record):
+    del record["cl_f"]
+
+
+def edit_text(record):
+    record["cf_f"] = "1p"
+
+
+def edit_negative(record):
+    record["c2_f"][3] = -record["c2_f"][3]
+
+
+def edit_zero_gm(record):
+    record["gmo_s"][0] = 0.0
+
+
+def edit_short(record):
+    record["gmd_s"] = record["gmd_s"][:7]
+
+
+def edit_nan(record):
+    record["g1_s"][2] = math.nan
+
+
+def edit_bool(record):
+    record["exc_delay_s"] = True
+
+
+def edit_noise_lengths(record):
+    record["noise_en_v_rthz"] = record["noise_en_v_rthz"][:-1]
+
+
+def edit_noise_order(record):
+    record["noise_freq_hz"][4], record["noise_freq_hz"][5] = (record["noise_freq_hz"][5],
+                                                              record["noise_freq_hz"][4])
+
+
+def edit_unknown(record):
+    record["gain_db"] = 80.0
+
+
+def edit_negative_bank_r(record):
+    record["bank_r_ohm"][2] = -1.0
+
+
+def edit_zero_pole(record):
+    record["mirror_pole_hz"][0] = 0.0
+
+
+def edit_short_pole(record):
+    record["mirror_pole_hz"] = record["mirror_pole_hz"][1:]
+
+
+def edit_missing_rexc(record):
+    del record["rexc_ohm"]
+
+
+def edit_zero_rexc(record):
+    record["rexc_ohm"] = 0.0
+
+
+@pytest.mark.parametrize("edit, key", [(edit_missing, "cl_f"), (edit_text, "cf_f"),
+                                       (edit_negative, r"c2_f\[3\]"), (edit_zero_gm, r"gmo_s\[0\]"),
+                                       (edit_short, "gmd_s"), (edit_nan, r"g1_s\[2\]"),
+                                       (edit_bool, "exc_delay_s"), (edit_noise_lengths, "noise_en_v_rthz"),
+                                       (edit_noise_order, "noise_freq_hz"), (edit_unknown, "gain_db"),
+                                       (edit_negative_bank_r, r"bank_r_ohm\[2\]: -1.0 is negative"),
+                                       (edit_zero_pole, r"mirror_pole_hz\[0\]: 0.0 is not positive"),
+                                       (edit_short_pole, "mirror_pole_hz: 7 entries"),
+                                       (edit_missing_rexc, "rexc_ohm"),
+                                       (edit_zero_rexc, "rexc_ohm: 0.0 is not positive")])
+def test_load_refuses_a_bad_copy(tmp_path, edit, key):
+    print(f"checking that a copy with {edit.__name__.replace('edit_', '')} fails naming {key}")
+    record = recorded()
+    edit(record)
+    path = write_copy(tmp_path, record)
+    with pytest.raises(ports.PortError, match=f"params.json: .*{key}"):
+        ports.Params.load(path)
+
+
+def test_load_takes_a_bank_without_resistance(tmp_path):
+    print("loading a copy whose bank_r_ohm is zero on code 0, which a bank may have")
+    record = recorded()
+    record["bank_r_ohm"][0] = 0.0
+    assert ports.Params.load(write_copy(tmp_path, record)).bank_r_ohm[0] == 0.0
+
+
+def test_load_refuses_a_truncated_file(tmp_path):
+    print("checking that a truncated parameter file fails naming the file")
+    text = (CASES / "ports_tt.json").read_text()
+    path = tmp_path / "params.json"
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(ports.PortError, match="params.json: not a complete JSON file"):
+        ports.Params.load(path)
+
+
+def test_load_refuses_an_absent_file(tmp_path):
+    print("checking that an absent parameter file fails naming the file")
+    with pytest.raises(ports.PortError, match="nothing.json: cannot be read"):
+        ports.Params.load(tmp_path / "nothing.json")

@@ -1,0 +1,143 @@
+"""Settling model against the transistors at one corner."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from tusqo import model, ports, trim
+
+CASES = (
+    ("1p", 1e-12, "1p"),
+    ("4p", 4e-12, "4p"),
+    ("8p", 8e-12, "8p"),
+    ("8p_on_1p_code", 8e-12, "1p"),
+)
+
+
+class AgreementError(RuntimeError):
+    pass
+
+
+def relative_error(predicted, simulated):
+    """Error of a prediction relative to the transistor figure."""
+    if not simulated > 0.0:
+        raise AgreementError(f"transistor settling {simulated} is not positive")
+    return abs(predicted - simulated) / simulated
+
+
+def worst_error(errors):
+    """Largest relative error and the case that gives it."""
+    if not errors:
+        raise AgreementError("no case was compared")
+    case = max(errors, key=lambda name: (errors[name], name))
+    return case, errors[case]
+
+
+def model_codes(params, committed):
+    """The model's codes for the table sensors, and how many differ from the code table."""
+    picks = {}
+    for sensor, farads in trim.SENSORS.items():
+        try:
+            pick, _ = model.choose(params, farads)
+        except trim.TrimError as error:
+            print(f"model: {sensor}: {error}", flush=True)
+            continue
+        picks[sensor] = pick["code"]
+    return picks, trim.codes_changed(picks, committed)
+
+
+def transistor_runs(root, runner, jobs, head, committed):
+    """Conversion and loop gain of every case on the sign-off netlist."""
+    conversion_text = (root / "benches" / "conversion.sp").read_text()
+    loopgain_text = (root / "benches" / "loopgain.sp").read_text()
+    tasks = []
+    for name, farads, code_of in CASES:
+        code = committed[code_of]
+        sensor_line = [f".param csens={farads:g}"]
+        tasks.append(((name, "conversion"), f"conversion_{name}",
+                      trim.bench_deck(conversion_text, root, head, code, sensor_line),
+                      ["settle_us", "step_v"]))
+        tasks.append(((name, "loopgain"), f"loopgain_{name}",
+                      trim.bench_deck(loopgain_text, root, head, code, sensor_line),
+                      ["pm_deg", "q"]))
+    return runner.run_all(jobs, tasks)
+
+
+def compare(root, jobs, header_path, netlist_path, work):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise AgreementError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    committed = trim.read_codes(root / "benches" / "codes.inc")
+
+    # Measure the parameters at the core's ports and on the readout
+    print("== model parameters from the port runs", flush=True)
+    params = ports.measure(root, jobs, header_path, netlist_path, work / "ports")
+    params.save(work / "params.json")
+    print(f"wrote {work / 'params.json'}", flush=True)
+
+    # Predict every case
+    print("== model predictions", flush=True)
+    predictions = {}
+    for name, farads, code_of in CASES:
+        predictions[name] = model.predict(params, committed[code_of], farads)
+
+    # Simulate the same cases on transistors
+    print("== transistor conversions and loop gains", flush=True)
+    has_core = bool(trim.SUBCKT_CORE.search(Path(netlist_path).read_text()))
+    head = trim.includes(header_path, netlist_path, has_core, root)
+    runner = trim.Runner(root, work / "runs", jobs, spiceinit)
+    simulated = transistor_runs(root, runner, jobs, head, committed)
+
+    # Compare settling and phase margin
+    print("case            code  settle model/us  transistor/us  error/%  "
+          "PM model/deg  loop-gain/deg  Q_pm  Q_pair", flush=True)
+    errors = {}
+    for name, farads, code_of in CASES:
+        prediction = predictions[name]
+        conversion = simulated[(name, "conversion")]
+        loop = simulated[(name, "loopgain")]
+        errors[name] = relative_error(prediction.settle_s * 1e6, conversion["settle_us"])
+        print(f"{name:15s} {committed[code_of]:4d}  {prediction.settle_s * 1e6:15.4f}"
+              f"  {conversion['settle_us']:13.4f}  {100 * errors[name]:7.2f}"
+              f"  {prediction.pm_deg:12.2f}  {loop['pm_deg']:13.2f}"
+              f"  {prediction.q_pm:.3f}  {prediction.q_pair:.3f}", flush=True)
+    for name, _, _ in CASES:
+        print(f"pm_model_{name}_deg = {predictions[name].pm_deg:.3f}", flush=True)
+        print(f"pm_loopgain_{name}_deg = {simulated[(name, 'loopgain')]['pm_deg']:.3f}", flush=True)
+
+    # Choose the table sensors' codes with the model
+    print("== model code choice for the table sensors", flush=True)
+    picks, changed = model_codes(params, committed)
+    for sensor in trim.SENSORS:
+        print(f"{sensor}: model code {picks.get(sensor, 'none')}, code table {committed[sensor]}",
+              flush=True)
+
+    case, error = worst_error(errors)
+    print(f"worst settling error: {case}", flush=True)
+    print(f"settle_error_pct = {100 * error:.3f}", flush=True)
+    print(f"model_codes_changed = {changed}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tusqo.agreement", description=__doc__)
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise AgreementError(f"{name} is not set; run the model bench through signoff "
+                                     "(make model, or signoff sim signoff/tusqo.toml model --corner tt)")
+        compare(Path.cwd(), args.jobs, Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    except (AgreementError, trim.TrimError, ports.PortError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

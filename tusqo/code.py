@@ -1,0 +1,93 @@
+"""Trim code for a measured sensor."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from tusqo import model, ports, trim
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+RUN_FOLDERS = ("build/signoff/tusqo.sim.model/spec/model/{corner}",
+               "build/signoff/tusqo/spec/model/{corner}")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def parse_capacitance(text):
+    """Farads from a number with an optional f, p or n suffix (2.6p, 2.6e-12)."""
+    value = text.strip().lower()
+    if value.endswith("pf") or value.endswith("ff") or value.endswith("nf"):
+        value = value[:-1]
+    scale = 1.0
+    if value and value[-1] in SUFFIXES:
+        scale = SUFFIXES[value[-1]]
+        value = value[:-1]
+    try:
+        farads = float(value) * scale
+    except ValueError:
+        raise ValueError(f"capacitance {text!r} is not a number such as 2.6p")
+    return farads
+
+
+def find_params(root, corner):
+    """Newest parameter file of a model run at the corner."""
+    found = [root / pattern.format(corner=corner) / "params.json" for pattern in RUN_FOLDERS]
+    found = [path for path in found if path.is_file()]
+    if not found:
+        raise ports.PortError(
+            f"no model parameters for corner {corner}: run the model bench there first "
+            f"(make model, or signoff sim signoff/tusqo.toml model --corner {corner})")
+    return max(found, key=lambda path: path.stat().st_mtime)
+
+
+def report(params, cx, source):
+    """Print the code choice and the predictions for one sensor."""
+    pick, rows = model.choose(params, cx)
+    code = pick["code"]
+    prediction = model.predict(params, code, cx)
+    print(f"sensor {cx * 1e12:.3f} pF at {params.corner} ({params.vdd_v:g} V, {params.temp_c:g} C), "
+          f"parameters from {source}")
+    print("code  Cc/pF  PM/deg  Q_pm  Q_pair  settle/us  move/%")
+    for row in rows:
+        q = "  none" if row["q"] is None else f"{row['q']:.3f}"
+        mark = " <" if row["code"] == code else ""
+        print(f"{row['code']:4d}  {params.cc_f[row['code']] * 1e12:5.3f}  {row['pm_deg']:6.2f}  {q}"
+              f"  {row['q_pair']:6.3f}  {row['settle_us']:9.4f}  {100 * row['sensitivity']:6.2f}{mark}")
+    print()
+    print(f"code = {code}  (t2 t1 t0 = {code >> 2 & 1} {code >> 1 & 1} {code & 1})")
+    print(f"vexl = {model.vexl_for_step(cx, nul=False):.4f} V for a 1 V step with nul low and vexh 2.0 V")
+    try:
+        print(f"vexl_nul = {model.vexl_for_step(cx, nul=True):.4f} V for a 1 V step with nul high")
+    except ValueError as error:
+        print(f"nul high: {error}")
+    print(f"settle_us = {prediction.settle_s * 1e6:.4f}")
+    print(f"pm_deg = {prediction.pm_deg:.2f}")
+    print(f"q_pm = {prediction.q_pm:.3f}")
+    print(f"q_pair = {prediction.q_pair:.3f}")
+    print(f"gain_error_pct = {100 * prediction.gain_error:.4f}")
+    print(f"noise_mv = {prediction.noise_total_v * 1e3:.3f}  (estimate from the .noise-based model)")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tusqo.code", description=__doc__)
+    parser.add_argument("cx", help="measured sensor capacitance, 1p to 8p")
+    parser.add_argument("--corner", default="tt", choices=CORNERS,
+                        help="corner of the parameters (the code table is chosen at tt)")
+    parser.add_argument("--params", help="parameter file of a model run, in place of the newest one")
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        cx = parse_capacitance(args.cx)
+        if not model.CX_MIN <= cx <= model.CX_MAX:
+            raise ValueError(f"Cx = {cx * 1e12:.3g} pF is outside the range of 1 to 8 pF "
+                             "that the bank covers")
+        path = Path(args.params) if args.params else find_params(root, args.corner)
+        params = ports.Params.load(path)
+        report(params, cx, path)
+    except (ValueError, ports.PortError, trim.TrimError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

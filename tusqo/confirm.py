@@ -1,0 +1,89 @@
+"""Sensors between the table values on their model codes, on transistors."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from tusqo import curves, ports, trim
+
+BETWEEN_PF = (1.6, 2.6, 3.3, 5.0, 6.5)
+Q_MIN = 0.5
+Q_MAX = 0.707
+SETTLE_MAX_US = 1.5
+
+
+def sensors_to_run(ranges):
+    """The sensors between the table values and both edges of every code range, with their codes."""
+    chosen = {}
+    for value in BETWEEN_PF:
+        farads = value * 1e-12
+        codes = [code for code, low, high in ranges if low - 1e-15 <= farads <= high + 1e-15]
+        if not codes:
+            raise ports.PortError(f"{value} pF lies in no code range")
+        chosen[round(value, 2)] = codes[0]
+    for code, low, high in ranges:
+        for edge in (low, high):
+            chosen.setdefault(round(edge * 1e12, 2), code)
+    return dict(sorted(chosen.items()))
+
+
+def misses(rows):
+    """Rows whose Q leaves 0.5 to 0.707 or whose settling passes 1.5 us."""
+    return [row for row in rows
+            if not Q_MIN <= row["q"] <= Q_MAX or row["settle_us"] > SETTLE_MAX_US]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tusqo.confirm", description=__doc__)
+    parser.add_argument("--ranges", default="benches/code_ranges.csv")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise ports.PortError(f"{name} is not set; run make confirm")
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+        sensors = sensors_to_run(curves.read_ranges(root / args.ranges))
+        spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        has_core = bool(trim.SUBCKT_CORE.search(netlist.read_text()))
+        head = trim.includes(header, netlist, has_core, root)
+        conversion_text = (root / "benches" / "conversion.sp").read_text()
+        loopgain_text = (root / "benches" / "loopgain.sp").read_text()
+
+        # Run each sensor on its code
+        tasks = []
+        for value, code in sensors.items():
+            line = [f".param csens={value:g}p"]
+            tasks.append(((value, "conversion"), f"conversion_{value:g}p",
+                          trim.bench_deck(conversion_text, root, head, code, line), ["settle_us", "step_v"]))
+            tasks.append(((value, "loopgain"), f"loopgain_{value:g}p",
+                          trim.bench_deck(loopgain_text, root, head, code, line), ["pm_deg", "q"]))
+        runner = trim.Runner(root, work, args.jobs, spiceinit)
+        results = runner.run_all(args.jobs, tasks)
+    except (ports.PortError, trim.TrimError) as error:
+        print(f"confirmation failed: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # Report every sensor and the misses
+    rows = []
+    print("Cx/pF  code  PM/deg      Q  settle/us  step/V", flush=True)
+    for value, code in sensors.items():
+        loop, conversion = results[(value, "loopgain")], results[(value, "conversion")]
+        rows.append({"cx_pf": value, "code": code, "q": loop["q"], "settle_us": conversion["settle_us"]})
+        print(f"{value:5.2f}  {code:4d}  {loop['pm_deg']:6.2f}  {loop['q']:5.3f}  {conversion['settle_us']:9.4f}"
+              f"  {conversion['step_v']:6.4f}", flush=True)
+    for row in misses(rows):
+        print(f"miss: {row['cx_pf']} pF on code {row['code']}: Q {row['q']:.3f}, "
+              f"settling {row['settle_us']:.3f} us", flush=True)
+    print(f"q_min = {min(row['q'] for row in rows):.4f}", flush=True)
+    print(f"q_max = {max(row['q'] for row in rows):.4f}", flush=True)
+    print(f"settle_max_us = {max(row['settle_us'] for row in rows):.4f}", flush=True)
+    print(f"confirm_misses = {len(misses(rows))}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
