@@ -370,7 +370,8 @@ def test_fastest_qualifying_code_wins_in_both_orders():
 
 def test_choice_for_one_picofarad():
     print("checking the choice at 1 pF against the trim's rule on the model's own rows")
-    pick, rows = model.choose(typical(), 1e-12)
+    pick, rows, rule = model.choose(typical(), 1e-12)
+    assert rule == "trim"
     for row in rows:
         q = "none" if row["q"] is None else f"{row['q']:.3f}"
         print(f"  code {row['code']}: Q_pm {q}, Q_pair {row['q_pair']:.3f}, "
@@ -393,6 +394,28 @@ def test_choice_fails_when_no_code_qualifies():
     print("checking that the choice fails when every code's Q is far below the window")
     with pytest.raises(trim.TrimError, match="no code"):
         model.choose(typical(cc_f=[20e-12] * 8), 1e-12)
+
+
+def test_window_code_nearest_the_middle_in_both_orders():
+    print("checking that a sensor no code serves by the trim's rule takes the Q nearest 0.6035")
+    rows = [{"code": 0, "q": 0.706, "settle_us": 0.30, "sensitivity": 0.13},
+            {"code": 1, "q": 0.572, "settle_us": 0.24, "sensitivity": 0.24},
+            {"code": 2, "q": 0.484, "settle_us": 0.44, "sensitivity": 0.07}]
+    with pytest.raises(trim.TrimError):
+        trim.choose_code(rows)
+    assert model.window_code(rows)["code"] == 1
+    assert model.window_code(rows[::-1])["code"] == 1
+
+
+@pytest.mark.parametrize("q, inside", [(0.499, False), (0.501, True), (0.706, True), (0.708, False)])
+def test_window_code_at_the_window_edges(q, inside):
+    print(f"checking that Q = {q} is {'inside' if inside else 'outside'} the window of the fallback")
+    rows = [{"code": 3, "q": q, "settle_us": 0.3, "sensitivity": 0.2}]
+    if inside:
+        assert model.window_code(rows)["code"] == 3
+    else:
+        with pytest.raises(trim.TrimError, match="no code has Q in 0.5 to 0.707"):
+            model.window_code(rows)
 
 
 # Refused inputs

@@ -39,9 +39,12 @@ def model_codes(params, committed):
     picks = {}
     for sensor, farads in trim.SENSORS.items():
         try:
-            pick, _ = model.choose(params, farads)
+            pick, _, rule = model.choose(params, farads)
         except trim.TrimError as error:
             print(f"model: {sensor}: {error}", flush=True)
+            continue
+        if rule != "trim":
+            print(f"model: {sensor}: no code passes the trim's rule", flush=True)
             continue
         picks[sensor] = pick["code"]
     return picks, trim.codes_changed(picks, committed)

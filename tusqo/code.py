@@ -41,7 +41,7 @@ def find_params(root, corner):
 
 def report(params, cx, source):
     """Print the code choice and the predictions for one sensor."""
-    pick, rows = model.choose(params, cx)
+    pick, rows, rule = model.choose(params, cx)
     code = pick["code"]
     prediction = model.predict(params, code, cx)
     print(f"sensor {cx * 1e12:.3f} pF at {params.corner} ({params.vdd_v:g} V, {params.temp_c:g} C), "
@@ -53,7 +53,11 @@ def report(params, cx, source):
         print(f"{row['code']:4d}  {params.cc_f[row['code']] * 1e12:5.3f}  {row['pm_deg']:6.2f}  {q}"
               f"  {row['q_pair']:6.3f}  {row['settle_us']:9.4f}  {100 * row['sensitivity']:6.2f}{mark}")
     print()
-    print(f"code = {code}  (t2 t1 t0 = {code >> 2 & 1} {code >> 1 & 1} {code & 1})")
+    if rule != "trim":
+        print("No code passes the trim's rule (Q in 0.515 to 0.686, settling moving under 5 % for "
+              "+-5 % of Cc) for this sensor. The code below has its Q nearest the middle of 0.5 to 0.707, "
+              "and its settling can move by more than 5 % with Cc.")
+    print(f"code = {code}  (t2 t1 t0 = {code >> 2 & 1} {code >> 1 & 1} {code & 1}), chosen by the {rule} rule")
     print(f"vexl = {model.vexl_for_step(cx, nul=False):.4f} V for a 1 V step with nul low and vexh 2.0 V")
     try:
         print(f"vexl_nul = {model.vexl_for_step(cx, nul=True):.4f} V for a 1 V step with nul high")

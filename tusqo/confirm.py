@@ -24,7 +24,7 @@ def sensors_to_run(ranges):
         chosen[round(value, 2)] = codes[0]
     for code, low, high in ranges:
         for edge in (low, high):
-            chosen.setdefault(round(edge * 1e12, 2), code)
+            chosen.setdefault(round(edge * 1e12, 3), code)
     return dict(sorted(chosen.items()))
 
 
@@ -69,11 +69,11 @@ def main(argv=None):
 
     # Report every sensor and the misses
     rows = []
-    print("Cx/pF  code  PM/deg      Q  settle/us  step/V", flush=True)
+    print(" Cx/pF  code  PM/deg      Q  settle/us  step/V", flush=True)
     for value, code in sensors.items():
         loop, conversion = results[(value, "loopgain")], results[(value, "conversion")]
         rows.append({"cx_pf": value, "code": code, "q": loop["q"], "settle_us": conversion["settle_us"]})
-        print(f"{value:5.2f}  {code:4d}  {loop['pm_deg']:6.2f}  {loop['q']:5.3f}  {conversion['settle_us']:9.4f}"
+        print(f"{value:6.3f}  {code:4d}  {loop['pm_deg']:6.2f}  {loop['q']:5.3f}  {conversion['settle_us']:9.4f}"
               f"  {conversion['step_v']:6.4f}", flush=True)
     for row in misses(rows):
         print(f"miss: {row['cx_pf']} pF on code {row['code']}: Q {row['q']:.3f}, "

@@ -32,12 +32,13 @@ def settling_row(task):
 
 
 def pick(task):
-    """The model's code for one sensor, or None where no code qualifies."""
+    """The model's code and rule for one sensor, or None where no code has Q in the window."""
     params, cx = task
     try:
-        return model.choose(params, cx)[0]["code"]
+        choice, _, rule = model.choose(params, cx)
     except trim.TrimError:
         return None
+    return choice["code"], rule
 
 
 def grid(step_pf):
@@ -49,7 +50,7 @@ def code_ranges(pool, params, step_pf):
     """Runs of sensors that take the same code, with each edge found to EDGE_TOLERANCE_PF."""
     sensors = list(grid(step_pf))
     picks = pool.map(pick, [(params, cx) for cx in sensors])
-    print("picks on the grid: " + ", ".join(f"{cx * 1e12:.1f}p {code}" for cx, code in zip(sensors, picks)),
+    print("picks on the grid: " + ", ".join(f"{cx * 1e12:.1f}p {choice}" for cx, choice in zip(sensors, picks)),
           flush=True)
 
     # Bisect each change of code between grid points
@@ -67,21 +68,23 @@ def code_ranges(pool, params, step_pf):
         edges.append((index, low, high))
 
     # Collect the runs between edges
-    ranges, start, code = [], sensors[0], picks[0]
+    ranges, start, choice = [], sensors[0], picks[0]
     for index, low, high in edges:
-        ranges.append((code, start, low))
-        start, code = high, picks[index + 1]
-    ranges.append((code, start, sensors[-1]))
-    return ranges
+        ranges.append((choice, start, low))
+        start, choice = high, picks[index + 1]
+    ranges.append((choice, start, sensors[-1]))
+    return [(None, None, low, high) if choice is None else (choice[0], choice[1], low, high)
+            for choice, low, high in ranges]
 
 
 def write_ranges(path, ranges, source):
     with open(path, "w", newline="") as handle:
         handle.write(f"# written by make curves from {source}\n")
         writer = csv.writer(handle)
-        writer.writerow(["code", "cx_low_pf", "cx_high_pf"])
-        for code, low, high in ranges:
-            writer.writerow(["none" if code is None else code, f"{low * 1e12:.2f}", f"{high * 1e12:.2f}"])
+        writer.writerow(["code", "rule", "cx_low_pf", "cx_high_pf"])
+        for code, rule, low, high in ranges:
+            writer.writerow(["none" if code is None else code, rule or "none",
+                             f"{low * 1e12:.3f}", f"{high * 1e12:.3f}"])
 
 
 def read_ranges(path):
@@ -95,14 +98,20 @@ def read_ranges(path):
         try:
             code = int(record["code"])
             low, high = float(record["cx_low_pf"]) * 1e-12, float(record["cx_high_pf"]) * 1e-12
+            rule = record["rule"]
         except (KeyError, TypeError, ValueError):
             raise ports.PortError(f"code range file {path}: unreadable row {record}")
-        if code not in trim.CODES or not model.CX_MIN <= low <= high <= model.CX_MAX:
+        if code not in trim.CODES or rule not in ("trim", "window") or not model.CX_MIN <= low <= high <= model.CX_MAX:
             raise ports.PortError(f"code range file {path}: row {record} is out of range")
         ranges.append((code, low, high))
     if not ranges:
         raise ports.PortError(f"code range file {path} holds no range")
     return ranges
+
+
+def range_code(ranges, cx):
+    """Code of the range that holds a sensor, or of the nearest range across a gap of the bisection."""
+    return min(ranges, key=lambda entry: max(entry[1] - cx, cx - entry[2], 0.0))[0]
 
 
 def plot(path, curves, ranges):
@@ -116,9 +125,8 @@ def plot(path, curves, ranges):
             axis.plot(sensors * 1e12, table[:, code] * 1e6, linewidth=0.8, label=f"code {code}")
 
         # Mark the code each sensor takes
-        for code, low, high in ranges:
-            inside = (sensors >= low - 1e-15) & (sensors <= high + 1e-15)
-            axis.plot(sensors[inside] * 1e12, table[inside, code] * 1e6, color="black", linewidth=2.0)
+        taken = [table[index, range_code(ranges, cx)] for index, cx in enumerate(sensors)]
+        axis.plot(sensors * 1e12, np.array(taken) * 1e6, color="black", linewidth=2.0)
         axis.set_title(corner)
         axis.set_xlabel("Cx / pF")
         axis.set_ylim(0.0, 1.6)
@@ -127,7 +135,12 @@ def plot(path, curves, ranges):
     np.atleast_1d(axes)[0].set_ylabel("0.1 % settling / us (model)")
     np.atleast_1d(axes)[-1].legend(fontsize=6, loc="upper right")
     figure.tight_layout()
-    figure.savefig(path)
+    figure.canvas.draw()
+
+    # Store with a small palette to keep the file small
+    from PIL import Image
+    image = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba())
+    image.convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 def main(argv=None):
@@ -144,8 +157,8 @@ def main(argv=None):
             print("== code ranges at tt", flush=True)
             ranges = code_ranges(pool, params["tt"], RANGE_STEP_PF)
             write_ranges(args.ranges, ranges, Path(args.runs) / "tt" / "params.json")
-            for code, low, high in ranges:
-                print(f"code {code}: {low * 1e12:.2f} to {high * 1e12:.2f} pF", flush=True)
+            for code, rule, low, high in ranges:
+                print(f"code {code} ({rule} rule): {low * 1e12:.2f} to {high * 1e12:.2f} pF", flush=True)
 
             # Take the settling of every code over the sensors at each corner
             curves = {}
@@ -154,8 +167,8 @@ def main(argv=None):
                 print(f"== settling over Cx at {corner}", flush=True)
                 table = np.array(pool.map(settling_row, [(params[corner], cx) for cx in sensors]))
                 curves[corner] = (sensors, table)
-                on_code = [table[index, code] for index, cx in enumerate(sensors)
-                           for code, low, high in ranges if low - 1e-15 <= cx <= high + 1e-15]
+                coded = [(code, low, high) for code, _, low, high in ranges if code is not None]
+                on_code = [table[index, range_code(coded, cx)] for index, cx in enumerate(sensors)]
                 print(f"{corner}: settling on the tt codes {min(on_code) * 1e6:.3f} to "
                       f"{max(on_code) * 1e6:.3f} us", flush=True)
     except (ports.PortError, ValueError) as error:
@@ -171,7 +184,8 @@ def main(argv=None):
         for corner, (sensors, table) in curves.items():
             for cx, row in zip(sensors, table):
                 writer.writerow([corner, f"{cx * 1e12:.2f}"] + [f"{value * 1e6:.4f}" for value in row])
-    plot(out / "settling_vs_cx.png", curves, [r for r in ranges if r[0] is not None])
+    plot(out / "settling_vs_cx.png", curves, [(code, low, high) for code, _, low, high in ranges
+                                              if code is not None])
     print(f"wrote {out / 'settling_vs_cx.png'} and {out / 'settling_vs_cx.csv'}", flush=True)
     return 0
 

@@ -9,7 +9,7 @@ from scipy.constants import Boltzmann, zero_Celsius
 from scipy.integrate import simpson, solve_ivp
 from scipy.optimize import brentq
 
-from tusqo.trim import CC_STEP, CODES, choose_code, q_from_pm, sensitivity
+from tusqo.trim import CC_STEP, CODES, TrimError, choose_code, q_from_pm, sensitivity
 
 CPAD = 0.5e-12
 CHOLD = 1e-12
@@ -27,6 +27,7 @@ NOISE_LOW = 1e5
 NOISE_HIGH = 1e9
 NOISE_POINTS = 801
 FAST_TAU = 0.2e-9
+Q_WINDOW = (0.5, 0.707)
 
 
 @dataclass(frozen=True)
@@ -484,7 +485,24 @@ def code_rows(params, cx):
     return rows
 
 
+def window_code(rows):
+    """The code whose Q lies nearest the middle of the pole Q window, for a sensor the trim's rule leaves out."""
+    inside = [row for row in rows if row["q"] is not None and Q_WINDOW[0] <= row["q"] <= Q_WINDOW[1]]
+    if not inside:
+        raise TrimError(f"no code has Q in {Q_WINDOW[0]} to {Q_WINDOW[1]}")
+    middle = sum(Q_WINDOW) / 2
+    return min(inside, key=lambda row: (abs(row["q"] - middle), row["code"]))
+
+
 def choose(params, cx):
-    """The trim's pick among the model's codes for one sensor, and every row."""
+    """The model's code for one sensor, every row, and the rule that chose it.
+
+    The bank's binary steps leave some sensors between the table values with no code that
+    passes the trim's rule. Those take the code nearest the middle of the Q window, and the
+    rule is returned as "window" so that the caller can say so.
+    """
     rows = code_rows(params, cx)
-    return choose_code(rows), rows
+    try:
+        return choose_code(rows), rows, "trim"
+    except TrimError:
+        return window_code(rows), rows, "window"

@@ -1,0 +1,145 @@
+"""Tests of the model bench, the code command and the code ranges."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tusqo import agreement, code, confirm, curves, model, ports
+
+CASES = Path(__file__).parent / "cases"
+
+
+# Model bench
+
+def test_relative_error_known_answers():
+    print("checking the settling error of 0.27 us against 0.30 us and of 0.60 us against 0.30 us")
+    assert agreement.relative_error(0.27, 0.30) == pytest.approx(0.1, rel=1e-12)
+    assert agreement.relative_error(0.60, 0.30) == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("simulated", [0.0, -0.3, float("nan")])
+def test_relative_error_refuses_a_bad_transistor_figure(simulated):
+    print(f"checking that a transistor settling of {simulated} us is refused")
+    with pytest.raises(agreement.AgreementError):
+        agreement.relative_error(0.3, simulated)
+
+
+def test_worst_error_in_both_orders():
+    print("checking that the worst case is found whatever the order of the cases")
+    errors = {"1p": 0.02, "4p": 0.09, "8p": 0.04}
+    assert agreement.worst_error(errors) == ("4p", 0.09)
+    assert agreement.worst_error(dict(reversed(list(errors.items())))) == ("4p", 0.09)
+
+
+def test_worst_error_of_nothing_fails():
+    print("checking that an empty comparison is an error, not a zero")
+    with pytest.raises(agreement.AgreementError):
+        agreement.worst_error({})
+
+
+def test_model_bench_needs_signoff(monkeypatch, capsys):
+    print("checking that the model bench outside signoff says which run to make")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert agreement.main([]) == 1
+    assert "make model" in capsys.readouterr().err
+
+
+# Code command
+
+@pytest.mark.parametrize("text, farads", [("2.6p", 2.6e-12), ("2.6pF", 2.6e-12), ("2600f", 2.6e-12),
+                                          ("2.6e-12", 2.6e-12), ("0.0026n", 2.6e-12)])
+def test_capacitance_suffixes(text, farads):
+    print(f"checking that {text} reads as {farads} F")
+    assert code.parse_capacitance(text) == pytest.approx(farads, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "p", "2.6x", "two", "nan"])
+def test_capacitance_garbled(text):
+    print(f"checking that {text!r} is refused")
+    with pytest.raises(ValueError):
+        code.parse_capacitance(text)
+
+
+@pytest.mark.parametrize("cx", ["0.9p", "8.1p", "1e-9"])
+def test_code_command_refuses_sensors_outside_the_range(cx, capsys):
+    print(f"checking that the code command refuses Cx = {cx}")
+    assert code.main([cx, "--params", str(CASES / "ports_tt.json")]) == 1
+    assert "outside the range of 1 to 8 pF" in capsys.readouterr().err
+
+
+def test_code_command_without_parameters_names_the_run(tmp_path, monkeypatch, capsys):
+    print("checking that the code command with no model run says which run to make")
+    monkeypatch.chdir(tmp_path)
+    assert code.main(["2.6p", "--corner", "ss_hot"]) == 1
+    error = capsys.readouterr().err
+    assert "make model" in error and "--corner ss_hot" in error
+
+
+def test_code_command_refuses_a_truncated_parameter_file(tmp_path, capsys):
+    print("checking that the code command refuses a truncated parameter file")
+    text = (CASES / "ports_tt.json").read_text()
+    broken = tmp_path / "params.json"
+    broken.write_text(text[:len(text) // 2])
+    assert code.main(["2.6p", "--params", str(broken)]) == 1
+    assert "params.json" in capsys.readouterr().err
+
+
+def test_code_command_on_recorded_parameters(capsys):
+    print("checking the code command's report for the 4 pF sensor on the recorded tt parameters")
+    assert code.main(["4p", "--params", str(CASES / "ports_tt.json")]) == 0
+    report = capsys.readouterr().out
+    assert "code = 1" in report and "chosen by the trim rule" in report
+    assert "vexl = 1.7500 V" in report
+    assert "vexl_nul = 1.6667 V" in report
+
+
+# Code ranges
+
+def write_case(path, rows):
+    path.write_text("# test case\ncode,rule,cx_low_pf,cx_high_pf\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+def test_read_ranges(tmp_path):
+    print("reading a code range file of two ranges")
+    path = write_case(tmp_path / "ranges.csv", ["4,trim,1.00,2.05", "3,window,2.06,8.00"])
+    assert curves.read_ranges(path) == [(4, pytest.approx(1e-12), pytest.approx(2.05e-12)),
+                                        (3, pytest.approx(2.06e-12), pytest.approx(8e-12))]
+
+
+@pytest.mark.parametrize("row", ["none,none,1.00,8.00", "9,trim,1.00,8.00", "4,trim,0.50,8.00",
+                                 "4,trim,3.00,2.00", "4,guess,1.00,8.00", "4,trim,1.00"])
+def test_read_ranges_refuses_bad_rows(tmp_path, row):
+    print(f"checking that the range row {row!r} is refused")
+    with pytest.raises(ports.PortError):
+        curves.read_ranges(write_case(tmp_path / "ranges.csv", [row]))
+
+
+def test_read_ranges_missing_file(tmp_path):
+    print("checking that a missing code range file names the run to make")
+    with pytest.raises(ports.PortError, match="make curves"):
+        curves.read_ranges(tmp_path / "absent.csv")
+
+
+def test_confirmation_sensors_cover_edges_and_between_values():
+    print("checking the confirmation's sensors: the values between the table and every range edge")
+    ranges = [(4, 1e-12, 2.05e-12), (3, 2.06e-12, 5.4e-12), (1, 5.41e-12, 8e-12)]
+    sensors = confirm.sensors_to_run(ranges)
+    assert sensors[1.6] == 4 and sensors[2.6] == 3 and sensors[6.5] == 1
+    assert sensors[2.05] == 4 and sensors[2.06] == 3 and sensors[5.41] == 1 and sensors[8.0] == 1
+
+
+def test_confirmation_misses_in_both_directions():
+    print("checking that a Q on either side of the window and a slow settling are misses")
+    rows = [{"q": 0.499, "settle_us": 0.3}, {"q": 0.708, "settle_us": 0.3},
+            {"q": 0.6, "settle_us": 1.51}, {"q": 0.6, "settle_us": 0.3}]
+    assert confirm.misses(rows) == rows[:3]
+    assert confirm.misses(rows[::-1]) == rows[:3][::-1]
+
+
+def test_model_constants_match_the_bench():
+    print("checking the model's bench constants: 0.5 pF pad, 1 pF hold capacitor, 1 V step, 1 mV band")
+    assert (model.CPAD, model.CHOLD, model.VSTEP, model.BAND) == (0.5e-12, 1e-12, 1.0, 1e-3)
+    assert shutil.which("ngspice")
