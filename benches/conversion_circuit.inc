@@ -5,9 +5,10 @@
 .param vexh_v=2.0
 .param vexl_v={nul > 0.5 ? vexh_v - 1p/(csens - 1p) : vexh_v - 1p/csens}
 
-* supply and bias feed
+* supply and bias feed, the bias pin with its pad
 vsup vdd 0 {vdd}
 ibias vdd ibias dc 5u
+cpad_ibias ibias 0 0.5p
 
 * reference pins
 vvref vref_src 0 1.4

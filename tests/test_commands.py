@@ -70,11 +70,18 @@ def test_code_command_refuses_sensors_outside_the_range(cx, capsys):
 
 
 def test_code_command_without_parameters_names_the_run(tmp_path, monkeypatch, capsys):
-    print("checking that the code command with no model run says which run to make")
+    print("checking that the code command with no model run says which run to make, tt first")
     monkeypatch.chdir(tmp_path)
     assert code.main(["2.6p", "--corner", "ss_hot"]) == 1
     error = capsys.readouterr().err
-    assert "make model" in error and "--corner ss_hot" in error
+    assert "make model" in error and "--corner tt" in error
+
+
+def test_code_command_without_the_corner_run_names_it(tmp_path, monkeypatch, capsys):
+    print("checking that the code command with tt parameters but no ss_hot run names the ss_hot run")
+    monkeypatch.chdir(tmp_path)
+    assert code.main(["2.6p", "--corner", "ss_hot", "--params", str(CASES / "ports_tt.json")]) == 1
+    assert "--corner ss_hot" in capsys.readouterr().err
 
 
 def test_code_command_refuses_a_truncated_parameter_file(tmp_path, capsys):

@@ -130,12 +130,10 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise AgreementError(f"{name} is not set; run the model bench through signoff "
-                                     "(make model, or signoff sim signoff/tusqo.toml model --corner tt)")
-        compare(Path.cwd(), args.jobs, Path(os.environ["SIGNOFF_HEADER"]),
-                Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+        header, netlist, work = trim.signoff_paths(
+            AgreementError, "the model bench through signoff (make model, or signoff sim "
+                            "signoff/tusqo.toml model --corner tt)")
+        compare(Path.cwd(), args.jobs, header, netlist, work)
     except (AgreementError, trim.TrimError, ports.PortError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -39,18 +39,17 @@ def find_params(root, corner):
     return max(found, key=lambda path: path.stat().st_mtime)
 
 
-def report(params, cx, source):
-    """Print the code choice and the predictions for one sensor."""
-    pick, rows, rule = model.choose(params, cx)
+def report(chooser, params, cx, sources):
+    """Print the code chosen at tt and the predictions at the corner of the parameters."""
+    pick, rows, rule = model.choose(chooser, cx)
     code = pick["code"]
     prediction = model.predict(params, code, cx)
-    print(f"sensor {cx * 1e12:.3f} pF at {params.corner} ({params.vdd_v:g} V, {params.temp_c:g} C), "
-          f"parameters from {source}")
+    print(f"sensor {cx * 1e12:.3f} pF, code chosen at {chooser.corner} from {sources[0]}")
     print("code  Cc/pF  PM/deg  Q_pm  Q_pair  settle/us  move/%")
     for row in rows:
         q = "  none" if row["q"] is None else f"{row['q']:.3f}"
         mark = " <" if row["code"] == code else ""
-        print(f"{row['code']:4d}  {params.cc_f[row['code']] * 1e12:5.3f}  {row['pm_deg']:6.2f}  {q}"
+        print(f"{row['code']:4d}  {chooser.cc_f[row['code']] * 1e12:5.3f}  {row['pm_deg']:6.2f}  {q}"
               f"  {row['q_pair']:6.3f}  {row['settle_us']:9.4f}  {100 * row['sensitivity']:6.2f}{mark}")
     print()
     if rule != "trim":
@@ -63,6 +62,7 @@ def report(params, cx, source):
         print(f"vexl_nul = {model.vexl_for_step(cx, nul=True):.4f} V for a 1 V step with nul high")
     except ValueError as error:
         print(f"nul high: {error}")
+    print(f"predictions at {params.corner} ({params.vdd_v:g} V, {params.temp_c:g} C) from {sources[1]}:")
     print(f"settle_us = {prediction.settle_s * 1e6:.4f}")
     print(f"pm_deg = {prediction.pm_deg:.2f}")
     print(f"q_pm = {prediction.q_pm:.3f}")
@@ -75,8 +75,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tusqo.code", description=__doc__)
     parser.add_argument("cx", help="measured sensor capacitance, 1p to 8p")
     parser.add_argument("--corner", default="tt", choices=CORNERS,
-                        help="corner of the parameters (the code table is chosen at tt)")
-    parser.add_argument("--params", help="parameter file of a model run, in place of the newest one")
+                        help="corner of the predictions; the code is always chosen at tt")
+    parser.add_argument("--params", help="tt parameter file of a model run, in place of the newest one")
+    parser.add_argument("--corner-params", help="parameter file of the corner, in place of the newest one")
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
@@ -84,9 +85,16 @@ def main(argv=None):
         if not model.CX_MIN <= cx <= model.CX_MAX:
             raise ValueError(f"Cx = {cx * 1e12:.3g} pF is outside the range of 1 to 8 pF "
                              "that the bank covers")
-        path = Path(args.params) if args.params else find_params(root, args.corner)
+        chooser_path = Path(args.params) if args.params else find_params(root, "tt")
+        chooser = ports.Params.load(chooser_path)
+        if args.corner_params:
+            path = Path(args.corner_params)
+        elif args.corner == "tt":
+            path = chooser_path
+        else:
+            path = find_params(root, args.corner)
         params = ports.Params.load(path)
-        report(params, cx, path)
+        report(chooser, params, cx, (chooser_path, path))
     except (ValueError, ports.PortError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -41,11 +41,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise ports.PortError(f"{name} is not set; run make confirm")
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, work = trim.signoff_paths(ports.PortError, "make confirm")
         sensors = sensors_to_run(curves.read_ranges(root / args.ranges))
         spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         has_core = bool(trim.SUBCKT_CORE.search(netlist.read_text()))

@@ -1,7 +1,7 @@
 """Readout model and code choice."""
 
 import math
-from dataclasses import astuple, dataclass
+from dataclasses import dataclass
 
 import control
 import numpy as np

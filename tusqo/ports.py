@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from tusqo.trim import (CODES, SUBCKT_CORE, Runner, TrimError, bench_deck, includes,
-                        read_codes)
+                        read_codes, signoff_paths)
 
 VREF = 1.4
 STEP = 1.0
@@ -511,13 +511,10 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise PortError(f"{name} is not set; run the port measurement through signoff, "
-                                "with the environment of signoff sim signoff/tusqo.toml trim --corner tt")
-        work = Path(os.environ["SIGNOFF_DIR"])
-        params = measure(Path.cwd(), args.jobs, Path(os.environ["SIGNOFF_HEADER"]),
-                         Path(os.environ["SIGNOFF_NETLIST"]), work)
+        header, netlist, work = signoff_paths(
+            PortError, "the port measurement through signoff, as the model bench does "
+                       "(make model, or signoff sim signoff/tusqo.toml model --corner tt)")
+        params = measure(Path.cwd(), args.jobs, header, netlist, work)
         params.save(work / "params.json")
     except TrimError as error:
         print(f"port measurement failed: {error}", file=sys.stderr, flush=True)

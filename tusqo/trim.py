@@ -197,6 +197,14 @@ def minus_step_lines(cc_farads):
 
 # Runs
 
+def signoff_paths(error, run):
+    """Header, netlist and run folder that signoff gives a command bench, or an error naming the run."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise error(f"{name} is not set; run {run}")
+    return tuple(Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+
+
 class Runner:
     """Bounded pool of ngspice runs, one run folder per worker."""
 
@@ -401,14 +409,10 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     root = Path.cwd()
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise TrimError(f"{name} is not set; run the trim through signoff "
-                                "(make codes, or signoff sim signoff/tusqo.toml trim --corner tt)")
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, work = signoff_paths(
+            TrimError, "the trim through signoff (make codes, or signoff sim signoff/tusqo.toml trim --corner tt)")
         committed = read_codes(root / args.codes)
-        table, picked = search(root, args.jobs, Path(os.environ["SIGNOFF_HEADER"]),
-                               Path(os.environ["SIGNOFF_NETLIST"]), work)
+        table, picked = search(root, args.jobs, header, netlist, work)
     except TrimError as error:
         print(f"trim search failed: {error}", file=sys.stderr, flush=True)
         return 1

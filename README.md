@@ -62,13 +62,20 @@ make demo    # the conversion at tt for 1, 4 and 8 pF: settling, step and power
 make test    # what CI runs: netlists, layout, rule check, pytest, signoff run on both configurations, the pending list
 ```
 
-`make layout` runs `layout/core.tcl` in Magic and writes `build/layout/core.gds`, and `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on it. `make codes` runs the trim bench at tt on the extracted core and copies its picks to `benches/codes.inc`, which every bench reads. The trim bench took about 70 s with 8 workers. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`.
+To trim a sensor, measure its capacitance and run the model's command on it:
 
-pytest checks the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. That covers the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator and speed-up decks; each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
+```
+make model                   # the model bench at the five corners, which measures the model's parameters
+python3 -m tusqo.code 2.6p   # code, vexl, settling, Q, phase margin and noise for a 2.6 pF sensor
+```
+
+`make layout` runs `layout/core.tcl` in Magic and writes `build/layout/core.gds`, and `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on it. `make codes` runs the trim bench at tt on the extracted core and copies its picks to `benches/codes.inc`, which every bench reads. The trim bench took about 70 s with 8 workers. `make model` took 153 s with 8 cores. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt to `benches/code_ranges.csv`, and `make confirm` runs both edges of every range and five sensors between the table values on transistors at the five corners. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`.
+
+pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, and missing, garbled and truncated parameters. The port decks are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. That covers the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator and speed-up decks; each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with the extracted core and holds each figure to the locked limits of the specification. `signoff run signoff/core.toml` checks the drawn core alone: the kit's DRC, LVS against the schematics of `ota` and `ccbank`, and the DC gain of its extraction at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Three planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase, a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), and an input-pair finger wired with the other side in the layout, which LVS must catch.
+The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with the extracted core and holds each figure to the locked limits of the specification. `signoff run signoff/core.toml` checks the drawn core alone: the kit's DRC, LVS against the schematics of `ota` and `ccbank`, and the DC gain of its extraction at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Four planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase, a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, and an input-pair finger wired with the other side in the layout, which LVS must catch.
 
 The clean-clone `.ci/run` of 2026-12-25 (commit 47e90f3) took 238 s on 8 cores, `make test` included.
 
@@ -95,8 +102,8 @@ The clean-clone `.ci/run` of 2026-12-25 (commit 47e90f3) took 238 s on 8 cores, 
 | xschem/ | leaf schematics, and in gen/ the script that types out the phase generator's sheet |
 | spice/ | core, readout and tusqo |
 | layout/ | the core's Magic script, the resistor block step, the rule check and the layout picture script |
-| benches/ | ngspice decks, the code table codes.inc, trim_pins.inc (the code's trim pins), and conversion_circuit.inc, the clocked bench circuit that the conversion and speed-up decks share |
-| tusqo/ | trim search and plots (Python) |
+| benches/ | ngspice decks, the code table codes.inc, the model's code ranges code_ranges.csv (written by `make curves`), trim_pins.inc (the code's trim pins), conversion_circuit.inc, the clocked bench circuit that the conversion and speed-up decks share, and sens_load.inc, the second readout on which the noise bench and the model measure the loads on sens and vo |
+| tusqo/ | the settling and noise model (`model.py`), its port runs (`ports.py`), its command bench (`agreement.py`), the code command (`code.py`), the code ranges and curves (`curves.py`), the confirmation of sensors between the table values (`confirm.py`), the trim search and the plots (Python) |
 | tests/ | pytest cases, test inputs in cases/, planted faults in faults/ |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, plots |

@@ -1,8 +1,17 @@
 # Tusqo datasheet
 
-Tusqo reads an off-chip capacitive sensor of 1 to 8 pF once every clock period and holds the result on `out`. You connect the sensor between `exc` and `sens`, feed the reference pins and a 5 uA bias current, and set the compensation code on `t[2:0]` for your sensor. The output step is (vexh − vexl)·Cx/Cf above `vref`, with Cf = 1 pF, so you choose vexl = vexh − 1 pF·1 V/Cx for a 1 V step.
+Tusqo reads an off-chip capacitive sensor of 1 to 8 pF once every clock period and holds the result on `out`. You connect the sensor between `exc` and `sens`, feed the reference pins and a 5 uA bias current, and tie the compensation code for your sensor on `t[2:0]`. While `clk` is high the amplifier is reset. When `clk` falls, the sensor plate steps from `vexh` to `vexl` and the output rises above `vref` by (vexh − vexl)·Cx/Cf, with Cf = 1 pF. You choose vexl = vexh − 1 pF·1 V/Cx for a 1 V step, which settles to ±1 mV in about 0.3 us for every sensor on its code.
 
-The OTA and its compensation bank form a drawn hard core, and every figure of the readout here comes from benches that simulate that core's extracted layout (capacitance only) with the other blocks on their schematics (junction areas and estimated wire loads). Each figure names the run that made it. `signoff run` means `signoff run signoff/tusqo.toml`, here in the clean-clone `.ci/run` of 2026-12-25 (commit 47e90f3). `trim bench` means the trim search of that run at tt (3.3 V, 27 °C), which `make codes` also runs.
+The amplifier is a two-stage Miller OTA. Its compensation capacitor is a 3-bit bank, so that the closed-loop pole Q stays between 0.5 and 0.707 at your sensor's feedback factor: a small sensor takes a large Cc and a large sensor a small one. The OTA and the bank are a drawn hard core. Every transistor figure below comes from benches that simulate that core's extracted layout (capacitance only), with the other blocks on their schematics (junction areas and estimated wire loads). Model figures come from the settling and noise model in `tusqo/`, whose parameters are measured on the same extracted core at the same corner. Each figure names the run that made it:
+
+| name | run |
+|---|---|
+| CI | `signoff run signoff/tusqo.toml` in the clean-clone `.ci/run` of 2026-12-25, commit {{CI_COMMIT}} |
+| model run | `make model` (the model bench at the five corners) of 2026-12-25, commit {{MODEL_COMMIT}} |
+| curves run | `make curves` on the parameters of the model run |
+| confirmation run | `make confirm` of 2026-12-25, commit {{CONFIRM_COMMIT}} |
+
+The corners are tt (3.3 V, 27 °C), ss_cold and ss_hot (3.0 V, −40 and 85 °C, slow devices and worst-case passives) and ff_cold and ff_hot (3.6 V, −40 and 85 °C, fast devices and best-case passives).
 
 ## Pins
 
@@ -27,61 +36,102 @@ The OTA and its compensation bank form a drawn hard core, and every figure of th
 | temperature | −40 to 85 °C |
 | sensor Cx | 1 to 8 pF, with up to 0.5 pF of pad capacitance on each plate |
 | output | vref to vref + 1 V |
+| clock | 200 kHz, 50 % duty cycle |
 
-## Code table
+## Timing
 
-The bank adds Cc = C0 + code·Cu between the OTA's first-stage output and vo, with C0 = 2 and Cu = 1 cap_cmim units of 0.145 pF. The trim bench runs the readout at tt for every code at 1, 4 and 8 pF and picks each sensor's code, and the code table `benches/codes.inc` holds its picks. Each sensor keeps its code at every corner. Cc below is measured at the ports of the extracted core, so it includes the wiring between c1 and vo. Q is the closed-loop pole Q from the amplify-phase phase margin through Q = √(cos PM)/sin PM.
+| phase | clk | reset switch | bank | exc | Cref plate with nul high | track-and-hold |
+|---|---|---|---|---|---|---|
+| reset | high | closed | code plus reset branch | vexh | vexl | hold |
+| amplify | low | open | code | vexl | vexh | track |
 
-| code | Cc (pF) | Q at 1 pF | Q at 4 pF | Q at 8 pF |
-|---|---|---|---|---|
-| 0 | 0.323 | 1.24 | 0.84 | **0.63** |
-| 1 | 0.461 | 0.96 | **0.67** | 0.51 |
-| 2 | 0.631 | 0.79 | 0.57 | 0.43 |
-| 3 | 0.765 | 0.72 | 0.52 | 0.39 |
-| 4 | 0.919 | **0.65** | 0.47 | 0.36 |
-| 5 | 1.057 | 0.61 | 0.44 | 0.34 |
-| 6 | 1.195 | 0.58 | 0.42 | 0.33 |
-| 7 | 1.328 | 0.56 | 0.41 | 0.31 |
-
-A code qualifies when its Q lies in 0.515 to 0.686 and its settling moves by less than 5 % when Cc is 5 % higher and when it is 5 % lower. Among the qualifying codes the fastest is picked. The 5 % test keeps codes away from the places where a ring of the step crosses the edge of the ±1 mV band and the settling time jumps.
-
-| sensor | code | Q | settling at tt | settling move for ±5 % of Cc | worst settling over the corners |
-|---|---|---|---|---|---|
-| 1 pF | 4 | 0.650 | 0.265 us | 4.8 % | 0.351 us at ss_hot, 8 pF being the worst of all |
-| 4 pF | 1 | 0.673 | 0.266 us | 3.7 % | |
-| 8 pF | 0 | 0.629 | 0.299 us | 2.8 % | |
-
-Over the five corners the pole Q of the three sensors on their codes stays within 0.604 to 0.673, and the phase margin within 67.3 to 71.0° (loopgain bench, signoff run). On the 1 pF code the 8 pF sensor settles about three times slower, so its own code speeds the conversion up by a factor of 0.330 (speedup bench, signoff run).
-
-## Static gain error
-
-The held step over vref for a nominal 1 V step (conversion bench in signoff run):
-
-| corner | 1 pF | 4 pF | 8 pF |
-|---|---|---|---|
-| tt | 0.9991 V | 0.9989 V | 0.9989 V |
-| ss_cold, ss_hot | 0.909 V | 0.909 V | 0.909 V |
-| ff_cold, ff_hot | 1.109 to 1.110 V | 1.109 to 1.110 V | 1.109 to 1.110 V |
-
-At tt the gain error is −0.09 to −0.11 %. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
-
-With `nul` high the step is (vexh − vexl)·(Cx − Cref)/Cf with Cref = 1 pF, so a 1 V step needs Cx of at least 1.5 pF at vexh = 2.0 V. The 4 pF run with vexl set for a 1 V step held 0.9989 V at tt and 0.878 to 1.147 V over the corners (conversion_nul bench in signoff run).
-
-## Trim procedure
-
-1. Measure the sensor's capacitance Cx, including its pads.
-2. If Cx is one of the characterised sensors (1, 4 or 8 pF), take its code from the table above. A sensor between those values needs the settling model's code choice, since the bank's steps are coarse enough that the code of the nearest table sensor can leave Q outside 0.5 to 0.707. For example, a 2.6 pF sensor on the 4 pF code gave Q = 0.773 (62.2°) at tt (`signoff sim signoff/tusqo.toml loopgain --corner tt --at csens=2.6p`, commit 47e90f3). The settling model is not part of this release.
-3. Set vexl = vexh − 1 pF·1 V/Cx (with `nul` high, vexh − 1 pF·1 V/(Cx − 1 pF)).
-4. Tie `t[2:0]` to the code. The code holds over supply, temperature and process.
-
-## Power and timing
+Every switch opens before the next one closes. The result is valid on `out` from about 0.4 us after the falling clock edge to the next falling edge.
 
 | figure | value | run |
 |---|---|---|
-| power at 3.3 V, 27 °C, with the 5 uA feed | 0.421 mW | conversion bench, signoff run |
-| falling clock to excitation step | 15.6 ns at tt | clktiming bench, signoff run |
-| least break-before-make gap | 10.7 ns at ff_cold | clktiming bench, signoff run |
-| third conversion after a 10 us supply ramp against the steady value, 8 pF | within 0.008 mV at every corner | powerup bench, signoff run |
+| falling clock to excitation step | 15.6 ns at tt | clktiming bench, CI |
+| least break-before-make gap | {{GAP}} | clktiming bench, CI |
+| settling to ±1 mV at `out`, 1, 4 and 8 pF on their codes | {{SETTLE}} | conversion bench, CI |
+| third conversion after a 10 us supply ramp against the steady value, 8 pF | {{POWERUP}} | powerup bench, CI |
+
+## Trim procedure
+
+1. Measure the sensor's capacitance Cx, with its pads.
+2. Run the model's command on it, for example `python3 -m tusqo.code 2.6p`. It reads the parameters that the model run measured at tt, chooses the code, and prints vexl for a 1 V step (also with `nul` high) and the predicted settling, Q, phase margin, static gain error and noise. With `--corner ss_hot` it predicts the same code's figures at that corner. Without a model run it says which run to make, and it refuses a Cx outside 1 to 8 pF.
+3. Tie `t[2:0]` to the code. The code is chosen at tt and holds over supply, temperature and process.
+4. Set vexl as printed: vexh − 1 pF·1 V/Cx with `nul` low, or vexh − 1 pF·1 V/(Cx − 1 pF) with `nul` high.
+
+For the 2.6 pF example the command prints code 2 (Q 0.645 from a phase margin of 68.8°, dominant pair Q 0.605), settling of 0.270 us, vexl = 1.615 V (1.375 V with `nul` high) and 0.50 mV rms of noise at tt. Without the model, the code of the nearest table sensor (4 pF, code 1) gave this sensor Q 0.773 (62.2°) on the loop-gain bench at tt, outside the window.
+
+## Code table
+
+The bank adds Cc = C0 + code·Cu between the OTA's first-stage output and vo, with C0 = 2 and Cu = 1 cap_cmim units of 0.145 pF. Cc below is measured at the ports of the extracted core at tt, so it includes the wiring between c1 and vo.
+
+The code for a sensor is the one that the model picks by the trim's rule. Q is taken from the amplify-phase phase margin through Q = √(cos PM)/sin PM, as the loop-gain bench does. A code qualifies when its Q lies in 0.515 to 0.686 and its settling moves by less than 5 % when Cc is 5 % higher and when it is 5 % lower, and the fastest qualifying code is picked. The 5 % test keeps codes away from the places where a ring of the step crosses the edge of the ±1 mV band, where the settling time jumps. In three bands of Cx no code qualifies, because the bank's binary steps at its low end are coarser than the band of steady settling. A sensor there takes the code whose Q lies nearest the middle of 0.5 to 0.707 (the window rule). Its settling is still far below the limit but can move by more than 5 % with Cc.
+
+| Cx (pF) | code | Cc (pF) | rule |
+|---|---|---|---|
+{{RANGES}}
+
+These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code. The confirmation run simulated both edges of every range and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF on their codes, on transistors at the five corners: {{CONFIRM_SUMMARY}}
+
+The three table sensors on their codes, from the model bench and the loop-gain bench at tt (model run):
+
+| sensor | code | Q from the loop-gain bench | model Q_pm | model pair Q | settling, transistors | settling, model | settling move for ±5 % of Cc (trim bench) |
+|---|---|---|---|---|---|---|---|
+| 1 pF | 4 | 0.650 | 0.649 | 0.595 | 0.265 us | 0.262 us | 4.8 % |
+| 4 pF | 1 | 0.673 | 0.669 | 0.642 | 0.266 us | 0.262 us | 3.7 % |
+| 8 pF | 0 | 0.629 | 0.621 | 0.607 | 0.299 us | 0.299 us | 2.8 % |
+
+Over the five corners the pole Q of the three sensors on their codes stays within {{POLEQ}} and the phase margin within {{PM}} (loopgain bench, CI). On the 1 pF code the 8 pF sensor settles about three times slower, so its own code speeds the conversion up by a factor of {{SPEEDUP}} (speedup bench, CI).
+
+## Settling against the sensor
+
+![Model settling against Cx](plots/settling_vs_cx.png)
+
+The plot gives the model's 0.1 % settling for every code over 1 to 8 pF at each corner (curves run), with the code that each sensor takes drawn bold. On its code every sensor settles in {{CURVE_RANGE}}, against the 1.5 us of the specification. The data are in `doc/plots/settling_vs_cx.csv`.
+
+The model predicts the bench's own quantity. It starts from the measured clock-to-excitation delay, solves the nodes c1, vo and sens with the first stage clipped to its slew currents, shares the hold capacitor's charge with vo at the start of tracking, passes vo through the track-and-hold buffer as a two-pole section, and takes the last exit of `out` from ±1 mV of its final value. Against the transistors it agrees as follows (model run):
+
+| corner | worst settling error | model phase margin against the loop-gain bench |
+|---|---|---|
+{{AGREEMENT}}
+
+The limit on the settling error is 15 %. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
+
+## Static gain error
+
+The held step over vref for a nominal 1 V step (conversion bench, CI):
+
+| corner | 1 pF | 4 pF | 8 pF |
+|---|---|---|---|
+{{STEPS}}
+
+At tt the gain error is −0.09 to −0.11 %. The loop's own part is 1/(1 + β·A0), 0.01 % at 1 pF and 0.02 % at 8 pF (model run). The rest comes from the reset switch's charge and from Cf, 1.0003 pF at tt. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by about ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
+
+## Null mode
+
+With `nul` high the Cref plate steps the other way from the sensor, and the step is (vexh − vexl)·(Cx − Cref)/Cf with Cref = 1 pF. A 1 V step then needs Cx of at least 1.5 pF at vexh = 2.0 V, and the model's command refuses a smaller sensor in this mode. The 4 pF sensor with vexl set for a 1 V step held {{NUL}} (conversion_nul bench, CI).
+
+## Power and noise
+
+| figure | value | run |
+|---|---|---|
+| power at 3.3 V, 27 °C, with the 5 uA feed | {{POWER}} | conversion bench, CI |
+| output noise at 8 pF, worst corner | {{NOISE}} | noise bench, CI |
+| output noise at 8 pF, tt | {{NOISE_TT}} | noise bench, CI; model run |
+
+The noise is an estimate from .noise, since the simulator has no periodic noise analysis and its devices are silent in a transient. It adds three terms: the amplify-phase output noise, the noise sampled on `sens` when reset opens times (Ctot − Cf)/Cf, and kT/C of the 1 pF hold capacitor. The bench measures the chip's own capacitance on `sens` and Cf in the same deck (1.155 pF and 1.000 pF at tt). The model integrates the OTA's measured input noise through its closed loops in the same way.
+
+## Curves over the corners
+
+![Conversions over the corners](plots/conversion_corners.png)
+
+The conversion waveform at tt and the third conversion's error around the ±1 mV band at each corner, for 1, 4 and 8 pF on their codes (`make plots`, extracted core).
+
+![Loop gain over the corners](plots/loopgain_corners.png)
+
+The amplify-phase loop gain at each corner for the three sensors on their codes (`make plots`, extracted core).
 
 ## Layout
 
