@@ -1,6 +1,7 @@
 # Tusqo build and checks
 
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 .DELETE_ON_ERROR:
 PDK := ihp-sg13g2
 export PDK
@@ -72,6 +73,7 @@ curves:
 # Run sensors between the table values on their model codes, on transistors at every corner
 confirm: netlist layout
 	signoff sim signoff/confirm/confirm.toml confirm --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/confirm.log
+	python3 -m tusqo.confirm --record build/signoff/tusqo.sim.confirm/spec/confirm doc/confirm.md
 
 plots: netlist layout
 	signoff sim signoff/plots/plots.toml plots --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS)

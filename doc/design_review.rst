@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit 47e90f3), with the extracted core inside the readout, unless a row says otherwise.
+The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), and two found while the model was built (rows 18 and 19). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit 47e90f3), with the extracted core inside the readout, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The bench's settling contains the clock-to-excitation delay, slewing, the buffer and the hold start, and jumps where a ring crosses the band edge. A bare two-pole model is 21 to 42 % low.
      - Misses the model agreement row.
      - The model is to predict the bench's own quantity. The trim prefers codes whose settling moves by less than 5 % for ±5 % of Cc.
-     - The model is not built yet, and the row is on the pending list. The trim bench shows the chosen codes moving by 2.8 to 4.8 %.
+     - model bench (model_agreement, every corner): worst settling error {{AGREE_WORST}}. pytest checks the model's step and last exit against a second-order case with its closed-form overshoot and settling.
    * - 5
      - The loop benches must break the loop at vo and at the buffer's inverting input, which ``tusqo`` does not expose, and the core alone lacks the network and the sensor load.
      - Three binding rows cannot be measured.
@@ -71,7 +71,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The bench's Q comes from the phase margin through the two-pole relation, while the closed-loop dominant pair of a loop with a right-half-plane zero has a lower Q. A model that picks by the pair's Q accepts codes that the Q row fails.
      - Wrong codes for sensors between the table values.
      - The model is to pick by the same phase-margin Q as the trim and print both, and a row is to hold its codes for 1, 4 and 8 pF at tt to the code table.
-     - The model is not built yet, and it stands on the pending list.
+     - model bench: the model prints Q_pm and the dominant pair's Q (1 pF on code 4 at tt: 0.649 and 0.595), and the model_codes row at tt: 0 sensors changed. pytest checks both Q definitions on one loop with a right-half-plane zero.
    * - 13
      - Once the core is listed with its layout, the netlist has no ``ccbank`` subcircuit, so a deck that measures Cc on the bank alone fails at every corner, and a schematic bank would miss the extracted coupling of c1 to vo.
      - Trim and model stop on the extracted core.
@@ -81,7 +81,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - A bank unit missing from one bit moves the 4 pF sensor to Q 0.87 and 57.5°, which the 55 to 80° row passes. The model measures the faulty bank and predicts the same settling.
      - A planted fault on a model figure catches nothing.
      - That fault is to point at the model's row against the code table, whose choice at tt it changes.
-     - The model and this fault are not built yet, and they stand on the pending list.
+     - The fault ``bank_unit_on_wrong_bit`` wires one unit of bit 2 to bit 1 in the schematic and the layout. The model then picks code 5 for the 1 pF sensor, and the model_codes row fails, while model_agreement still holds (4.35 % at tt).
    * - 15
      - The bank's Metal5 plates are wider than 10 um, so two plates that face each other over more than 10 um need 0.6 um, not 0.24 um.
      - DRC errors in the bank array.
@@ -91,9 +91,19 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The datasheet gave a sensor between the table values the code of the nearest table sensor. 2.6 pF on the 4 pF code leaves Q outside the window although every locked row holds.
      - The bank's Q claim fails between the table values.
      - A sensor between the table values takes its code from the model, confirmed on transistors. Until the model exists, the datasheet gives codes only for the characterised sensors.
-     - loopgain at tt, 2.6 pF on the 4 pF code: Q 0.773 (62.2°), outside the window, as the case says. The datasheet's trim procedure now states codes only for 1, 4 and 8 pF.
+     - loopgain at tt, 2.6 pF on the 4 pF code: Q 0.773 (62.2°), outside the window, as the case says. The model picks code 2 for it (Q 0.646 on the loop-gain bench). ``make confirm``: both edges of every code range and five sensors between the table values on their model codes, {{CONFIRM_ROW}}
    * - 17
      - The trim search wrote its own header with the schematic netlists, so once the core is drawn it still searches on the schematic, and a code that extraction moves goes unnoticed.
      - Stale codes on the extracted core.
      - The trim search is a command bench of ``signoff/tusqo.toml`` through the sign-off header and netlist at tt, with a row that holds the code table to its picks.
      - trim_codes row at tt: 0 sensors changed.
+   * - 18
+     - The first model's phase margin read 1.9° high at 1 and 4 pF on their codes at tt and 5.6° high at 1 pF on code 0, so it took code 3 for the 1 pF sensor, whose Q on the loop-gain bench is 0.718.
+     - The model's code row fails, and its codes between the table values are wrong near the window's upper edge.
+     - The port runs measure the first stage's excess phase (a mirror doublet at 31.6 MHz at tt), the sensor driver's resistance (377 Ω) and the bank switches' series resistance (200 to 800 Ω), and the model carries all three in A(s), β(s) and its transient.
+     - model bench, every corner: the model's phase margin lies within 0.5° of the loop-gain bench's for the four cases, and the model_codes row holds.
+   * - 19
+     - Over 1 to 8 pF at tt no code passes the trim's rule in three bands (1.27 to 1.31, 3.13 to 3.83 and 5.43 to 6.81 pF). The band of steady settling is about 20 % wide in Cc, and the binary bank steps by 43 % and 37 % at its low end.
+     - A sensor in those bands gets no code.
+     - Such a sensor takes the code whose Q lies nearest the middle of 0.5 to 0.707, and the model's command says so. Three bits cannot close the bands (design notes), so a later bank should have a fourth bit.
+     - ``make confirm``: every sensor run in those bands kept Q inside 0.5 to 0.707 and settled within 1.5 us at every corner, {{CONFIRM_BANDS}}

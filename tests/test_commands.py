@@ -150,3 +150,27 @@ def test_model_constants_match_the_bench():
     print("checking the model's bench constants: 0.5 pF pad, 1 pF hold capacitor, 1 V step, 1 mV band")
     assert (model.CPAD, model.CHOLD, model.VSTEP, model.BAND) == (0.5e-12, 1e-12, 1.0, 1e-3)
     assert shutil.which("ngspice")
+
+
+def test_confirmation_record(tmp_path):
+    print("writing the confirmation record from five corners, one with a miss")
+    for corner in curves.CORNERS:
+        folder = tmp_path / corner
+        folder.mkdir()
+        q = 0.45 if corner == "ss_hot" else 0.62
+        confirm.write_rows(folder / "confirm.csv", [
+            {"cx_pf": 2.6, "code": 2, "pm_deg": 68.7, "q": q, "settle_us": 0.27, "step_v": 0.999}])
+    out = tmp_path / "confirm.md"
+    confirm.record(tmp_path, out)
+    text = out.read_text()
+    assert text.count("| 2.600 | 2 | 68.70 |") == 5
+    assert text.count("Misses: 1.") == 1 and text.count("Misses: none.") == 4
+
+
+def test_confirmation_record_missing_corner(tmp_path):
+    print("checking that a corner without its confirmation stops the record")
+    (tmp_path / "tt").mkdir()
+    confirm.write_rows(tmp_path / "tt" / "confirm.csv", [
+        {"cx_pf": 2.6, "code": 2, "pm_deg": 68.7, "q": 0.62, "settle_us": 0.27, "step_v": 0.999}])
+    with pytest.raises(ports.PortError, match="ss_cold"):
+        confirm.record(tmp_path, tmp_path / "confirm.md")

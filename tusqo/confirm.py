@@ -1,6 +1,7 @@
 """Sensors between the table values on their model codes, on transistors."""
 
 import argparse
+import csv
 import os
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ BETWEEN_PF = (1.6, 2.6, 3.3, 5.0, 6.5)
 Q_MIN = 0.5
 Q_MAX = 0.707
 SETTLE_MAX_US = 1.5
+FIELDS = ["cx_pf", "code", "pm_deg", "q", "settle_us", "step_v"]
 
 
 def sensors_to_run(ranges):
@@ -34,12 +36,58 @@ def misses(rows):
             if not Q_MIN <= row["q"] <= Q_MAX or row["settle_us"] > SETTLE_MAX_US]
 
 
+def write_rows(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def record(runs, out):
+    """Write the confirmation of every corner as one document."""
+    lines = ["# Sensors between the table values",
+             "",
+             "Written by `make confirm` from the run folders of `signoff sim signoff/confirm/confirm.toml "
+             "confirm` at the five corners. Each sensor runs on the code of its range in "
+             "`benches/code_ranges.csv` (chosen by the model at tt), on transistors with the extracted core: "
+             "the loop-gain bench for the phase margin and the pole Q, and the conversion bench for the "
+             f"settling. A miss is a Q outside {Q_MIN} to {Q_MAX} or a settling above {SETTLE_MAX_US} us.",
+             ""]
+    for corner in curves.CORNERS:
+        path = Path(runs) / corner / "confirm.csv"
+        if not path.is_file():
+            raise ports.PortError(f"no confirmation at {path}: the run at {corner} failed or is missing")
+        with open(path) as handle:
+            rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+        if not rows or set(rows[0]) != set(FIELDS):
+            raise ports.PortError(f"{path} does not hold the confirmation's columns")
+        lines += [f"## {corner}", "",
+                  "| Cx (pF) | code | phase margin (°) | Q | settling (us) | held step (V) |",
+                  "|---|---|---|---|---|---|"]
+        for row in rows:
+            lines.append(f"| {row['cx_pf']:.3f} | {int(row['code'])} | {row['pm_deg']:.2f} | {row['q']:.3f} "
+                         f"| {row['settle_us']:.4f} | {row['step_v']:.4f} |")
+        missed = misses(rows)
+        lines += ["", f"Misses: {len(missed)}." if missed else "Misses: none.", ""]
+    Path(out).write_text("\n".join(lines))
+    print(f"wrote {out}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tusqo.confirm", description=__doc__)
     parser.add_argument("--ranges", default="benches/code_ranges.csv")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--record", nargs=2, metavar=("RUNS", "OUT"),
+                        help="write the confirmation of the corners under RUNS to the document OUT")
     args = parser.parse_args(argv)
     root = Path.cwd()
+    if args.record:
+        try:
+            record(*args.record)
+        except (ports.PortError, ValueError, KeyError) as error:
+            print(f"confirmation record failed: {error}", file=sys.stderr, flush=True)
+            return 1
+        return 0
     try:
         header, netlist, work = trim.signoff_paths(ports.PortError, "make confirm")
         sensors = sensors_to_run(curves.read_ranges(root / args.ranges))
@@ -68,9 +116,11 @@ def main(argv=None):
     print(" Cx/pF  code  PM/deg      Q  settle/us  step/V", flush=True)
     for value, code in sensors.items():
         loop, conversion = results[(value, "loopgain")], results[(value, "conversion")]
-        rows.append({"cx_pf": value, "code": code, "q": loop["q"], "settle_us": conversion["settle_us"]})
+        rows.append({"cx_pf": value, "code": code, "pm_deg": loop["pm_deg"], "q": loop["q"],
+                     "settle_us": conversion["settle_us"], "step_v": conversion["step_v"]})
         print(f"{value:6.3f}  {code:4d}  {loop['pm_deg']:6.2f}  {loop['q']:5.3f}  {conversion['settle_us']:9.4f}"
               f"  {conversion['step_v']:6.4f}", flush=True)
+    write_rows(work / "confirm.csv", rows)
     for row in misses(rows):
         print(f"miss: {row['cx_pf']} pF on code {row['code']}: Q {row['q']:.3f}, "
               f"settling {row['settle_us']:.3f} us", flush=True)

@@ -76,3 +76,6 @@ The model's code choice over 1 to 8 pF at tt (`make curves`) found three bands w
 
 ## Noise bench load on sens
 The noise bench took 1 pF for Cref and 0.3 pF for the OTA input and wiring on sens. A second readout in the same deck now measures the chip's own load on sens and Cf at each corner: 1.155 pF and 1.000 pF at tt, 0.15 pF less than assumed. The 8 pF estimate at tt moved from 1.057 to 1.048 mV.
+
+## Timestep failure at the bias pin
+The first confirmation run stopped at ff_cold for 5.425 pF on code 1: the transient failed at the first falling clock edge with "timestep too small", naming the node `ibias`. The clocked benches fed the bias pin from an ideal current source with nothing else on the node. The pin now carries 0.5 pF of pad capacitance in the conversion and power-up benches, as the sensor pins do, and the same deck then ran through with a settling of 0.200 us.
