@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), and two found while the model was built (rows 18 and 19). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit 47e90f3), with the extracted core inside the readout, unless a row says otherwise.
+The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), and two found while the model was built (rows 18 and 19). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The bench's settling contains the clock-to-excitation delay, slewing, the buffer and the hold start, and jumps where a ring crosses the band edge. A bare two-pole model is 21 to 42 % low.
      - Misses the model agreement row.
      - The model is to predict the bench's own quantity. The trim prefers codes whose settling moves by less than 5 % for ±5 % of Cc.
-     - model bench (model_agreement, every corner): worst settling error {{AGREE_WORST}}. pytest checks the model's step and last exit against a second-order case with its closed-form overshoot and settling.
+     - model bench (model_agreement, every corner): worst settling error 2.8 % (ff_cold, 1 pF on its code); the model's phase margin lies within 0.5° of the loop-gain bench's at every corner. pytest checks the model's step and last exit against a second-order case with its closed-form overshoot and settling.
    * - 5
      - The loop benches must break the loop at vo and at the buffer's inverting input, which ``tusqo`` does not expose, and the core alone lacks the network and the sensor load.
      - Three binding rows cannot be measured.
@@ -46,7 +46,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The noise bench has no DC point on sens with reset open, and a bare kT/C for the reset ignores the gain of (Ctot − Cf)/Cf from sens to the output.
      - The stretch noise row is misread.
      - A 1 GH inductor across Cf gives sens its DC point, and the reset-sampled noise comes from a reset-phase .noise at sens times (Ctot − Cf)/Cf. The three terms are printed apart.
-     - noise at 8 pF, every corner: at most 1.22 mV (ff_hot), an estimate.
+     - noise at 8 pF, every corner: at most 1.27 mV (ff_hot), an estimate. The bench now measures the chip's own load on sens and Cf in the same deck.
    * - 8
      - Settling and phase margin respond to the layout's capacitance, but only the DC gain was planned to run on the extracted core. About 60 fF between c1 and vo moves the 8 pF code's Cc by a quarter, so the extracted core could ship out of limits while every schematic row passes.
      - Binding rows unjudged after extraction.
@@ -91,7 +91,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The datasheet gave a sensor between the table values the code of the nearest table sensor. 2.6 pF on the 4 pF code leaves Q outside the window although every locked row holds.
      - The bank's Q claim fails between the table values.
      - A sensor between the table values takes its code from the model, confirmed on transistors. Until the model exists, the datasheet gives codes only for the characterised sensors.
-     - loopgain at tt, 2.6 pF on the 4 pF code: Q 0.773 (62.2°), outside the window, as the case says. The model picks code 2 for it (Q 0.646 on the loop-gain bench). ``make confirm``: both edges of every code range and five sensors between the table values on their model codes, {{CONFIRM_ROW}}
+     - loopgain at tt, 2.6 pF on the 4 pF code: Q 0.773 (62.2°), outside the window, as the case says. The model picks code 2 for it (Q 0.646 on the loop-gain bench). ``make confirm``: both edges of every code range and five sensors between the table values on their model codes, 21 sensors at the five corners with Q 0.532 to 0.686 and settling within 0.378 us, no miss (``doc/confirm.md``).
    * - 17
      - The trim search wrote its own header with the schematic netlists, so once the core is drawn it still searches on the schematic, and a code that extraction moves goes unnoticed.
      - Stale codes on the extracted core.
@@ -106,4 +106,4 @@ The table holds the faults that were found in the plan before any circuit was bu
      - Over 1 to 8 pF at tt no code passes the trim's rule in three bands (1.27 to 1.31, 3.13 to 3.83 and 5.43 to 6.81 pF). The band of steady settling is about 20 % wide in Cc, and the binary bank steps by 43 % and 37 % at its low end.
      - A sensor in those bands gets no code.
      - Such a sensor takes the code whose Q lies nearest the middle of 0.5 to 0.707, and the model's command says so. Three bits cannot close the bands (design notes), so a later bank should have a fourth bit.
-     - ``make confirm``: every sensor run in those bands kept Q inside 0.5 to 0.707 and settled within 1.5 us at every corner, {{CONFIRM_BANDS}}
+     - ``make confirm``: every sensor run in those bands kept Q inside 0.5 to 0.707 and settled within 1.5 us at every corner, among them 1.269, 1.306, 3.131, 3.3, 3.831, 5.431, 6.5 and 6.812 pF with Q 0.532 to 0.612 (``doc/confirm.md``).

@@ -20,7 +20,7 @@ Each 200 kHz clock period is one conversion. While `clk` is high the OTA is rese
 
 ## Results
 
-The OTA and the bank are drawn as one hard core (`layout/core.tcl`). Every bench simulates the core's extracted layout (capacitance only) inside the readout, with the other blocks on their schematics (junction areas and estimated wire loads). Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit 47e90f3), at the five corners of the specification, with each sensor on the code that the trim bench picks at tt. The DC gain row of the core alone and the layout rows come from `signoff run signoff/core.toml`, the rest from `signoff run signoff/tusqo.toml`.
+The OTA and the bank are drawn as one hard core (`layout/core.tcl`). Every bench simulates the core's extracted layout (capacitance only) inside the readout, with the other blocks on their schematics (junction areas and estimated wire loads). Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit def3e33), at the five corners of the specification, with each sensor on the code that the trim bench picks at tt. The DC gain row of the core alone and the layout rows come from `signoff run signoff/core.toml`, the rest from `signoff run signoff/tusqo.toml`.
 
 | row | limit | worst figure | where | core |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The OTA and the bank are drawn as one hard core (`layout/core.tcl`). Every bench
 | code speed-up at 8 pF | at most 0.4 | 0.330 | tt | extracted |
 | input offset sigma, 50 samples | at most 4 mV | 1.95 mV | tt | extracted |
 | power | at most 0.6 mW | 0.421 mW | tt | extracted |
-| output noise at 8 pF (estimate from .noise, stretch) | at most 2 mV | 1.22 mV | ff_hot | extracted |
+| output noise at 8 pF (estimate from .noise, stretch) | at most 2 mV | 1.27 mV | ff_hot | extracted |
 | held step, tt | 0.97 to 1.03 V | 0.999 V | tt | extracted |
 | held step, every corner | 0.85 to 1.15 V | 0.909 to 1.110 V | ss and ff | extracted |
 | reset-phase phase margin | at least 45° | 58.9° | ff_hot, 8 pF | extracted |
@@ -42,16 +42,17 @@ The OTA and the bank are drawn as one hard core (`layout/core.tcl`). Every bench
 | falling clock to excitation | at most 40 ns | 15.6 ns | tt | schematic only |
 | held step with `nul` high, 4 pF, tt | 0.97 to 1.03 V | 0.999 V | tt | extracted |
 | held step with `nul` high, 4 pF, every corner | 0.85 to 1.15 V | 0.878 to 1.147 V | ss and ff | extracted |
-| third conversion after a supply ramp against the steady value | at most 1 mV | 0.008 mV | ss_hot | extracted |
+| third conversion after a supply ramp against the steady value | at most 1 mV | 0.002 mV | ss_hot | extracted |
 | trim picks against the code table | 0 changed | 0 | tt | extracted |
+| model's picks against the code table | 0 changed | 0 | tt | extracted |
 | kit DRC of the core | no error | none | | layout |
 | LVS of the core | match | 39 devices and 13 ports match | | layout |
 | own check of LU.b and wide-line spacing | no violation | none, tightest space 0.600 um on Metal5 | | layout |
-| model against transistors | at most 15 % | not built | | |
+| model's 0.1 % settling against the transistors, 1, 4 and 8 pF on their codes and 8 pF on the 1 pF code | at most 15 % | 2.8 % | ff_cold, 1 pF | extracted |
 
 The held step moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The offset is from fixed-seed mismatch on the extracted core's devices. The same benches were run once at the crossings of the corner ranges, with the extracted core, where every row held (`doc/crossings.md`).
 
-The code table, the pins and the trim procedure are in the datasheet (`doc/datasheet.md`). The conversion and loop-gain plots in `doc/plots/` were made by `make plots` at tt, and the layout picture by `make picture`. The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
+The settling and noise model in `tusqo/` takes its parameters from port runs on the extracted core at each corner, picks the code for any sensor from 1 to 8 pF, and predicts settling, Q, phase margin and noise. The code ranges, the pins and the trim procedure are in the datasheet (`doc/datasheet.md`). The sensors between the table values were run on their model codes at the five corners (`make confirm`), with Q 0.532 to 0.686 and settling within 0.378 us, and the record is in `doc/confirm.md`. The plots in `doc/plots/` were made by `make plots` (conversion and loop gain over the corners), `make curves` (the model's settling against Cx) and `make picture` (the layout). The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
 ## Getting started
 
@@ -71,13 +72,13 @@ python3 -m tusqo.code 2.6p   # code, vexl, settling, Q, phase margin and noise f
 
 `make layout` runs `layout/core.tcl` in Magic and writes `build/layout/core.gds`, and `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on it. `make codes` runs the trim bench at tt on the extracted core and copies its picks to `benches/codes.inc`, which every bench reads. The trim bench took about 70 s with 8 workers. `make model` took 153 s with 8 cores. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt to `benches/code_ranges.csv`, and `make confirm` runs both edges of every range and five sensors between the table values on transistors at the five corners. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`.
 
-pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, and missing, garbled and truncated parameters. The port decks are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. That covers the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator and speed-up decks; each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
+pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator and speed-up decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, and missing, garbled and truncated parameters. The port decks are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with the extracted core and holds each figure to the locked limits of the specification. `signoff run signoff/core.toml` checks the drawn core alone: the kit's DRC, LVS against the schematics of `ota` and `ccbank`, and the DC gain of its extraction at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Four planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase, a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, and an input-pair finger wired with the other side in the layout, which LVS must catch.
 
-The clean-clone `.ci/run` of 2026-12-25 (commit 47e90f3) took 238 s on 8 cores, `make test` included.
+The clean-clone `.ci/run` of 2026-12-25 (commit def3e33) took 476 s on 8 cores, `make test` included.
 
 ## Blocks
 

@@ -6,10 +6,10 @@ The amplifier is a two-stage Miller OTA. Its compensation capacitor is a 3-bit b
 
 | name | run |
 |---|---|
-| CI | `signoff run signoff/tusqo.toml` in the clean-clone `.ci/run` of 2026-12-25, commit {{CI_COMMIT}} |
-| model run | `make model` (the model bench at the five corners) of 2026-12-25, commit {{MODEL_COMMIT}} |
-| curves run | `make curves` on the parameters of the model run |
-| confirmation run | `make confirm` of 2026-12-25, commit {{CONFIRM_COMMIT}} |
+| CI | `signoff run signoff/tusqo.toml` in the clean-clone `.ci/run` of 2026-12-25, commit def3e33 |
+| model run | `make model` (the model bench at the five corners) of 2026-12-25, commit 2675cc4 |
+| curves run | `make curves` on the parameters of the model run, commit 45bc9b3 |
+| confirmation run | `make confirm` of 2026-12-25, commit 1053b56 |
 
 The corners are tt (3.3 V, 27 °C), ss_cold and ss_hot (3.0 V, −40 and 85 °C, slow devices and worst-case passives) and ff_cold and ff_hot (3.6 V, −40 and 85 °C, fast devices and best-case passives).
 
@@ -50,13 +50,13 @@ Every switch opens before the next one closes. The result is valid on `out` from
 | figure | value | run |
 |---|---|---|
 | falling clock to excitation step | 15.6 ns at tt | clktiming bench, CI |
-| least break-before-make gap | {{GAP}} | clktiming bench, CI |
-| settling to ±1 mV at `out`, 1, 4 and 8 pF on their codes | {{SETTLE}} | conversion bench, CI |
-| third conversion after a 10 us supply ramp against the steady value, 8 pF | {{POWERUP}} | powerup bench, CI |
+| least break-before-make gap | 10.7 ns at ff_cold | clktiming bench, CI |
+| settling to ±1 mV at `out`, 1, 4 and 8 pF on their codes | 0.223 to 0.351 us (worst at ss_hot, 8 pF) | conversion bench, CI |
+| third conversion after a 10 us supply ramp against the steady value, 8 pF | within 0.002 mV at every corner | powerup bench, CI |
 
 ## Trim procedure
 
-1. Measure the sensor's capacitance Cx, with its pads.
+1. Measure the sensor's capacitance Cx between its plates. The model takes 0.5 pF of pad capacitance from each plate to ground, as the benches do.
 2. Run the model's command on it, for example `python3 -m tusqo.code 2.6p`. It reads the parameters that the model run measured at tt, chooses the code, and prints vexl for a 1 V step (also with `nul` high) and the predicted settling, Q, phase margin, static gain error and noise. With `--corner ss_hot` it predicts the same code's figures at that corner. Without a model run it says which run to make, and it refuses a Cx outside 1 to 8 pF.
 3. Tie `t[2:0]` to the code. The code is chosen at tt and holds over supply, temperature and process.
 4. Set vexl as printed: vexh − 1 pF·1 V/Cx with `nul` low, or vexh − 1 pF·1 V/(Cx − 1 pF) with `nul` high.
@@ -71,11 +71,18 @@ The code for a sensor is the one that the model picks by the trim's rule. Q is t
 
 | Cx (pF) | code | Cc (pF) | rule |
 |---|---|---|---|
-{{RANGES}}
+| 1.000 to 1.263 | 4 | 0.919 | trim |
+| 1.269 to 1.306 | 5 | 1.057 | window |
+| 1.313 to 2.056 | 3 | 0.765 | trim |
+| 2.062 to 3.125 | 2 | 0.631 | trim |
+| 3.131 to 3.831 | 2 | 0.631 | window |
+| 3.838 to 5.425 | 1 | 0.460 | trim |
+| 5.431 to 6.812 | 1 | 0.460 | window |
+| 6.819 to 8.000 | 0 | 0.323 | trim |
 
-These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code. The confirmation run simulated both edges of every range and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF on their codes, on transistors at the five corners: {{CONFIRM_SUMMARY}}
+These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code. The confirmation run simulated both edges of every range and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF on their codes, on transistors at the five corners: every one of the 21 sensors kept its loop-gain Q within 0.532 to 0.686 and settled within 0.378 us at every corner, with no miss. The tables are in `doc/confirm.md`.
 
-The three table sensors on their codes, from the model bench and the loop-gain bench at tt (model run):
+The three table sensors on their codes at tt, from the model bench, the loop-gain bench and the trim bench (CI):
 
 | sensor | code | Q from the loop-gain bench | model Q_pm | model pair Q | settling, transistors | settling, model | settling move for ±5 % of Cc (trim bench) |
 |---|---|---|---|---|---|---|---|
@@ -83,19 +90,23 @@ The three table sensors on their codes, from the model bench and the loop-gain b
 | 4 pF | 1 | 0.673 | 0.669 | 0.642 | 0.266 us | 0.262 us | 3.7 % |
 | 8 pF | 0 | 0.629 | 0.621 | 0.607 | 0.299 us | 0.299 us | 2.8 % |
 
-Over the five corners the pole Q of the three sensors on their codes stays within {{POLEQ}} and the phase margin within {{PM}} (loopgain bench, CI). On the 1 pF code the 8 pF sensor settles about three times slower, so its own code speeds the conversion up by a factor of {{SPEEDUP}} (speedup bench, CI).
+Over the five corners the pole Q of the three sensors on their codes stays within 0.604 to 0.673 and the phase margin within 67.3 to 71.0° (loopgain bench, CI). On the 1 pF code the 8 pF sensor settles about three times slower, so its own code speeds the conversion up by a factor of 0.330 (speedup bench, CI).
 
 ## Settling against the sensor
 
 ![Model settling against Cx](plots/settling_vs_cx.png)
 
-The plot gives the model's 0.1 % settling for every code over 1 to 8 pF at each corner (curves run), with the code that each sensor takes drawn bold. On its code every sensor settles in {{CURVE_RANGE}}, against the 1.5 us of the specification. The data are in `doc/plots/settling_vs_cx.csv`.
+The plot gives the model's 0.1 % settling for every code over 1 to 8 pF at each corner (curves run), with the code that each sensor takes drawn bold. On its code every sensor settles in 0.194 to 0.361 us over the five corners, against the 1.5 us of the specification. The data are in `doc/plots/settling_vs_cx.csv`.
 
-The model predicts the bench's own quantity. It starts from the measured clock-to-excitation delay, solves the nodes c1, vo and sens with the first stage clipped to its slew currents, shares the hold capacitor's charge with vo at the start of tracking, passes vo through the track-and-hold buffer as a two-pole section, and takes the last exit of `out` from ±1 mV of its final value. Against the transistors it agrees as follows (model run):
+The model predicts the bench's own quantity. It starts from the measured clock-to-excitation delay, solves the nodes c1, vo and sens with the first stage clipped to its slew currents, shares the hold capacitor's charge with vo at the start of tracking, passes vo through the track-and-hold buffer as a two-pole section, and takes the last exit of `out` from ±1 mV of its final value. Against the transistors it agrees as follows (model bench, CI, for 1, 4 and 8 pF on their codes and 8 pF on the 1 pF code):
 
 | corner | worst settling error | model phase margin against the loop-gain bench |
 |---|---|---|
-{{AGREEMENT}}
+| tt | 1.6 % (4 pF) | within 0.42° |
+| ss_cold | 1.5 % (4 pF) | within 0.10° |
+| ss_hot | 1.6 % (1 pF) | within 0.34° |
+| ff_cold | 2.8 % (1 pF) | within 0.49° |
+| ff_hot | 2.3 % (1 pF) | within 0.44° |
 
 The limit on the settling error is 15 %. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
 
@@ -105,21 +116,25 @@ The held step over vref for a nominal 1 V step (conversion bench, CI):
 
 | corner | 1 pF | 4 pF | 8 pF |
 |---|---|---|---|
-{{STEPS}}
+| tt | 0.9991 V | 0.9989 V | 0.9989 V |
+| ss_cold | 0.9089 V | 0.9088 V | 0.9088 V |
+| ss_hot | 0.9087 V | 0.9086 V | 0.9086 V |
+| ff_cold | 1.1098 V | 1.1097 V | 1.1097 V |
+| ff_hot | 1.1093 V | 1.1091 V | 1.1091 V |
 
-At tt the gain error is −0.09 to −0.11 %. The loop's own part is 1/(1 + β·A0), 0.01 % at 1 pF and 0.02 % at 8 pF (model run). The rest comes from the reset switch's charge and from Cf, 1.0003 pF at tt. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by about ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
+At tt the gain error is −0.09 to −0.11 %. The loop's own part is 1/(1 + β·A0), 0.01 % at 1 pF and 0.02 % at 8 pF (model, parameters of the model run). Cf reads 1.0003 pF at tt, which accounts for another 0.03 %. The rest, about 0.05 %, is not in the model. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by about ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
 
 ## Null mode
 
-With `nul` high the Cref plate steps the other way from the sensor, and the step is (vexh − vexl)·(Cx − Cref)/Cf with Cref = 1 pF. A 1 V step then needs Cx of at least 1.5 pF at vexh = 2.0 V, and the model's command refuses a smaller sensor in this mode. The 4 pF sensor with vexl set for a 1 V step held {{NUL}} (conversion_nul bench, CI).
+With `nul` high the Cref plate steps the other way from the sensor, and the step is (vexh − vexl)·(Cx − Cref)/Cf with Cref = 1 pF. A 1 V step then needs Cx of at least 1.5 pF at vexh = 2.0 V, and for a smaller sensor the model's command says so in place of a vexl. The 4 pF sensor with vexl set for a 1 V step held 0.9988 V at tt and 0.878 to 1.147 V over the corners (conversion_nul bench, CI).
 
 ## Power and noise
 
 | figure | value | run |
 |---|---|---|
-| power at 3.3 V, 27 °C, with the 5 uA feed | {{POWER}} | conversion bench, CI |
-| output noise at 8 pF, worst corner | {{NOISE}} | noise bench, CI |
-| output noise at 8 pF, tt | {{NOISE_TT}} | noise bench, CI; model run |
+| power at 3.3 V, 27 °C, with the 5 uA feed | 0.421 mW | conversion bench, CI |
+| output noise at 8 pF, worst corner | 1.27 mV rms at ff_hot (the stretch limit is 2 mV) | noise bench, CI |
+| output noise at 8 pF, tt | 1.05 mV rms from the bench, 1.00 mV from the model | noise bench, CI; model run |
 
 The noise is an estimate from .noise, since the simulator has no periodic noise analysis and its devices are silent in a transient. It adds three terms: the amplify-phase output noise, the noise sampled on `sens` when reset opens times (Ctot − Cf)/Cf, and kT/C of the 1 pF hold capacitor. The bench measures the chip's own capacitance on `sens` and Cf in the same deck (1.155 pF and 1.000 pF at tt). The model integrates the OTA's measured input noise through its closed loops in the same way.
 
