@@ -73,7 +73,7 @@ curves:
 # Run sensors between the table values on their model codes, on transistors at every corner
 confirm: netlist layout
 	signoff sim signoff/confirm/confirm.toml confirm --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/confirm.log
-	python3 -m tusqo.confirm --record build/signoff/tusqo.sim.confirm/spec/confirm doc/confirm.md
+	python3 -m tusqo.confirm --record build/signoff/tusqo.sim.confirm/spec/confirm doc/confirm.md --model-runs $(MODEL_DIR)
 
 plots: netlist layout
 	signoff sim signoff/plots/plots.toml plots --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS)

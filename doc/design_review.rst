@@ -91,7 +91,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The datasheet gave a sensor between the table values the code of the nearest table sensor. 2.6 pF on the 4 pF code leaves Q outside the window although every locked row holds.
      - The bank's Q claim fails between the table values.
      - A sensor between the table values takes its code from the model, confirmed on transistors. Until the model exists, the datasheet gives codes only for the characterised sensors.
-     - loopgain at tt, 2.6 pF on the 4 pF code: Q 0.773 (62.2°), outside the window, as the case says. The model picks code 2 for it (Q 0.646 on the loop-gain bench). ``make confirm``: both edges of every code range and five sensors between the table values on their model codes, 21 sensors at the five corners with Q 0.532 to 0.686 and settling within 0.378 us, no miss (``doc/confirm.md``).
+     - loopgain at tt, 2.6 pF on the 4 pF code: Q 0.773 (62.2°), outside the window, as the case says. The model picks code 2 for it (Q 0.646 on the loop-gain bench). ``make confirm``: both edges of every code range and five sensors between the table values on their model codes, 21 sensors at the five corners with Q 0.532 to 0.686 and settling within 0.378 us, no miss (``doc/confirm.md``). At the range edges the model's settling differs from the transistors' by up to 25 % (design notes).
    * - 17
      - The trim search wrote its own header with the schematic netlists, so once the core is drawn it still searches on the schematic, and a code that extraction moves goes unnoticed.
      - Stale codes on the extracted core.

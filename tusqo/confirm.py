@@ -2,11 +2,12 @@
 
 import argparse
 import csv
+import multiprocessing
 import os
 import sys
 from pathlib import Path
 
-from tusqo import curves, ports, trim
+from tusqo import curves, model, ports, trim
 
 BETWEEN_PF = (1.6, 2.6, 3.3, 5.0, 6.5)
 Q_MIN = 0.5
@@ -43,8 +44,14 @@ def write_rows(path, rows):
         writer.writerows(rows)
 
 
-def record(runs, out):
-    """Write the confirmation of every corner as one document."""
+def model_settling(task):
+    """The model's worse-start settling of one confirmed sensor on its code."""
+    params, cx, code = task
+    return max(model.settling_times(params, cx, [(code, 0.0, 1.0), (code, model.VSTEP, 1.0)]))
+
+
+def record(runs, out, model_runs=None, jobs=8):
+    """Write the confirmation of every corner as one document, with the model beside it where given."""
     lines = ["# Sensors between the table values",
              "",
              "Written by `make confirm` from the run folders of `signoff sim signoff/confirm/confirm.toml "
@@ -53,6 +60,9 @@ def record(runs, out):
              "the loop-gain bench for the phase margin and the pole Q, and the conversion bench for the "
              f"settling. A miss is a Q outside {Q_MIN} to {Q_MAX} or a settling above {SETTLE_MAX_US} us.",
              ""]
+    if model_runs:
+        lines += ["The model's settling of each sensor on the same code comes from the parameters of the "
+                  f"model bench's runs in `{model_runs}`, with its error against the transistors.", ""]
     for corner in curves.CORNERS:
         path = Path(runs) / corner / "confirm.csv"
         if not path.is_file():
@@ -61,12 +71,28 @@ def record(runs, out):
             rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
         if not rows or set(rows[0]) != set(FIELDS):
             raise ports.PortError(f"{path} does not hold the confirmation's columns")
-        lines += [f"## {corner}", "",
-                  "| Cx (pF) | code | phase margin (°) | Q | settling (us) | held step (V) |",
-                  "|---|---|---|---|---|---|"]
-        for row in rows:
-            lines.append(f"| {row['cx_pf']:.3f} | {int(row['code'])} | {row['pm_deg']:.2f} | {row['q']:.3f} "
-                         f"| {row['settle_us']:.4f} | {row['step_v']:.4f} |")
+
+        # Predict the same sensors with the corner's parameters
+        predicted = [None] * len(rows)
+        if model_runs:
+            params = curves.load_corner(model_runs, corner)
+            with multiprocessing.get_context("fork").Pool(jobs) as pool:
+                predicted = pool.map(model_settling, [(params, row["cx_pf"] * 1e-12, int(row["code"]))
+                                                      for row in rows])
+
+        header = "| Cx (pF) | code | phase margin (°) | Q | settling (us) | held step (V) |"
+        rule = "|---|---|---|---|---|---|"
+        if model_runs:
+            header += " model settling (us) | model error |"
+            rule += "---|---|"
+        lines += [f"## {corner}", "", header, rule]
+        for row, settle in zip(rows, predicted):
+            line = (f"| {row['cx_pf']:.3f} | {int(row['code'])} | {row['pm_deg']:.2f} | {row['q']:.3f} "
+                    f"| {row['settle_us']:.4f} | {row['step_v']:.4f} |")
+            if settle is not None:
+                error = 100 * (settle * 1e6 - row["settle_us"]) / row["settle_us"]
+                line += f" {settle * 1e6:.4f} | {error:+.1f} % |"
+            lines.append(line)
         missed = misses(rows)
         lines += ["", f"Misses: {len(missed)}." if missed else "Misses: none.", ""]
     Path(out).write_text("\n".join(lines))
@@ -79,11 +105,12 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--record", nargs=2, metavar=("RUNS", "OUT"),
                         help="write the confirmation of the corners under RUNS to the document OUT")
+    parser.add_argument("--model-runs", help="model bench folder with CORNER/params.json, for the record")
     args = parser.parse_args(argv)
     root = Path.cwd()
     if args.record:
         try:
-            record(*args.record)
+            record(*args.record, model_runs=args.model_runs)
         except (ports.PortError, ValueError, KeyError) as error:
             print(f"confirmation record failed: {error}", file=sys.stderr, flush=True)
             return 1

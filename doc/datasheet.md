@@ -108,7 +108,7 @@ The model predicts the bench's own quantity. It starts from the measured clock-t
 | ff_cold | 2.8 % (1 pF) | within 0.49° |
 | ff_hot | 2.3 % (1 pF) | within 0.44° |
 
-The limit on the settling error is 15 %. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
+The limit on the settling error is 15 %. For sensors at the edges of the code ranges and in the bands of the window rule, a ring of the step lies close to the ±1 mV band, and there the model's settling differs from the transistors' by up to 25 % (3.125 pF on code 2 at tt: 0.281 us against 0.224 us, confirmation run, `doc/confirm.md`). Both stay far below 1.5 us. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
 
 ## Static gain error
 

@@ -79,3 +79,6 @@ The noise bench took 1 pF for Cref and 0.3 pF for the OTA input and wiring on se
 
 ## Timestep failure at the bias pin
 The first confirmation run stopped at ff_cold for 5.425 pF on code 1: the transient failed at the first falling clock edge with "timestep too small", naming the node `ibias`. The clocked benches fed the bias pin from an ideal current source with nothing else on the node. The pin now carries 0.5 pF of pad capacitance in the conversion and power-up benches, as the sensor pins do, and the same deck then ran through with a settling of 0.200 us.
+
+## The model near the range edges
+`make confirm` also puts the model's settling beside the transistors' for each of the 21 sensors at every corner (`doc/confirm.md`). Inside the ranges, and for the table sensors, the two agree within a few percent. At the range edges and in the bands of the window rule, 30 of the 105 runs differ by more than 15 %, up to 25.4 % (3.125 pF on code 2 at tt: 0.281 us from the model against 0.224 us). These are the sensors where a ring of the step lies close to the ±1 mV band, which is why the trim's 5 % test switches codes there, and a difference of a few percent in the ring's height moves the last exit by a whole ring. Both figures stay far below 1.5 us. The model bench holds the agreement on the table sensors and on 8 pF with the 1 pF code, as the specification's row asks, and does not run these edge sensors.
