@@ -174,3 +174,19 @@ def test_confirmation_record_missing_corner(tmp_path):
         {"cx_pf": 2.6, "code": 2, "pm_deg": 68.7, "q": 0.62, "settle_us": 0.27, "step_v": 0.999}])
     with pytest.raises(ports.PortError, match="ss_cold"):
         confirm.record(tmp_path, tmp_path / "confirm.md")
+
+
+def test_confirmation_record_with_the_model(tmp_path):
+    print("checking the model column of the record: a transistor settling 25 % above the model reads -20 %")
+    params = ports.Params.load(CASES / "ports_tt.json")
+    settle = confirm.model_settling((params, 4e-12, 1)) * 1e6
+    runs, models = tmp_path / "runs", tmp_path / "models"
+    for corner in curves.CORNERS:
+        (runs / corner).mkdir(parents=True)
+        (models / corner).mkdir(parents=True)
+        shutil.copy(CASES / "ports_tt.json", models / corner / "params.json")
+        confirm.write_rows(runs / corner / "confirm.csv", [
+            {"cx_pf": 4.0, "code": 1, "pm_deg": 67.3, "q": 0.67, "settle_us": 1.25 * settle, "step_v": 0.999}])
+    out = tmp_path / "confirm.md"
+    confirm.record(runs, out, model_runs=models, jobs=2)
+    assert out.read_text().count(f"| {settle:.4f} | -20.0 % |") == 5
