@@ -50,20 +50,22 @@ def model_codes(params, committed):
     return picks, trim.codes_changed(picks, committed)
 
 
-def transistor_runs(root, runner, jobs, head, committed):
-    """Conversion and loop gain of every case on the sign-off netlist."""
+def sensor_tasks(root, head, key, label, farads, code):
+    """Conversion and loop-gain runs of one sensor on one code, for trim.Runner."""
+    sensor_line = [f".param csens={farads:g}"]
     conversion_text = (root / "benches" / "conversion.sp").read_text()
     loopgain_text = (root / "benches" / "loopgain.sp").read_text()
+    return [((key, "conversion"), f"conversion_{label}",
+             trim.bench_deck(conversion_text, root, head, code, sensor_line), ["settle_us", "step_v"]),
+            ((key, "loopgain"), f"loopgain_{label}",
+             trim.bench_deck(loopgain_text, root, head, code, sensor_line), ["pm_deg", "q"])]
+
+
+def transistor_runs(root, runner, jobs, head, committed):
+    """Conversion and loop gain of every case on the sign-off netlist."""
     tasks = []
     for name, farads, code_of in CASES:
-        code = committed[code_of]
-        sensor_line = [f".param csens={farads:g}"]
-        tasks.append(((name, "conversion"), f"conversion_{name}",
-                      trim.bench_deck(conversion_text, root, head, code, sensor_line),
-                      ["settle_us", "step_v"]))
-        tasks.append(((name, "loopgain"), f"loopgain_{name}",
-                      trim.bench_deck(loopgain_text, root, head, code, sensor_line),
-                      ["pm_deg", "q"]))
+        tasks += sensor_tasks(root, head, name, name, farads, committed[code_of])
     return runner.run_all(jobs, tasks)
 
 

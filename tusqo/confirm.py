@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from tusqo import curves, model, ports, trim
+from tusqo import agreement, curves, model, ports, trim
 
 BETWEEN_PF = (1.6, 2.6, 3.3, 5.0, 6.5)
 Q_MIN = 0.5
@@ -45,9 +45,9 @@ def write_rows(path, rows):
 
 
 def model_settling(task):
-    """The model's worse-start settling of one confirmed sensor on its code."""
+    """The model's settling of one confirmed sensor on its code."""
     params, cx, code = task
-    return max(model.settling_times(params, cx, [(code, 0.0, 1.0), (code, model.VSTEP, 1.0)]))
+    return max(model.hold_start_settling(params, code, cx))
 
 
 def record(runs, out, model_runs=None, jobs=8):
@@ -121,17 +121,11 @@ def main(argv=None):
         spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         has_core = bool(trim.SUBCKT_CORE.search(netlist.read_text()))
         head = trim.includes(header, netlist, has_core, root)
-        conversion_text = (root / "benches" / "conversion.sp").read_text()
-        loopgain_text = (root / "benches" / "loopgain.sp").read_text()
 
         # Run each sensor on its code
         tasks = []
         for value, code in sensors.items():
-            line = [f".param csens={value:g}p"]
-            tasks.append(((value, "conversion"), f"conversion_{value:g}p",
-                          trim.bench_deck(conversion_text, root, head, code, line), ["settle_us", "step_v"]))
-            tasks.append(((value, "loopgain"), f"loopgain_{value:g}p",
-                          trim.bench_deck(loopgain_text, root, head, code, line), ["pm_deg", "q"]))
+            tasks += agreement.sensor_tasks(root, head, value, f"{value:g}p", value * 1e-12, code)
         runner = trim.Runner(root, work, args.jobs, spiceinit)
         results = runner.run_all(args.jobs, tasks)
     except (ports.PortError, trim.TrimError) as error:

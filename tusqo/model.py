@@ -451,12 +451,17 @@ def q_or_none(margin):
     return q_from_pm(margin) if 0.0 < margin < 90.0 else None
 
 
+def hold_start_settling(params, code, cx):
+    """Settling of one code with the hold capacitor starting at the reset level and a full step away."""
+    return tuple(settling_times(params, cx, [(code, 0.0, 1.0), (code, VSTEP, 1.0)]))
+
+
 def predict(params, code, cx):
     net = amplify_network(params, code, cx)
     loop = loop_gain(net)
     margin, _ = phase_margin(loop)
     wn, q_pair = closed_loop_pair(loop)
-    starts = tuple(settling_times(params, cx, [(code, 0.0, 1.0), (code, VSTEP, 1.0)]))
+    starts = hold_start_settling(params, code, cx)
     terms = noise(params, code, cx)
     return Prediction(code=code, cx_f=cx, beta=net.beta, pm_deg=margin, q_pm=q_or_none(margin),
                       q_pair=q_pair, wn_rad_s=wn, gain_error=gain_error(loop), settle_s=max(starts),

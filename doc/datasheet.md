@@ -61,7 +61,7 @@ Every switch opens before the next one closes. The result is valid on `out` from
 3. Tie `t[2:0]` to the code. The code is chosen at tt and holds over supply, temperature and process.
 4. Set vexl as printed: vexh − 1 pF·1 V/Cx with `nul` low, or vexh − 1 pF·1 V/(Cx − 1 pF) with `nul` high.
 
-For the 2.6 pF example the command prints code 2 (Q 0.645 from a phase margin of 68.8°, dominant pair Q 0.605), settling of 0.270 us, vexl = 1.615 V (1.375 V with `nul` high) and 0.50 mV rms of noise at tt. Without the model, the code of the nearest table sensor (4 pF, code 1) gave this sensor Q 0.773 (62.2°) on the loop-gain bench at tt, outside the window.
+For the 2.6 pF example, on the parameters of the model run, the command prints code 2 (Q 0.645 from a phase margin of 68.8°, dominant pair Q 0.605), settling of 0.270 us, vexl = 1.615 V (1.375 V with `nul` high) and 0.50 mV rms of noise at tt. Without the model, the code of the nearest table sensor (4 pF, code 1) gave this sensor Q 0.773 (62.2°) on the loop-gain bench at tt, outside the window.
 
 ## Code table
 
@@ -122,7 +122,7 @@ The held step over vref for a nominal 1 V step (conversion bench, CI):
 | ff_cold | 1.1098 V | 1.1097 V | 1.1097 V |
 | ff_hot | 1.1093 V | 1.1091 V | 1.1091 V |
 
-At tt the gain error is −0.09 to −0.11 %. The loop's own part is 1/(1 + β·A0), 0.01 % at 1 pF and 0.02 % at 8 pF (model, parameters of the model run). Cf reads 1.0003 pF at tt, which accounts for another 0.03 %. The rest, about 0.05 %, is not in the model. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by about ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
+At tt the gain error is −0.09 to −0.11 %. The loop's own part is 1/(1 + β·A0), 0.01 % at 1 pF and 0.02 % at 8 pF (model, parameters of the model run). Cf reads 1.0003 pF at tt (model run), which accounts for another 0.03 %. The rest, about 0.05 %, is not in the model. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by about ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
 
 ## Null mode
 

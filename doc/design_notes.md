@@ -69,13 +69,13 @@ With the plate estimates on c1 and the trim window narrowed to Q 0.515 to 0.686 
 The OTA and the bank were drawn as two cells of one Magic script and placed side by side with an 8 um wiring gap. Both passed the kit's DRC and LVS on the first top-level run. Dummy fingers and dummy capacitor units with every terminal on one supply are dropped by LVS, so the schematics carry none. The four dummy MOS fingers are tied to vss or vdd through one Metal2 plate each, and the sixteen dummy units have both plates on vss.
 
 ## The model's phase margin read high
-The first model, the two-pole Miller gain with its right-half-plane zero and parameters from the port runs, matched the loop-gain bench's crossover within 1.2 % at tt but read the phase margin 1.9° high for 1 and 4 pF on their codes and up to 5.6° high for 1 pF on code 0, while the 8 pF sensor on code 0 was only 0.6° high. With those margins it took code 3 for the 1 pF sensor, since Q read 0.667 where the trim had measured 0.718. Three effects were missing, each found from a port run at tt. The first stage's short-circuit current lags by 0.9° per MHz (the mirror's pole-zero doublet, a pole at 31.6 MHz), which costs every code alike. The sensor plate is driven through 377 Ω, which lifts β at the crossover and gives back up to 2.5° at 8 pF. The bank's switches put 200 to 800 Ω in series with Cc, which adds damping on the codes with bits on. The port runs now measure all three (`mirror_pole_hz`, `rexc_ohm`, `bank_r_ohm`), the gain A(s) carries the doublet and the switch resistance, β(s) reaches the sensor through the driver, and the transient solves the nodes c1, vo and sens with those branches. `make model` then gave the model's margins within 0.5° of the loop-gain bench at every corner, codes 4, 1 and 0 at tt, and settling within 2.9 % of the transistors.
+The first model, the two-pole Miller gain with its right-half-plane zero and parameters from the port runs, was set against the trim bench's table of the extracted core at tt in a one-off comparison that was not kept. It matched the loop-gain bench's crossover within 1.2 % but read the phase margin 1.9° high for 1 and 4 pF on their codes and up to 5.6° high for 1 pF on code 0, while the 8 pF sensor on code 0 was only 0.6° high. With those margins it took code 3 for the 1 pF sensor, since Q read 0.667 where the trim had measured 0.718. Three effects were missing, each found from a port run at tt. The first stage's short-circuit current lags by 0.9° per MHz (the mirror's pole-zero doublet, a pole at 31.6 MHz), which costs every code alike. The sensor plate is driven through 377 Ω, which lifts β at the crossover and gives back up to 2.5° at 8 pF. The bank's switches put 200 to 800 Ω in series with Cc, which adds damping on the codes with bits on. The port runs now measure all three (`mirror_pole_hz`, `rexc_ohm`, `bank_r_ohm`), the gain A(s) carries the doublet and the switch resistance, β(s) reaches the sensor through the driver, and the transient solves the nodes c1, vo and sens with those branches. `make model` then gave the model's margins within 0.5° of the loop-gain bench at every corner, codes 4, 1 and 0 at tt, and settling within 2.9 % of the transistors.
 
 ## Sensors that no code serves under the trim's rule
-The model's code choice over 1 to 8 pF at tt (`make curves`) found three bands with no code that passes the trim's rule: about 1.27 to 1.31 pF, 3.13 to 3.83 pF and 5.43 to 6.81 pF. At 6 pF, for example, code 0 gives Q 0.706, above 0.686, and code 1 gives Q 0.572 with settling that moves by 24 % for ±5 % of Cc, because the first overshoot crosses the edge of the ±1 mV band there. The band of steady settling is about 20 % wide in Cc, and the binary bank steps by 43 % and 37 % at its low end. The upper four codes of three bits are the lower four plus the top bit, so their steps repeat the lower steps and cannot grow by a ratio. With each step at most 20 % and C0 = 0.30 pF, unequal weights (0.06, 0.13 and 0.29 pF) reach at most 0.78 pF, short of the 0.85 pF or more that the 1 pF sensor needs, so no choice of C0 and bit weights closes every band. A sensor in these bands takes the code whose Q lies nearest the middle of 0.5 to 0.707, and the model's command says that its settling can move by more than 5 % with Cc. The settling of every such code stays far below 1.5 us. A fourth bit would close the bands.
+The model's code choice over 1 to 8 pF at tt (`make curves`) found three bands with no code that passes the trim's rule: about 1.27 to 1.31 pF, 3.13 to 3.83 pF and 5.43 to 6.81 pF. At 6 pF, for example, code 0 gives Q 0.706, above 0.686, and code 1 gives Q 0.572 with settling that moves by 24 % for ±5 % of Cc, because the first overshoot crosses the edge of the ±1 mV band there. The band of steady settling is about 20 % wide in Cc, and the binary bank steps by 43 % and 37 % at its low end. The upper four codes of three bits are the lower four plus the top bit, so their steps repeat the lower steps and cannot grow by a ratio. By hand arithmetic, with each step at most 20 % and C0 = 0.30 pF, unequal weights (0.06, 0.13 and 0.29 pF) reach at most 0.78 pF, short of the 0.85 pF or more that the 1 pF sensor needs, so no choice of C0 and bit weights closes every band. A sensor in these bands takes the code whose Q lies nearest the middle of 0.5 to 0.707, and the model's command says that its settling can move by more than 5 % with Cc. The settling of every such code stays far below 1.5 us. A fourth bit would close the bands.
 
 ## Noise bench load on sens
-The noise bench took 1 pF for Cref and 0.3 pF for the OTA input and wiring on sens. A second readout in the same deck now measures the chip's own load on sens and Cf at each corner: 1.155 pF and 1.000 pF at tt, 0.15 pF less than assumed. The 8 pF estimate at tt moved from 1.057 to 1.048 mV.
+The noise bench took 1 pF for Cref and 0.3 pF for the OTA input and wiring on sens. A second readout in the same deck now measures the chip's own load on sens and Cf at each corner: 1.155 pF and 1.000 pF at tt, 0.15 pF less than assumed. The 8 pF estimate at tt moved from 1.057 to 1.048 mV (`signoff sim signoff/tusqo.toml noise --corner tt`, before and after).
 
 ## Timestep failure at the bias pin
 The first confirmation run stopped at ff_cold for 5.425 pF on code 1: the transient failed at the first falling clock edge with "timestep too small", naming the node `ibias`. The clocked benches fed the bias pin from an ideal current source with nothing else on the node. The pin now carries 0.5 pF of pad capacitance in the conversion and power-up benches, as the sensor pins do, and the same deck then ran through with a settling of 0.200 us.
