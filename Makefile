@@ -13,9 +13,30 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 
-.PHONY: netlist layout rules picture schematics codes model curves confirm plots crossings demo test pytest signoff clean
+# Python steps and command benches run from the project's own environment
+# The system python3 is looked up before the environment goes first on PATH.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+VENV_READY := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON_EXE := $(CURDIR)/$(VENV)/bin/python3
+export PYTHON_EXE
+
+# Drawn blocks, each from its own Magic script
+BLOCKS := $(basename $(notdir $(filter-out layout/readout.tcl,$(wildcard layout/*.tcl))))
+GDS := $(patsubst %,build/layout/%.gds,$(BLOCKS))
+NO_RESISTOR := scnet
+
+.PHONY: venv netlist layout rules picture schematics codes model curves confirm plots crossings demo test pytest signoff clean
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "no python3 on PATH"; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -26,66 +47,66 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* names a missing symbol"; exit 1; }
 
-# Draw the hard core, then add the resistor block layer that Magic leaves off
-layout: build/layout/core.gds
+# Draw each block, then add the resistor block layer that Magic leaves off
+layout: $(GDS)
 
-build/layout/core.gds: layout/core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py | $(VENV_READY)
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@grep -q 'core: wrote' build/layout.log || { tail -20 build/layout.log; echo "Magic did not write the core"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep -q '^$*: wrote' build/layout/$*.log || { tail -20 build/layout/$*.log; echo "Magic did not write $*"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(if $(filter $*,$(NO_RESISTOR)),--none) $@
 
-# Measure the substrate-tie distance and the wide-line spacing on the core
+# Measure the substrate-tie distance and the wide-line spacing on every drawn block
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/layout/core.gds
+	@status=0; for gds in $(GDS); do $(PYTHON_EXE) layout/rules.py $$gds || status=1; done; exit $$status
 
 # Draw the layout picture for the datasheet
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/plots/core_layout.png
 
 # Type out the phase generator's delay chain sheet
-schematics:
+schematics: | $(VENV_READY)
 	python3 xschem/gen/gen_clkgen.py
 
 # Rerun the trim bench at tt and take its picks as the code table
 TRIM_DIR := build/signoff/tusqo.sim.trim/spec/trim/tt
-codes: netlist layout
+codes: netlist layout | $(VENV_READY)
 	signoff sim signoff/tusqo.toml trim --corner tt -j 1
 	cp $(TRIM_DIR)/codes.inc benches/codes.inc
 	cp $(TRIM_DIR)/table.csv build/trim_table.csv
 
 # Run every bench once at the crossings of the corner ranges
 CROSSINGS := ff_low_hot,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_best_passives,ff_worst_passives
-crossings: netlist layout
+crossings: netlist layout | $(VENV_READY)
 	signoff sim signoff/crossings/crossings.toml clktiming dc_gain offset bufferloop loopgain resetloop conversion conversion_nul \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings -j $(JOBS) 2>&1 | tee build/crossings.log
 
 # Run the model bench at every corner, which leaves each corner's parameters for the model's command
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 MODEL_DIR := build/signoff/tusqo.sim.model/spec/model
-model: netlist layout
+model: netlist layout | $(VENV_READY)
 	signoff sim signoff/tusqo.toml model --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/model.log
 
 # Draw the model's settling against Cx for every code and corner, and write the code ranges at tt
-curves:
-	python3 -m tusqo.curves --runs $(MODEL_DIR) --ranges benches/code_ranges.csv --out doc/plots 2>&1 | tee build/curves.log
+curves: | $(VENV_READY)
+	python3 -m tusqo.curves --runs $(MODEL_DIR) --ranges benches/code_ranges.csv --ranges-no-pad benches/code_ranges_no_pad.csv --out doc/plots 2>&1 | tee build/curves.log
 
 # Run sensors between the table values on their model codes, on transistors at every corner
-confirm: netlist layout
+confirm: netlist layout | $(VENV_READY)
 	signoff sim signoff/confirm/confirm.toml confirm --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/confirm.log
 	python3 -m tusqo.confirm --record build/signoff/tusqo.sim.confirm/spec/confirm doc/confirm.md --model-runs $(MODEL_DIR)
 
-plots: netlist layout
+plots: netlist layout | $(VENV_READY)
 	signoff sim signoff/plots/plots.toml plots --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS)
 	python3 -m tusqo.plots --merge build/plots --out doc/plots
 
-demo: netlist layout
+demo: netlist layout | $(VENV_READY)
 	signoff sim signoff/tusqo.toml conversion --corner tt
 
-pytest:
+pytest: | $(VENV_READY)
 	@if ls tests/test_*.py >/dev/null 2>&1; then python3 -m pytest -q tests; else echo "no Python tests"; fi
 
-signoff: netlist layout
+signoff: netlist layout | $(VENV_READY)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

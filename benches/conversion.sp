@@ -1,6 +1,8 @@
 Tusqo conversion
 .param csens=1p
+.param pad=0.5p
 .param nul=0
+.param excite=1
 .include $ROOT/benches/codes.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice

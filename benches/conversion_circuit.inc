@@ -1,5 +1,5 @@
 * Clocked conversion bench around tusqo, read by conversion.sp and speedup.sp.
-* The deck sets csens and nul and includes codes.inc, core.spice and tusqo.spice first.
+* The deck sets csens, pad, nul and excite and includes codes.inc, core.spice and tusqo.spice first.
 
 * excitation of the sensor
 .param vexh_v=2.0
@@ -17,7 +17,9 @@ cvref vref 0 1n
 vvexh vexh_src 0 {vexh_v}
 rvexh vexh_src vexh 20
 cvexh vexh 0 1n
-vvexl vexl_src 0 pwl(0 {vexh_v} 5.1u {vexh_v} 5.2u {vexl_v})
+* The low level steps down after the first period, unless excite is 0
+.param vexl_step={excite > 0.5 ? vexl_v : vexh_v}
+vvexl vexl_src 0 pwl(0 {vexh_v} 5.1u {vexh_v} 5.2u {vexl_step})
 rvexl vexl_src vexl 20
 cvexl vexl 0 1n
 
@@ -32,8 +34,8 @@ rnul nul_src nul 1k
 
 * sensor with its pads, and the output load
 cx exc sens {csens}
-cpad_sens sens 0 0.5p
-cpad_exc exc 0 0.5p
+cpad_sens sens 0 {pad}
+cpad_exc exc 0 {pad}
 cout out 0 2p
 
 * Start the operating point search at vref, where the loops settle

@@ -1,5 +1,6 @@
 Tusqo amplify-phase loop gain
 .param csens=1p
+.param pad=0.5p
 .include $ROOT/benches/codes.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
@@ -33,8 +34,8 @@ vnul nul 0 0
 
 * sensor with its pads, and the output load
 cx exc sens {csens}
-cpad_sens sens 0 0.5p
-cpad_exc exc 0 0.5p
+cpad_sens sens 0 {pad}
+cpad_exc exc 0 {pad}
 cout out 0 2p
 
 * DC path across Cf for the open summing node

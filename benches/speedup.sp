@@ -1,6 +1,8 @@
 Tusqo code speed-up at 8 pF
 .param csens=8p
+.param pad=0.5p
 .param nul=0
+.param excite=1
 .include $ROOT/benches/codes.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice

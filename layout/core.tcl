@@ -402,10 +402,10 @@ proc draw_ccbank {} {
 
     # Set the gap spines
     # The c1 landing pad on TopMetal1 keeps 1.64 um from the dummy plates at the array's west edge.
-    set x_vo 18.0
-    set x_sw(0) 19.2
-    set x_sw(1) 20.4
-    set x_sw(2) 21.6
+    set x_vo 16.4
+    set x_sw(0) 18.0
+    set x_sw(1) 19.6
+    set x_sw(2) 21.2
     set x_c1 23.0
 
     # Set the switch columns
@@ -483,7 +483,7 @@ proc draw_ccbank {} {
         } else {
             set nets {sw2 sw1}
         }
-        foreach net $nets offset {-4.88 -4.28} {
+        foreach net $nets offset {-4.88 -2.08} {
             set y [expr {$uy($r) + $offset}]
             set row_track($r,$net) $y
             set east 0
@@ -837,13 +837,14 @@ proc draw_core {} {
 # Write the layout
 set root [pwd]
 file mkdir build/layout
-cd build/layout
+file mkdir build/layout/core
+cd build/layout/core
 file delete {*}[glob -nocomplain *.mag]
 drc off
 draw_core
 select top cell
 writeall force
-gds write core.gds
-puts "core: wrote [pwd]/core.gds"
+gds write ../core.gds
+puts "core: wrote [file normalize ../core.gds]"
 cd $root
 quit -noprompt

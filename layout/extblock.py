@@ -10,10 +10,15 @@ ACROSS_UM = 0.2
 ALONG_UM = 0.61
 
 
-def add_extblock(path):
+def add_extblock(path, none=False):
     layout = db.Layout()
     layout.read(path)
     polyres = layout.find_layer(*POLYRES)
+    if none:
+        if polyres is not None and any(not cell.shapes(polyres).is_empty() for cell in layout.each_cell()):
+            raise SystemExit(f"extblock: {path} should have no resistor, but has PolyRes")
+        print(f"extblock: {path} has no resistor, as expected")
+        return
     if polyres is None:
         raise SystemExit(f"extblock: {path} has no PolyRes layer, so its resistor is missing")
     extblock = layout.layer(*EXTBLOCK)
@@ -39,7 +44,10 @@ def add_extblock(path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: extblock.py GDS [GDS ...]")
-    for path in sys.argv[1:]:
-        add_extblock(path)
+    args = sys.argv[1:]
+    none = "--none" in args
+    paths = [arg for arg in args if arg != "--none"]
+    if not paths:
+        raise SystemExit("usage: extblock.py [--none] GDS [GDS ...]")
+    for path in paths:
+        add_extblock(path, none)

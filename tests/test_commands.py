@@ -102,6 +102,26 @@ def test_code_command_on_recorded_parameters(capsys):
     assert "vexl_nul = 1.6667 V" in report
 
 
+def test_code_follows_the_measured_pad(capsys):
+    print("checking that 1.32 pF takes code 3 with 0.5 pF pads and code 4 with none")
+    cases = CASES / "ports_tt.json"
+    assert code.main(["1.32p", "--params", str(cases)]) == 0
+    report = capsys.readouterr().out
+    assert "code = 3" in report and "pads assumed: 0.500 pF from sens" in report
+    assert code.main(["1.32p", "--pad", "0", "--params", str(cases)]) == 0
+    report = capsys.readouterr().out
+    assert "code = 4" in report and "pads assumed: 0.000 pF from sens" in report
+
+
+@pytest.mark.parametrize("pad, message", [("-0.1p", "outside the range 0 to 0.5 pF"),
+                                          ("0.6p", "outside the range 0 to 0.5 pF"),
+                                          ("abc", "not a number"), ("inf", "not a number")])
+def test_code_command_refuses_a_bad_pad(pad, message, capsys):
+    print(f"checking that the code command refuses a pad of {pad}")
+    assert code.main(["1.32p", f"--pad={pad}", "--params", str(CASES / "ports_tt.json")]) == 1
+    assert message in capsys.readouterr().err
+
+
 # Code ranges
 
 def write_case(path, rows):
@@ -134,8 +154,19 @@ def test_confirmation_sensors_cover_edges_and_between_values():
     print("checking the confirmation's sensors: the values between the table and every range edge")
     ranges = [(4, 1e-12, 2.05e-12), (3, 2.06e-12, 5.4e-12), (1, 5.41e-12, 8e-12)]
     sensors = confirm.sensors_to_run(ranges)
-    assert sensors[1.6] == 4 and sensors[2.6] == 3 and sensors[6.5] == 1
-    assert sensors[2.05] == 4 and sensors[2.06] == 3 and sensors[5.41] == 1 and sensors[8.0] == 1
+    assert sensors[(1.6, 0.5)] == 4 and sensors[(2.6, 0.5)] == 3 and sensors[(6.5, 0.5)] == 1
+    assert sensors[(2.05, 0.5)] == 4 and sensors[(2.06, 0.5)] == 3 and sensors[(5.41, 0.5)] == 1
+    assert sensors[(8.0, 0.5)] == 1 and not [key for key in sensors if key[1] != 0.5]
+
+
+def test_confirmation_sensors_with_no_pad_take_their_own_codes():
+    print("checking that the edges of the no-pad ranges run with no pad, on the no-pad codes")
+    ranges = [(4, 1e-12, 2.05e-12), (3, 2.06e-12, 8e-12)]
+    no_pad = [(5, 1e-12, 1.4e-12), (4, 1.41e-12, 8e-12)]
+    sensors = confirm.sensors_to_run(ranges, no_pad)
+    assert sensors[(1.4, 0.0)] == 5 and sensors[(1.41, 0.0)] == 4 and sensors[(8.0, 0.0)] == 4
+    assert sensors[(1.0, 0.0)] == 5 and sensors[(1.0, 0.5)] == 4 and sensors[(8.0, 0.5)] == 3
+    assert len([key for key in sensors if key[1] == 0.0]) == 4
 
 
 def test_confirmation_misses_in_both_directions():
@@ -159,11 +190,11 @@ def test_confirmation_record(tmp_path):
         folder.mkdir()
         q = 0.45 if corner == "ss_hot" else 0.62
         confirm.write_rows(folder / "confirm.csv", [
-            {"cx_pf": 2.6, "code": 2, "pm_deg": 68.7, "q": q, "settle_us": 0.27, "step_v": 0.999}])
+            {"cx_pf": 2.6, "pad_pf": 0.5, "code": 2, "pm_deg": 68.7, "q": q, "settle_us": 0.27, "step_v": 0.999}])
     out = tmp_path / "confirm.md"
     confirm.record(tmp_path, out)
     text = out.read_text()
-    assert text.count("| 2.600 | 2 | 68.70 |") == 5
+    assert text.count("| 2.600 | 0.5 | 2 | 68.70 |") == 5
     assert text.count("Misses: 1.") == 1 and text.count("Misses: none.") == 4
 
 
@@ -171,7 +202,7 @@ def test_confirmation_record_missing_corner(tmp_path):
     print("checking that a corner without its confirmation stops the record")
     (tmp_path / "tt").mkdir()
     confirm.write_rows(tmp_path / "tt" / "confirm.csv", [
-        {"cx_pf": 2.6, "code": 2, "pm_deg": 68.7, "q": 0.62, "settle_us": 0.27, "step_v": 0.999}])
+        {"cx_pf": 2.6, "pad_pf": 0.5, "code": 2, "pm_deg": 68.7, "q": 0.62, "settle_us": 0.27, "step_v": 0.999}])
     with pytest.raises(ports.PortError, match="ss_cold"):
         confirm.record(tmp_path, tmp_path / "confirm.md")
 
@@ -179,14 +210,15 @@ def test_confirmation_record_missing_corner(tmp_path):
 def test_confirmation_record_with_the_model(tmp_path):
     print("checking the model column of the record: a transistor settling 25 % above the model reads -20 %")
     params = ports.Params.load(CASES / "ports_tt.json")
-    settle = confirm.model_settling((params, 4e-12, 1)) * 1e6
+    settle = confirm.model_settling((params, 4e-12, 1, 0.0)) * 1e6
+    assert settle != pytest.approx(confirm.model_settling((params, 4e-12, 1, 0.5e-12)) * 1e6, rel=1e-4)
     runs, models = tmp_path / "runs", tmp_path / "models"
     for corner in curves.CORNERS:
         (runs / corner).mkdir(parents=True)
         (models / corner).mkdir(parents=True)
         shutil.copy(CASES / "ports_tt.json", models / corner / "params.json")
         confirm.write_rows(runs / corner / "confirm.csv", [
-            {"cx_pf": 4.0, "code": 1, "pm_deg": 67.3, "q": 0.67, "settle_us": 1.25 * settle, "step_v": 0.999}])
+            {"cx_pf": 4.0, "pad_pf": 0.0, "code": 1, "pm_deg": 67.3, "q": 0.67, "settle_us": 1.25 * settle, "step_v": 0.999}])
     out = tmp_path / "confirm.md"
     confirm.record(runs, out, model_runs=models, jobs=2)
     assert out.read_text().count(f"| {settle:.4f} | -20.0 % |") == 5

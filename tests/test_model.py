@@ -449,6 +449,20 @@ def test_sensor_outside_range_is_refused(cx):
         model.choose(typical(), cx)
 
 
+@pytest.mark.parametrize("pad", [-1e-15, 0.51e-12, math.nan, math.inf, "0.5p", None, True])
+def test_bad_pad_is_refused(pad):
+    print(f"checking that a pad of {pad!r} is refused")
+    with pytest.raises(ValueError, match="pad capacitance"):
+        model.amplify_network(typical(), 1, 1e-12, pad=pad)
+
+
+def test_pad_lowers_the_feedback_factor():
+    print("checking beta with no pad and with 0.5 pF against Cf over the summing-node total")
+    for pad in (0.0, 0.5e-12):
+        net = model.amplify_network(typical(), 1, 2e-12, pad=pad)
+        assert net.beta == pytest.approx(1.0 / (1.0 + 1.25 + 2.0 + pad * 1e12), rel=1e-12)
+
+
 def test_excitation_levels():
     print("checking vexl for nul low at 4 pF, nul high at 1.5 and 3 pF, and nul high at 1.2 pF refused")
     assert model.vexl_for_step(4e-12) == pytest.approx(1.75)

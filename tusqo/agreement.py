@@ -50,9 +50,9 @@ def model_codes(params, committed):
     return picks, trim.codes_changed(picks, committed)
 
 
-def sensor_tasks(root, head, key, label, farads, code):
-    """Conversion and loop-gain runs of one sensor on one code, for trim.Runner."""
-    sensor_line = [f".param csens={farads:g}"]
+def sensor_tasks(root, head, key, label, farads, code, pad=model.CPAD):
+    """Conversion and loop-gain runs of one sensor and pad on one code, for trim.Runner."""
+    sensor_line = [f".param csens={farads:g}", f".param pad={pad:g}"]
     conversion_text = (root / "benches" / "conversion.sp").read_text()
     loopgain_text = (root / "benches" / "loopgain.sp").read_text()
     return [((key, "conversion"), f"conversion_{label}",

@@ -39,12 +39,13 @@ def find_params(root, corner):
     return max(found, key=lambda path: path.stat().st_mtime)
 
 
-def report(chooser, params, cx, sources):
+def report(chooser, params, cx, sources, pad=model.CPAD):
     """Print the code chosen at tt and the predictions at the corner of the parameters."""
-    pick, rows, rule = model.choose(chooser, cx)
+    pick, rows, rule = model.choose(chooser, cx, pad)
     code = pick["code"]
-    prediction = model.predict(params, code, cx)
+    prediction = model.predict(params, code, cx, pad)
     print(f"sensor {cx * 1e12:.3f} pF, code chosen at {chooser.corner} from {sources[0]}")
+    print(f"pads assumed: {pad * 1e12:.3f} pF from sens to ground and {pad * 1e12:.3f} pF from exc to ground")
     print("code  Cc/pF  PM/deg  Q_pm  Q_pair  settle/us  move/%")
     for row in rows:
         q = "  none" if row["q"] is None else f"{row['q']:.3f}"
@@ -74,6 +75,8 @@ def report(chooser, params, cx, sources):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tusqo.code", description=__doc__)
     parser.add_argument("cx", help="measured sensor capacitance, 1p to 8p")
+    parser.add_argument("--pad", default="0.5p",
+                        help="measured capacitance of each sensor plate to ground, 0 to 0.5p (default 0.5p)")
     parser.add_argument("--corner", default="tt", choices=CORNERS,
                         help="corner of the predictions; the code is always chosen at tt")
     parser.add_argument("--params", help="tt parameter file of a model run, in place of the newest one")
@@ -85,6 +88,8 @@ def main(argv=None):
         if not model.CX_MIN <= cx <= model.CX_MAX:
             raise ValueError(f"Cx = {cx * 1e12:.3g} pF is outside the range of 1 to 8 pF "
                              "that the bank covers")
+        pad = parse_capacitance(args.pad)
+        model.check_pad(pad)
         chooser_path = Path(args.params) if args.params else find_params(root, "tt")
         chooser = ports.Params.load(chooser_path)
         if args.corner_params:
@@ -94,7 +99,7 @@ def main(argv=None):
         else:
             path = find_params(root, args.corner)
         params = ports.Params.load(path)
-        report(chooser, params, cx, (chooser_path, path))
+        report(chooser, params, cx, (chooser_path, path), pad)
     except (ValueError, ports.PortError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -13,21 +13,30 @@ BETWEEN_PF = (1.6, 2.6, 3.3, 5.0, 6.5)
 Q_MIN = 0.5
 Q_MAX = 0.707
 SETTLE_MAX_US = 1.5
-FIELDS = ["cx_pf", "code", "pm_deg", "q", "settle_us", "step_v"]
+FIELDS = ["cx_pf", "pad_pf", "code", "pm_deg", "q", "settle_us", "step_v"]
+PAD_PF = round(model.CPAD * 1e12, 3)
 
 
-def sensors_to_run(ranges):
-    """The sensors between the table values and both edges of every code range, with their codes."""
+def sensors_to_run(ranges, ranges_no_pad=None):
+    """Sensors and pads with their codes, keyed by (Cx in pF, pad in pF).
+
+    The sensors between the table values and both edges of every code range take the bench's
+    0.5 pF pads. Where the code ranges for no pad are given, both edges of each of those ranges
+    run with no pad as well.
+    """
     chosen = {}
     for value in BETWEEN_PF:
         farads = value * 1e-12
         codes = [code for code, low, high in ranges if low - 1e-15 <= farads <= high + 1e-15]
         if not codes:
             raise ports.PortError(f"{value} pF lies in no code range")
-        chosen[round(value, 2)] = codes[0]
+        chosen[(round(value, 2), PAD_PF)] = codes[0]
     for code, low, high in ranges:
         for edge in (low, high):
-            chosen.setdefault(round(edge * 1e12, 3), code)
+            chosen.setdefault((round(edge * 1e12, 3), PAD_PF), code)
+    for code, low, high in ranges_no_pad or []:
+        for edge in (low, high):
+            chosen.setdefault((round(edge * 1e12, 3), 0.0), code)
     return dict(sorted(chosen.items()))
 
 
@@ -46,8 +55,8 @@ def write_rows(path, rows):
 
 def model_settling(task):
     """The model's settling of one confirmed sensor on its code."""
-    params, cx, code = task
-    return max(model.hold_start_settling(params, code, cx))
+    params, cx, code, pad = task
+    return max(model.hold_start_settling(params, code, cx, pad))
 
 
 def record(runs, out, model_runs=None, jobs=8):
@@ -55,8 +64,9 @@ def record(runs, out, model_runs=None, jobs=8):
     lines = ["# Sensors between the table values",
              "",
              "Written by `make confirm` from the run folders of `signoff sim signoff/confirm/confirm.toml "
-             "confirm` at the five corners. Each sensor runs on the code of its range in "
-             "`benches/code_ranges.csv` (chosen by the model at tt), on transistors with the extracted core: "
+             "confirm` at the five corners. Each sensor runs on the code of its range (chosen by the model at "
+             "tt) in `benches/code_ranges.csv` with 0.5 pF from each plate to ground, or in "
+             "`benches/code_ranges_no_pad.csv` with no pad, on transistors with every block extracted: "
              "the loop-gain bench for the phase margin and the pole Q, and the conversion bench for the "
              f"settling. A miss is a Q outside {Q_MIN} to {Q_MAX} or a settling above {SETTLE_MAX_US} us.",
              ""]
@@ -77,17 +87,18 @@ def record(runs, out, model_runs=None, jobs=8):
         if model_runs:
             params = curves.load_corner(model_runs, corner)
             with multiprocessing.get_context("fork").Pool(jobs) as pool:
-                predicted = pool.map(model_settling, [(params, row["cx_pf"] * 1e-12, int(row["code"]))
-                                                      for row in rows])
+                predicted = pool.map(model_settling, [(params, row["cx_pf"] * 1e-12, int(row["code"]),
+                                                       row["pad_pf"] * 1e-12) for row in rows])
 
-        header = "| Cx (pF) | code | phase margin (°) | Q | settling (us) | held step (V) |"
-        rule = "|---|---|---|---|---|---|"
+        header = "| Cx (pF) | pad (pF) | code | phase margin (°) | Q | settling (us) | held step (V) |"
+        rule = "|---|---|---|---|---|---|---|"
         if model_runs:
             header += " model settling (us) | model error |"
             rule += "---|---|"
         lines += [f"## {corner}", "", header, rule]
         for row, settle in zip(rows, predicted):
-            line = (f"| {row['cx_pf']:.3f} | {int(row['code'])} | {row['pm_deg']:.2f} | {row['q']:.3f} "
+            line = (f"| {row['cx_pf']:.3f} | {row['pad_pf']:.1f} | {int(row['code'])} | {row['pm_deg']:.2f} "
+                    f"| {row['q']:.3f} "
                     f"| {row['settle_us']:.4f} | {row['step_v']:.4f} |")
             if settle is not None:
                 error = 100 * (settle * 1e6 - row["settle_us"]) / row["settle_us"]
@@ -102,6 +113,7 @@ def record(runs, out, model_runs=None, jobs=8):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tusqo.confirm", description=__doc__)
     parser.add_argument("--ranges", default="benches/code_ranges.csv")
+    parser.add_argument("--ranges-no-pad", default="benches/code_ranges_no_pad.csv")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--record", nargs=2, metavar=("RUNS", "OUT"),
                         help="write the confirmation of the corners under RUNS to the document OUT")
@@ -117,15 +129,17 @@ def main(argv=None):
         return 0
     try:
         header, netlist, work = trim.signoff_paths(ports.PortError, "make confirm")
-        sensors = sensors_to_run(curves.read_ranges(root / args.ranges))
+        sensors = sensors_to_run(curves.read_ranges(root / args.ranges),
+                                 curves.read_ranges(root / args.ranges_no_pad))
         spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         has_core = bool(trim.SUBCKT_CORE.search(netlist.read_text()))
         head = trim.includes(header, netlist, has_core, root)
 
         # Run each sensor on its code
         tasks = []
-        for value, code in sensors.items():
-            tasks += agreement.sensor_tasks(root, head, value, f"{value:g}p", value * 1e-12, code)
+        for (value, pad), code in sensors.items():
+            tasks += agreement.sensor_tasks(root, head, (value, pad), f"{value:g}p_pad{pad:g}p",
+                                            value * 1e-12, code, pad * 1e-12)
         runner = trim.Runner(root, work, args.jobs, spiceinit)
         results = runner.run_all(args.jobs, tasks)
     except (ports.PortError, trim.TrimError) as error:
@@ -134,16 +148,16 @@ def main(argv=None):
 
     # Report every sensor and the misses
     rows = []
-    print(" Cx/pF  code  PM/deg      Q  settle/us  step/V", flush=True)
-    for value, code in sensors.items():
-        loop, conversion = results[(value, "loopgain")], results[(value, "conversion")]
-        rows.append({"cx_pf": value, "code": code, "pm_deg": loop["pm_deg"], "q": loop["q"],
+    print(" Cx/pF  pad/pF  code  PM/deg      Q  settle/us  step/V", flush=True)
+    for (value, pad), code in sensors.items():
+        loop, conversion = results[((value, pad), "loopgain")], results[((value, pad), "conversion")]
+        rows.append({"cx_pf": value, "pad_pf": pad, "code": code, "pm_deg": loop["pm_deg"], "q": loop["q"],
                      "settle_us": conversion["settle_us"], "step_v": conversion["step_v"]})
-        print(f"{value:6.3f}  {code:4d}  {loop['pm_deg']:6.2f}  {loop['q']:5.3f}  {conversion['settle_us']:9.4f}"
-              f"  {conversion['step_v']:6.4f}", flush=True)
+        print(f"{value:6.3f}  {pad:6.1f}  {code:4d}  {loop['pm_deg']:6.2f}  {loop['q']:5.3f}"
+              f"  {conversion['settle_us']:9.4f}  {conversion['step_v']:6.4f}", flush=True)
     write_rows(work / "confirm.csv", rows)
     for row in misses(rows):
-        print(f"miss: {row['cx_pf']} pF on code {row['code']}: Q {row['q']:.3f}, "
+        print(f"miss: {row['cx_pf']} pF with {row['pad_pf']} pF pads on code {row['code']}: Q {row['q']:.3f}, "
               f"settling {row['settle_us']:.3f} us", flush=True)
     print(f"q_min = {min(row['q'] for row in rows):.4f}", flush=True)
     print(f"q_max = {max(row['q'] for row in rows):.4f}", flush=True)

@@ -32,10 +32,10 @@ def settling_row(task):
 
 
 def pick(task):
-    """The model's code and rule for one sensor, or None where no code has Q in the window."""
-    params, cx = task
+    """The model's code and rule for one sensor and pad, or None where no code has Q in the window."""
+    params, cx, pad = task
     try:
-        choice, _, rule = model.choose(params, cx)
+        choice, _, rule = model.choose(params, cx, pad)
     except trim.TrimError:
         return None
     return choice["code"], rule
@@ -46,10 +46,10 @@ def grid(step_pf):
     return np.linspace(model.CX_MIN, model.CX_MAX, count)
 
 
-def code_ranges(pool, params, step_pf):
+def code_ranges(pool, params, step_pf, pad=model.CPAD):
     """Runs of sensors that take the same code, with each edge found to EDGE_TOLERANCE_PF."""
     sensors = list(grid(step_pf))
-    picks = pool.map(pick, [(params, cx) for cx in sensors])
+    picks = pool.map(pick, [(params, cx, pad) for cx in sensors])
     print("picks on the grid: " + ", ".join(f"{cx * 1e12:.1f}p {choice}" for cx, choice in zip(sensors, picks)),
           flush=True)
 
@@ -61,7 +61,7 @@ def code_ranges(pool, params, step_pf):
         low, high = sensors[index], sensors[index + 1]
         while (high - low) * 1e12 > EDGE_TOLERANCE_PF:
             middle = (low + high) / 2
-            if pick((params, middle)) == picks[index]:
+            if pick((params, middle, pad)) == picks[index]:
                 low = middle
             else:
                 high = middle
@@ -77,9 +77,9 @@ def code_ranges(pool, params, step_pf):
             for choice, low, high in ranges]
 
 
-def write_ranges(path, ranges, source):
+def write_ranges(path, ranges, source, pad=model.CPAD):
     with open(path, "w", newline="") as handle:
-        handle.write(f"# written by make curves from {source}\n")
+        handle.write(f"# written by make curves from {source}, {pad * 1e12:g} pF from each plate to ground\n")
         writer = csv.writer(handle)
         writer.writerow(["code", "rule", "cx_low_pf", "cx_high_pf"])
         for code, rule, low, high in ranges:
@@ -147,6 +147,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tusqo.curves", description=__doc__)
     parser.add_argument("--runs", required=True, help="model bench folder with CORNER/params.json")
     parser.add_argument("--ranges", required=True, help="code range file to write, from tt")
+    parser.add_argument("--ranges-no-pad", required=True, help="code range file for no pad to write, from tt")
     parser.add_argument("--out", required=True, help="plot folder")
     parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)
@@ -158,6 +159,13 @@ def main(argv=None):
             ranges = code_ranges(pool, params["tt"], RANGE_STEP_PF)
             write_ranges(args.ranges, ranges, Path(args.runs) / "tt" / "params.json")
             for code, rule, low, high in ranges:
+                print(f"code {code} ({rule} rule): {low * 1e12:.2f} to {high * 1e12:.2f} pF", flush=True)
+
+            # Find the code ranges at tt for a sensor with no pad
+            print("== code ranges at tt with no pad", flush=True)
+            no_pad = code_ranges(pool, params["tt"], RANGE_STEP_PF, pad=0.0)
+            write_ranges(args.ranges_no_pad, no_pad, Path(args.runs) / "tt" / "params.json", pad=0.0)
+            for code, rule, low, high in no_pad:
                 print(f"code {code} ({rule} rule): {low * 1e12:.2f} to {high * 1e12:.2f} pF", flush=True)
 
             # Take the settling of every code over the sensors at each corner

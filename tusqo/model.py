@@ -12,6 +12,7 @@ from scipy.optimize import brentq
 from tusqo.trim import CC_STEP, CODES, TrimError, choose_code, q_from_pm, sensitivity
 
 CPAD = 0.5e-12
+PAD_MAX = 0.5e-12
 CHOLD = 1e-12
 VSTEP = 1.0
 VEXH = 2.0
@@ -118,6 +119,13 @@ def check_sensor(cx):
         raise ValueError(f"sensor capacitance {cx!r} F is outside the range 1 to 8 pF")
 
 
+def check_pad(pad):
+    if isinstance(pad, bool) or not isinstance(pad, (int, float, np.floating)) or not math.isfinite(pad):
+        raise ValueError(f"pad capacitance {pad!r} is not a number")
+    if not 0.0 <= pad <= PAD_MAX * (1 + 1e-9):
+        raise ValueError(f"pad capacitance {pad!r} F is outside the range 0 to 0.5 pF")
+
+
 def input_noise(params):
     """Input noise density of the core against frequency, rising."""
     spectrum = []
@@ -147,12 +155,13 @@ def input_noise(params):
 
 # Small-signal loop
 
-def amplify_network(params, code, cx, cc_scale=1.0):
-    """Core and feedback network in the amplify phase."""
+def amplify_network(params, code, cx, cc_scale=1.0, pad=CPAD):
+    """Core and feedback network in the amplify phase, with pad from sens to ground."""
     check_code(code)
     check_sensor(cx)
+    check_pad(pad)
     cf = parameter(params, "cf_f")
-    cs = CPAD + parameter(params, "csens_chip_f")
+    cs = pad + parameter(params, "csens_chip_f")
     beta = cf / (cf + cs + cx)
     return Network(gmd=parameter(params, "gmd_s", code),
                    gmo=parameter(params, "gmo_s", code),
@@ -168,15 +177,16 @@ def amplify_network(params, code, cx, cc_scale=1.0):
                    rexc=parameter(params, "rexc_ohm", zero=True))
 
 
-def reset_network(params, cx):
+def reset_network(params, cx, pad=CPAD):
     """Core as a follower in the reset phase, with vo joined to sens."""
     check_sensor(cx)
+    check_pad(pad)
     return Network(gmd=parameter(params, "gmd_s", 0),
                    gmo=parameter(params, "gmo_s", 0),
                    r1=1.0 / parameter(params, "g1_s", 0),
                    r2=1.0 / parameter(params, "g2_s", 0),
                    c1=parameter(params, "c1_f", 0),
-                   c2=parameter(params, "c2_f", 0) + cx + CPAD + parameter(params, "csens_chip_f"),
+                   c2=parameter(params, "c2_f", 0) + cx + pad + parameter(params, "csens_chip_f"),
                    cc=parameter(params, "cc_reset_f"),
                    beta=1.0,
                    mirror_pole=2.0 * math.pi * parameter(params, "mirror_pole_hz", 0),
@@ -288,13 +298,13 @@ def transient(derivatives, start, duration, slopes=1):
     return result.t, result.y
 
 
-def conversions(params, cx, cases):
+def conversions(params, cx, cases, pad=CPAD):
     """Conversions of (code, hold_start, cc_scale) cases at c1, vo and out, from the reset state.
 
     Every case runs in one solver call, because the solver's own work per step outweighs the
     node equations by far.
     """
-    nets = [amplify_network(params, code, cx, cc_scale) for code, _, cc_scale in cases]
+    nets = [amplify_network(params, code, cx, cc_scale, pad) for code, _, cc_scale in cases]
     count = len(cases)
 
     def column(name):
@@ -307,7 +317,7 @@ def conversions(params, cx, cases):
     hold_start = np.array([start for _, start, _ in cases], dtype=float)
     cf = parameter(params, "cf_f")
     cl = parameter(params, "cl_f")
-    cs = CPAD + parameter(params, "csens_chip_f")
+    cs = pad + parameter(params, "csens_chip_f")
     rexc = parameter(params, "rexc_ohm", zero=True)
     cvo = np.array([parameter(params, "c2_f", code) for code, _, _ in cases]) + cl
     wb, qb = buffer_section(params)
@@ -358,8 +368,8 @@ def conversions(params, cx, cases):
     return [Waveform(time=time, v1=v1[n], vo=vo[n], out=out[n]) for n in range(count)]
 
 
-def conversion(params, code, cx, hold_start, cc_scale=1.0):
-    return conversions(params, cx, [(code, hold_start, cc_scale)])[0]
+def conversion(params, code, cx, hold_start, cc_scale=1.0, pad=CPAD):
+    return conversions(params, cx, [(code, hold_start, cc_scale)], pad)[0]
 
 
 def last_exit(time, value, final, band=BAND):
@@ -386,11 +396,11 @@ def last_exit(time, value, final, band=BAND):
     return float(time[i] + (time[i + 1] - time[i]) * error[i] / (error[i] - error[i + 1]))
 
 
-def settling_times(params, cx, cases):
+def settling_times(params, cx, cases, pad=CPAD):
     """Settling from the falling clock to the last exit from the band, per case."""
     delay = parameter(params, "exc_delay_s")
     return [delay + last_exit(wave.time, wave.out, wave.out[-1])
-            for wave in conversions(params, cx, cases)]
+            for wave in conversions(params, cx, cases, pad)]
 
 
 # Noise
@@ -404,17 +414,17 @@ def rms_noise(spectrum, transfer):
     return math.sqrt(simpson(en ** 2 * gain ** 2 * grid, x=np.log(grid)))
 
 
-def noise(params, code, cx):
+def noise(params, code, cx, pad=CPAD):
     spectrum = input_noise(params)
 
     # Amplify phase through the noise gain A/(1 + T)
-    amplify_net = amplify_network(params, code, cx)
+    amplify_net = amplify_network(params, code, cx, pad=pad)
     amplify = rms_noise(spectrum, control.feedback(open_loop(amplify_net), feedback_factor(amplify_net)))
 
     # Sample the follower noise on sens at reset and scale by Cs/Cf
     cf = parameter(params, "cf_f")
-    cs = cx + CPAD + parameter(params, "csens_chip_f")
-    reset_loop = open_loop(reset_network(params, cx))
+    cs = cx + pad + parameter(params, "csens_chip_f")
+    reset_loop = open_loop(reset_network(params, cx, pad))
     reset = rms_noise(spectrum, control.feedback(reset_loop, 1.0)) * cs / cf
 
     # Hold capacitor kT/C
@@ -451,18 +461,18 @@ def q_or_none(margin):
     return q_from_pm(margin) if 0.0 < margin < 90.0 else None
 
 
-def hold_start_settling(params, code, cx):
+def hold_start_settling(params, code, cx, pad=CPAD):
     """Settling of one code with the hold capacitor starting at the reset level and a full step away."""
-    return tuple(settling_times(params, cx, [(code, 0.0, 1.0), (code, VSTEP, 1.0)]))
+    return tuple(settling_times(params, cx, [(code, 0.0, 1.0), (code, VSTEP, 1.0)], pad))
 
 
-def predict(params, code, cx):
-    net = amplify_network(params, code, cx)
+def predict(params, code, cx, pad=CPAD):
+    net = amplify_network(params, code, cx, pad=pad)
     loop = loop_gain(net)
     margin, _ = phase_margin(loop)
     wn, q_pair = closed_loop_pair(loop)
-    starts = hold_start_settling(params, code, cx)
-    terms = noise(params, code, cx)
+    starts = hold_start_settling(params, code, cx, pad)
+    terms = noise(params, code, cx, pad)
     return Prediction(code=code, cx_f=cx, beta=net.beta, pm_deg=margin, q_pm=q_or_none(margin),
                       q_pair=q_pair, wn_rad_s=wn, gain_error=gain_error(loop), settle_s=max(starts),
                       settle_start_s=starts, noise_amplify_v=terms.amplify_v,
@@ -470,18 +480,19 @@ def predict(params, code, cx):
                       noise_total_v=terms.total_v)
 
 
-def code_rows(params, cx):
+def code_rows(params, cx, pad=CPAD):
     """Q, settling and its sensitivity to Cc for every code."""
     check_sensor(cx)
+    check_pad(pad)
     scales = (1.0, 1.0 + CC_STEP, 1.0 - CC_STEP)
     cases = [(code, start, scale) for code in CODES for scale in scales for start in (0.0, VSTEP)]
-    times = iter(settling_times(params, cx, cases))
+    times = iter(settling_times(params, cx, cases, pad))
 
     # Take the worse hold start of each Cc step
     rows = []
     for code in CODES:
         nominal, plus, minus = (max(next(times), next(times)) for _ in scales)
-        loop = loop_gain(amplify_network(params, code, cx))
+        loop = loop_gain(amplify_network(params, code, cx, pad=pad))
         margin, _ = phase_margin(loop)
         wn, q_pair = closed_loop_pair(loop)
         rows.append({"code": code, "q": q_or_none(margin), "settle_us": nominal * 1e6,
@@ -499,14 +510,14 @@ def window_code(rows):
     return min(inside, key=lambda row: (abs(row["q"] - middle), row["code"]))
 
 
-def choose(params, cx):
+def choose(params, cx, pad=CPAD):
     """The model's code for one sensor, every row, and the rule that chose it.
 
     The bank's binary steps leave some sensors between the table values with no code that
     passes the trim's rule. Those take the code nearest the middle of the Q window, and the
     rule is returned as "window" so that the caller can say so.
     """
-    rows = code_rows(params, cx)
+    rows = code_rows(params, cx, pad)
     try:
         return choose_code(rows), rows, "trim"
     except TrimError:
