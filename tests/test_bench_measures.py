@@ -404,3 +404,71 @@ def test_powerup_with_late_clock_fails(tmp_path):
     result, figures = run_ngspice(powerup_deck(2.43, 2.40, clock_delay_us=3.5), tmp_path)
     assert result.returncode != 0
     assert "err_mv" not in figures
+
+
+# Zero-input residue
+
+def residue_deck(hold_v, clock_falls=True):
+    """Held out at a known level over vref after the first falling clock edge."""
+    clock = "pulse({vdd} 0 2.5u 2n 2n {2.5u - 2n} 5u)" if clock_falls else "dc {vdd}"
+    return f"""Residue measure test
+.param vdd=3.3
+vsup vdd 0 {{vdd}}
+vvref vref 0 1.4
+vclk clk 0 {clock}
+vout out 0 pwl(0 1.4 5u 1.4 5.1u {hold_v} 7u {hold_v})
+{control_section("residue.sp")}
+.end
+"""
+
+
+@pytest.mark.parametrize("hold_v, expected_mv", [(1.3975, -2.5), (1.4012, 1.2)])
+def test_residue_keeps_sign(tmp_path, hold_v, expected_mv):
+    print(f"residue measure with out held at {hold_v} V over a 1.4 V vref")
+    result, figures = run_ngspice(residue_deck(hold_v), tmp_path)
+    assert result.returncode == 0
+    assert figures["residue_mv"] == pytest.approx(expected_mv, abs=0.01)
+
+
+def test_residue_without_a_falling_clock_fails(tmp_path):
+    print("residue measure with a clock that never falls")
+    result, figures = run_ngspice(residue_deck(1.3975, clock_falls=False), tmp_path)
+    assert "residue_mv" not in figures
+
+
+# Track-and-hold pedestal
+
+def pedestal_deck(steps_mv, tail=""):
+    """out steps by known amounts 10 ns after each hold edge at 3, 7 and 11 us."""
+    points, level = [(0, 1.4)], 1.4
+    for edge, step in zip((3e-6, 7e-6, 11e-6), steps_mv):
+        points += [(edge, level), (edge + 10e-9, level + step * 1e-3)]
+        level += step * 1e-3
+        points += [(edge + 2e-6, level), (edge + 2.01e-6, level + 0.5)]
+        level += 0.5
+    pwl = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+    return f"""Pedestal measure test
+.param vdd=3.3
+vout out 0 pwl({pwl})
+{tail}
+{control_section("pedestal.sp")}
+.end
+"""
+
+
+@pytest.mark.parametrize("steps_mv, worst", [((0.3, -0.5, 0.2), -0.5), ((0.6, -0.2, -0.9), -0.9),
+                                             ((-1.2, 0.4, 0.3), -1.2), ((0.2, 0.4, 1.5), 1.5)])
+def test_pedestal_takes_the_largest_magnitude(tmp_path, steps_mv, worst):
+    print(f"pedestal measure with steps of {steps_mv} mV at the three hold edges")
+    result, figures = run_ngspice(pedestal_deck(steps_mv), tmp_path)
+    assert result.returncode == 0
+    for name, step in zip(("pedestal_low_mv", "pedestal_middle_mv", "pedestal_high_mv"), steps_mv):
+        assert figures[name] == pytest.approx(step, abs=0.01), name
+    assert figures["pedestal_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_pedestal_without_the_last_hold_fails(tmp_path):
+    print("pedestal measure on a run that ends before the last hold reading")
+    deck = pedestal_deck((0.3, -0.5, 0.2)).replace("tran 1n 12u 0 2n", "tran 1n 10u 0 2n")
+    result, figures = run_ngspice(deck, tmp_path)
+    assert "pedestal_mv" not in figures

@@ -20,31 +20,141 @@ C {devices/iopin.sym} -440 -240 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -440 -220 0 0 {name=p13 lab=vss}
 
 T {Feedback and reference capacitors} 0 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -440 0 0 {name=C1
+T {Cf: C1 to C8, eight units of 9.08 um square (125.1 fF each, 1.5 fF/um2 plus edge),
+1.001 pF in all, which sets the gain, 1 V out for 1 pF x 1 V of excitation.
+Top plates on sens keep the bottom-plate parasitic off the summing node.
+sens 1.4 V, vo 1.4 to 2.4 V, no DC current} 0 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1
 model=cap_cmim
-w=25.77e-6
-l=25.77e-6
+w=9.08e-6
+l=9.08e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -470 0 0 {name=l1 sig_type=std_logic lab=sens}
-C {devices/lab_pin.sym} 0 -410 0 0 {name=l2 sig_type=std_logic lab=vo}
-T {Cf = 1.000 pF (25.77 um square, 1.5 fF/um2 plus edge)
-sets the gain, 1 V out for 1 pF x 1 V of excitation
-top plate on sens to keep the bottom-plate
-parasitic off the summing node
-sens 1.4 V, vo 1.4 to 2.4 V, no DC current} 60 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -260 0 0 {name=C2
+C {devices/lab_pin.sym} 0 -450 0 0 {name=l100 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 0 -390 0 0 {name=l101 sig_type=std_logic lab=vo}
+C {sg13g2_pr/cap_cmim.sym} 70 -420 0 0 {name=C2
 model=cap_cmim
-w=25.77e-6
-l=25.77e-6
+w=9.08e-6
+l=9.08e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -290 0 0 {name=l3 sig_type=std_logic lab=sens}
-C {devices/lab_pin.sym} 0 -230 0 0 {name=l4 sig_type=std_logic lab=plate}
-T {Cref = 1.000 pF, the same unit as Cf so that
-the nul subtraction tracks Cf over corners
-top plate on sens, plate 1.0 to 2.0 V
-no DC current} 60 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 70 -450 0 0 {name=l102 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 70 -390 0 0 {name=l103 sig_type=std_logic lab=vo}
+C {sg13g2_pr/cap_cmim.sym} 140 -420 0 0 {name=C3
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 140 -450 0 0 {name=l104 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 140 -390 0 0 {name=l105 sig_type=std_logic lab=vo}
+C {sg13g2_pr/cap_cmim.sym} 210 -420 0 0 {name=C4
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 210 -450 0 0 {name=l106 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 210 -390 0 0 {name=l107 sig_type=std_logic lab=vo}
+C {sg13g2_pr/cap_cmim.sym} 280 -420 0 0 {name=C5
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 280 -450 0 0 {name=l108 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 280 -390 0 0 {name=l109 sig_type=std_logic lab=vo}
+C {sg13g2_pr/cap_cmim.sym} 350 -420 0 0 {name=C6
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 350 -450 0 0 {name=l110 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 350 -390 0 0 {name=l111 sig_type=std_logic lab=vo}
+C {sg13g2_pr/cap_cmim.sym} 420 -420 0 0 {name=C7
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -450 0 0 {name=l112 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 420 -390 0 0 {name=l113 sig_type=std_logic lab=vo}
+C {sg13g2_pr/cap_cmim.sym} 490 -420 0 0 {name=C8
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 490 -450 0 0 {name=l114 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 490 -390 0 0 {name=l115 sig_type=std_logic lab=vo}
+T {Cref: C9 to C16, eight units of the Cf unit in one common-centroid array
+with Cf, so that the nul subtraction follows Cf over corners and gradients.
+Top plates on sens, bottom plates on plate (1.0 to 2.0 V), no DC current} 0 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -240 0 0 {name=C9
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 -270 0 0 {name=l116 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 0 -210 0 0 {name=l117 sig_type=std_logic lab=plate}
+C {sg13g2_pr/cap_cmim.sym} 70 -240 0 0 {name=C10
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 70 -270 0 0 {name=l118 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 70 -210 0 0 {name=l119 sig_type=std_logic lab=plate}
+C {sg13g2_pr/cap_cmim.sym} 140 -240 0 0 {name=C11
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 140 -270 0 0 {name=l120 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 140 -210 0 0 {name=l121 sig_type=std_logic lab=plate}
+C {sg13g2_pr/cap_cmim.sym} 210 -240 0 0 {name=C12
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 210 -270 0 0 {name=l122 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 210 -210 0 0 {name=l123 sig_type=std_logic lab=plate}
+C {sg13g2_pr/cap_cmim.sym} 280 -240 0 0 {name=C13
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 280 -270 0 0 {name=l124 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 280 -210 0 0 {name=l125 sig_type=std_logic lab=plate}
+C {sg13g2_pr/cap_cmim.sym} 350 -240 0 0 {name=C14
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 350 -270 0 0 {name=l126 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 350 -210 0 0 {name=l127 sig_type=std_logic lab=plate}
+C {sg13g2_pr/cap_cmim.sym} 420 -240 0 0 {name=C15
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l128 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 420 -210 0 0 {name=l129 sig_type=std_logic lab=plate}
+C {sg13g2_pr/cap_cmim.sym} 490 -240 0 0 {name=C16
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 490 -270 0 0 {name=l130 sig_type=std_logic lab=sens}
+C {devices/lab_pin.sym} 490 -210 0 0 {name=l131 sig_type=std_logic lab=plate}
 
 T {Reset switch, closed while rst is high} 600 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -440 0 0 {name=M1
@@ -227,19 +337,167 @@ offsets the T/H pedestal and centres the nul-mode step
 between the capacitor corners. Both sit at sens = 1.4 V
 and carry no DC current.} 2800 -200 0 0 0.2 0.2 {}
 
-T {Wire loads} 0 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l45 sig_type=std_logic lab=sens}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l47 sig_type=std_logic lab=vo}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l49 sig_type=std_logic lab=exc}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l51 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {C3 to C6: estimated routing loads. sens 20 fF (pad route
-and the OTA input), vo 15 fF (to the T/H and bank), exc 20 fF
-(pad route), plate 5 fF (local).} 0 60 0 0 0.2 0.2 {}
+T {Dummy ring} 0 140 0 0 0.4 0.4 {}
+T {C17 to C36: the ring of dummy units around the 4 x 4 core of Cf and Cref,
+the same unit, so that every core unit sees the same neighbours.
+Both plates on vss, no current} 0 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C17
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 70 200 0 0 {name=C18
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 70 170 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 70 230 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 140 200 0 0 {name=C19
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 140 170 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 230 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 210 200 0 0 {name=C20
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 210 170 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 210 230 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 280 200 0 0 {name=C21
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 280 170 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 230 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=C22
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 350 170 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 350 230 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 420 200 0 0 {name=C23
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 490 200 0 0 {name=C24
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 490 170 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 490 230 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 200 0 0 {name=C25
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 560 170 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 230 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 630 200 0 0 {name=C26
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 630 170 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 630 230 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C27
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 350 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 70 320 0 0 {name=C28
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 70 290 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 70 350 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 140 320 0 0 {name=C29
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 140 290 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 350 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 210 320 0 0 {name=C30
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 210 290 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 210 350 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 280 320 0 0 {name=C31
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 280 290 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 350 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 350 320 0 0 {name=C32
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 350 290 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 350 350 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=C33
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 290 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 490 320 0 0 {name=C34
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 490 290 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 490 350 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 320 0 0 {name=C35
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 560 290 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 350 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 630 320 0 0 {name=C36
+model=cap_cmim
+w=9.08e-6
+l=9.08e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 630 290 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 630 350 0 0 {name=l171 sig_type=std_logic lab=vss}

@@ -4,135 +4,251 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -1400 -700 0 0 {name=p1 lab=vo}
-C {devices/opin.sym} -1400 -680 0 0 {name=p2 lab=out}
-C {devices/ipin.sym} -1400 -660 0 0 {name=p3 lab=fb}
-C {devices/ipin.sym} -1400 -640 0 0 {name=p4 lab=trk}
-C {devices/ipin.sym} -1400 -620 0 0 {name=p5 lab=trkb}
-C {devices/ipin.sym} -1400 -600 0 0 {name=p6 lab=vbn}
-C {devices/ipin.sym} -1400 -580 0 0 {name=p7 lab=vbc}
-C {devices/iopin.sym} -1400 -560 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -1400 -540 0 0 {name=p9 lab=vss}
-T {Track-and-hold with unity-gain buffer} -1400 -900 0 0 0.4 0.4 {}
-T {trk high: the TG tracks vo onto the 1 pF hold capacitor. trk low: hold.
-Half-size dummies on the hold node, driven by the opposite phase, take back the channel charge.
-Buffer: NMOS pair, PMOS mirror, PMOS common-source output, Miller Cc with nulling Rz, 15 + 50 uA.
-The 50 uA sink sets the falling slew on 2 pF, which decides the 0.15 us settling of a 1 V fall.} -1400 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1000 -300 0 0 {name=MS1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -980 -330 0 0 {name=l10 lab=vo}
-C {devices/lab_pin.sym} -980 -270 0 0 {name=l11 lab=h}
-C {devices/lab_pin.sym} -1020 -300 0 0 {name=l12 lab=trk}
-C {devices/lab_pin.sym} -980 -300 0 0 {name=l13 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} -940 -360 0 0 {name=annot_MS1 ref=MS1}
-T {sampling switch NMOS, Ron*Ch under 1 ns over 1.4 to 2.4 V at 3.0 V
-vo, h 1.4 to 2.4 V, no DC current} -810 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1000 0 0 0 {name=MS2 l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -980 -30 0 0 {name=l14 lab=h}
-C {devices/lab_pin.sym} -980 30 0 0 {name=l15 lab=vo}
-C {devices/lab_pin.sym} -1020 0 0 0 {name=l16 lab=trkb}
-C {devices/lab_pin.sym} -980 0 0 0 {name=l17 lab=vdd}
-C {sg13g2_pr/annotate_fet_params.sym} -940 -60 0 0 {name=annot_MS2 ref=MS2}
-T {sampling switch PMOS, carries the upper half of the range
-no DC current} -810 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=MD1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 -330 0 0 {name=l18 lab=h}
-C {devices/lab_pin.sym} -380 -270 0 0 {name=l19 lab=h}
-C {devices/lab_pin.sym} -420 -300 0 0 {name=l20 lab=trkb}
-C {devices/lab_pin.sym} -380 -300 0 0 {name=l21 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} -340 -360 0 0 {name=annot_MD1 ref=MD1}
-T {dummy, half of MS1, takes back the NMOS channel charge} -210 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 0 0 0 {name=MD2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 -30 0 0 {name=l22 lab=h}
-C {devices/lab_pin.sym} -380 30 0 0 {name=l23 lab=h}
-C {devices/lab_pin.sym} -420 0 0 0 {name=l24 lab=trk}
-C {devices/lab_pin.sym} -380 0 0 0 {name=l25 lab=vdd}
-C {sg13g2_pr/annotate_fet_params.sym} -340 -60 0 0 {name=annot_MD2 ref=MD2}
-T {dummy, half of MS2, takes back the PMOS channel charge} -210 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -700 300 0 0 {name=CH model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -700 270 0 0 {name=l26 lab=h}
-C {devices/lab_pin.sym} -700 330 0 0 {name=l27 lab=vss}
-T {1003 fF hold capacitor} -590 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l28 lab=x}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l29 lab=tail}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l30 lab=h}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l31 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} 360 -60 0 0 {name=annot_M2 ref=M2}
-T {non-inverting input on the hold node
-small W/L for overdrive 0.2 V: slew I/Cc over gm
-tail at vin - 1.0 V, 7.5 uA} 490 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l32 lab=d1}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l33 lab=tail}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l34 lab=fb}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l35 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} 960 -60 0 0 {name=annot_M1 ref=M1}
-T {inverting input fb, matched to M2, 7.5 uA} 1090 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -350 0 0 {name=M4 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -380 0 0 {name=l36 lab=vdd}
-C {devices/lab_pin.sym} 320 -320 0 0 {name=l37 lab=x}
-C {devices/lab_pin.sym} 280 -350 0 0 {name=l38 lab=d1}
-C {devices/lab_pin.sym} 320 -350 0 0 {name=l39 lab=vdd}
-C {sg13g2_pr/annotate_fet_params.sym} 360 -410 0 0 {name=annot_M4 ref=M4}
-T {mirror output, L=1u for gain
-x about vdd - 1.05 V, 7.5 uA} 490 -410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -350 0 0 {name=M3 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -380 0 0 {name=l40 lab=vdd}
-C {devices/lab_pin.sym} 920 -320 0 0 {name=l41 lab=d1}
-C {devices/lab_pin.sym} 880 -350 0 0 {name=l42 lab=d1}
-C {devices/lab_pin.sym} 920 -350 0 0 {name=l43 lab=vdd}
-C {sg13g2_pr/annotate_fet_params.sym} 960 -410 0 0 {name=annot_M3 ref=M3}
-T {mirror diode, d1 about vdd - 1.05 V, 7.5 uA} 1090 -410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 350 0 0 {name=MT l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 320 0 0 {name=l44 lab=tail}
-C {devices/lab_pin.sym} 620 380 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 580 350 0 0 {name=l46 lab=vbn}
-C {devices/lab_pin.sym} 620 350 0 0 {name=l47 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} 660 290 0 0 {name=annot_MT ref=MT}
-T {tail, 3 units on vbn, no cascode for input headroom
-tail 0.38 to 1.4 V, 15 uA} 790 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -350 0 0 {name=M5 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -380 0 0 {name=l48 lab=vdd}
-C {devices/lab_pin.sym} 1620 -320 0 0 {name=l49 lab=out}
-C {devices/lab_pin.sym} 1580 -350 0 0 {name=l50 lab=x}
-C {devices/lab_pin.sym} 1620 -350 0 0 {name=l51 lab=vdd}
-C {sg13g2_pr/annotate_fet_params.sym} 1660 -410 0 0 {name=annot_M5 ref=M5}
-T {second stage, 6.7 times M4 for zero systematic offset
-out 1.4 to 2.4 V, 50 uA} 1790 -410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M7 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l52 lab=out}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l53 lab=n7}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=vbc}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l55 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} 1660 -60 0 0 {name=annot_M7 ref=M7}
-T {sink cascode, 10 units, keeps the sink current flat over the output range} 1790 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M6 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l56 lab=n7}
-C {devices/lab_pin.sym} 1620 330 0 0 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l58 lab=vbn}
-C {devices/lab_pin.sym} 1620 300 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} 1660 240 0 0 {name=annot_M6 ref=M6}
-T {sink, 10 units on vbn, n7 about 0.4 V, 50 uA} 1790 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 -150 0 0 {name=RZ w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -180 0 0 {name=l60 lab=x}
-C {devices/lab_pin.sym} 1200 -120 0 0 {name=l61 lab=z}
-T {14.9 kohm nulling resistor, puts the Miller zero
-in the left half-plane near p2} 1310 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 150 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 120 0 0 {name=l62 lab=z}
-C {devices/lab_pin.sym} 1200 180 0 0 {name=l63 lab=out}
-T {603 fF Miller capacitor
-sets GBW = gm1/Cc, slew 15 uA/Cc} 1310 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -1200 300 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -1200 270 0 0 {name=l64 lab=vo}
-C {devices/lab_pin.sym} -1200 330 0 0 {name=l65 lab=vss}
-T {vo wire} -1140 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 300 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 270 0 0 {name=l66 lab=out}
-C {devices/lab_pin.sym} 2000 330 0 0 {name=l67 lab=vss}
-T {out wire to the pin} 2060 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 570 0 0 {name=l68 lab=fb}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l69 lab=vss}
-T {fb wire} 2060 570 0 0 0.15 0.15 {}
-T {Typed out by xschem/gen/gen_th.py. Change the script, not this sheet.} -1400 -1000 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -3400 -700 0 0 {name=p1 lab=vo}
+C {devices/opin.sym} -3400 -680 0 0 {name=p2 lab=out}
+C {devices/ipin.sym} -3400 -660 0 0 {name=p3 lab=fb}
+C {devices/ipin.sym} -3400 -640 0 0 {name=p4 lab=trk}
+C {devices/ipin.sym} -3400 -620 0 0 {name=p5 lab=trkb}
+C {devices/ipin.sym} -3400 -600 0 0 {name=p6 lab=vbn}
+C {devices/ipin.sym} -3400 -580 0 0 {name=p7 lab=vbc}
+C {devices/iopin.sym} -3400 -560 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -3400 -540 0 0 {name=p9 lab=vss}
+T {Track-and-hold with unity-gain buffer} -3400 -900 0 0 0.4 0.4 {}
+T {trk high: the transmission gate tracks vo onto the 1 pF hold capacitor. trk low: hold.
+Half-size dummies on the hold node h, driven by the opposite phase, take back the channel charge.
+Buffer: NMOS pair, PMOS mirror, PMOS common-source output, Miller Cc with nulling Rz, 20 + 60 uA.
+Pair 24u/3u and mirror 6u/2u give a buffer offset sigma of 1.3 mV (30 samples, tt), under the OTA's.
+Each drawn finger is its own instance, as in the extraction. With MS1 as one ng = 2 instance the
+simulated pedestal read 1.5 mV higher than the extracted layout's.
+Values at tt, 3.3 V, 27 C, vo = 1.9 V. Brackets give the tail at vo = 1.4 V and 2.4 V.} -3400 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -3000 -300 0 0 {name=MS1A l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -2980 -330 0 0 {name=l1 lab=vo}
+C {devices/lab_pin.sym} -2980 -270 0 0 {name=l2 lab=h}
+C {devices/lab_pin.sym} -3020 -300 0 0 {name=l3 lab=trk}
+C {devices/lab_pin.sym} -2980 -300 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2840 -300 0 0 {name=MS1B l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -2820 -330 0 0 {name=l5 lab=vo}
+C {devices/lab_pin.sym} -2820 -270 0 0 {name=l6 lab=h}
+C {devices/lab_pin.sym} -2860 -300 0 0 {name=l7 lab=trk}
+C {devices/lab_pin.sym} -2820 -300 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} -2940 -360 0 0 {name=annot_MS1 ref=MS1A}
+T {sampling switch NMOS, two fingers of 4u/0.45u, carries the lower half of the range
+Ron 330 ohm at 1.4 V, Ron*Ch under 1 ns over 1.4 to 2.4 V
+vo, h 1.4 to 2.4 V, no DC current} -2650 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -3000 0 0 0 {name=MS2A l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -2980 -30 0 0 {name=l9 lab=h}
+C {devices/lab_pin.sym} -2980 30 0 0 {name=l10 lab=vo}
+C {devices/lab_pin.sym} -3020 0 0 0 {name=l11 lab=trkb}
+C {devices/lab_pin.sym} -2980 0 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2840 0 0 0 {name=MS2B l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -2820 -30 0 0 {name=l13 lab=h}
+C {devices/lab_pin.sym} -2820 30 0 0 {name=l14 lab=vo}
+C {devices/lab_pin.sym} -2860 0 0 0 {name=l15 lab=trkb}
+C {devices/lab_pin.sym} -2820 0 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2680 0 0 0 {name=MS2C l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -2660 -30 0 0 {name=l17 lab=h}
+C {devices/lab_pin.sym} -2660 30 0 0 {name=l18 lab=vo}
+C {devices/lab_pin.sym} -2700 0 0 0 {name=l19 lab=trkb}
+C {devices/lab_pin.sym} -2660 0 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2520 0 0 0 {name=MS2D l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -2500 -30 0 0 {name=l21 lab=h}
+C {devices/lab_pin.sym} -2500 30 0 0 {name=l22 lab=vo}
+C {devices/lab_pin.sym} -2540 0 0 0 {name=l23 lab=trkb}
+C {devices/lab_pin.sym} -2500 0 0 0 {name=l24 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} -2940 -60 0 0 {name=annot_MS2 ref=MS2A}
+T {sampling switch PMOS, four fingers of 4u/0.45u, carries the upper half of the range
+Ron 530 ohm at 2.4 V, no DC current} -2330 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1800 -300 0 0 {name=MD1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1780 -330 0 0 {name=l25 lab=h}
+C {devices/lab_pin.sym} -1780 -270 0 0 {name=l26 lab=h}
+C {devices/lab_pin.sym} -1820 -300 0 0 {name=l27 lab=trkb}
+C {devices/lab_pin.sym} -1780 -300 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} -1740 -360 0 0 {name=annot_MD1 ref=MD1}
+T {dummy, half of MS1, takes back the NMOS channel charge} -1610 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1800 0 0 0 {name=MD2A l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1780 -30 0 0 {name=l29 lab=h}
+C {devices/lab_pin.sym} -1780 30 0 0 {name=l30 lab=h}
+C {devices/lab_pin.sym} -1820 0 0 0 {name=l31 lab=trk}
+C {devices/lab_pin.sym} -1780 0 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1640 0 0 0 {name=MD2B l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1620 -30 0 0 {name=l33 lab=h}
+C {devices/lab_pin.sym} -1620 30 0 0 {name=l34 lab=h}
+C {devices/lab_pin.sym} -1660 0 0 0 {name=l35 lab=trk}
+C {devices/lab_pin.sym} -1620 0 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} -1740 -60 0 0 {name=annot_MD2 ref=MD2A}
+T {dummy, half of MS2, takes back the PMOS channel charge} -1450 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -2500 400 0 0 {name=CH model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -2500 370 0 0 {name=l37 lab=h}
+C {devices/lab_pin.sym} -2500 430 0 0 {name=l38 lab=vss}
+T {1003 fF hold capacitor, bottom plate on vss shields h} -2390 370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M2A l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l39 lab=x}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l40 lab=tail}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l41 lab=h}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 0 0 0 {name=M2B l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 -30 0 0 {name=l43 lab=x}
+C {devices/lab_pin.sym} 180 30 0 0 {name=l44 lab=tail}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l45 lab=h}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 60 -60 0 0 {name=annot_M2 ref=M2A}
+T {non-inverting input on the hold node, two fingers of 12u/3u
+72 um2 for a 1.2 mV pair offset sigma, gm 105 uS
+tail 0.92 V (0.52, 1.33), 10.3 uA} 350 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M1A l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l47 lab=d1}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l48 lab=tail}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l49 lab=fb}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=M1B l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -30 0 0 {name=l51 lab=d1}
+C {devices/lab_pin.sym} 1480 30 0 0 {name=l52 lab=tail}
+C {devices/lab_pin.sym} 1440 0 0 0 {name=l53 lab=fb}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 1360 -60 0 0 {name=annot_M1 ref=M1A}
+T {inverting input fb, matched to M2 in common centroid, 10.3 uA} 1650 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 350 0 0 {name=MDN1 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 20 380 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 60 290 0 0 {name=annot_MDN1 ref=MDN1}
+T {pair dummy, one 12u/3u finger like the pair's, at the row's west end} 190 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 350 0 0 {name=MDN2 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 320 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1320 380 0 0 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 1280 350 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1320 350 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 1360 290 0 0 {name=annot_MDN2 ref=MDN2}
+T {pair dummy, one 12u/3u finger like the pair's, at the row's east end} 1490 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -350 0 0 {name=M4A l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -380 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 20 -320 0 0 {name=l64 lab=x}
+C {devices/lab_pin.sym} -20 -350 0 0 {name=l65 lab=d1}
+C {devices/lab_pin.sym} 20 -350 0 0 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -350 0 0 {name=M4B l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 -380 0 0 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 180 -320 0 0 {name=l68 lab=x}
+C {devices/lab_pin.sym} 140 -350 0 0 {name=l69 lab=d1}
+C {devices/lab_pin.sym} 180 -350 0 0 {name=l70 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} 60 -410 0 0 {name=annot_M4 ref=M4A}
+T {mirror output, L = 2u: gm 41 uS, well under gm1, keeps its offset share at 0.5 mV
+x 2.22 V, 10.3 uA} 350 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -350 0 0 {name=M3A l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -380 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 1320 -320 0 0 {name=l72 lab=d1}
+C {devices/lab_pin.sym} 1280 -350 0 0 {name=l73 lab=d1}
+C {devices/lab_pin.sym} 1320 -350 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -350 0 0 {name=M3B l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -380 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 1480 -320 0 0 {name=l76 lab=d1}
+C {devices/lab_pin.sym} 1440 -350 0 0 {name=l77 lab=d1}
+C {devices/lab_pin.sym} 1480 -350 0 0 {name=l78 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} 1360 -410 0 0 {name=annot_M3 ref=M3A}
+T {mirror diode, same density as M5 for zero systematic offset
+d1 2.16 V, 10.3 uA} 1650 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MDP1 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -730 0 0 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 20 -700 0 0 {name=l82 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} 60 -760 0 0 {name=annot_MDP1 ref=MDP1}
+T {mirror dummy, one 3u/2u finger like the mirror's, at the row's west end} 190 -760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -700 0 0 {name=MDP2 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -730 0 0 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 1320 -670 0 0 {name=l84 lab=vdd}
+C {devices/lab_pin.sym} 1280 -700 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1320 -700 0 0 {name=l86 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} 1360 -760 0 0 {name=annot_MDP2 ref=MDP2}
+T {mirror dummy, one 3u/2u finger like the mirror's, at the row's east end} 1490 -760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MTA l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l87 lab=tail}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l88 lab=vss}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l89 lab=vbn}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 700 0 0 {name=MTB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 670 0 0 {name=l91 lab=tail}
+C {devices/lab_pin.sym} 180 730 0 0 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 140 700 0 0 {name=l93 lab=vbn}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 60 640 0 0 {name=annot_MT ref=MTA}
+T {tail, 4 units on vbn, no cascode for input headroom
+tail 0.52 to 1.33 V, 20.5 uA} 350 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -350 0 0 {name=M5A l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -380 0 0 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 2620 -320 0 0 {name=l96 lab=out}
+C {devices/lab_pin.sym} 2580 -350 0 0 {name=l97 lab=x}
+C {devices/lab_pin.sym} 2620 -350 0 0 {name=l98 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -350 0 0 {name=M5B l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -380 0 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 2780 -320 0 0 {name=l100 lab=out}
+C {devices/lab_pin.sym} 2740 -350 0 0 {name=l101 lab=x}
+C {devices/lab_pin.sym} 2780 -350 0 0 {name=l102 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -350 0 0 {name=M5C l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2940 -380 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 2940 -320 0 0 {name=l104 lab=out}
+C {devices/lab_pin.sym} 2900 -350 0 0 {name=l105 lab=x}
+C {devices/lab_pin.sym} 2940 -350 0 0 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3080 -350 0 0 {name=M5D l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3100 -380 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 3100 -320 0 0 {name=l108 lab=out}
+C {devices/lab_pin.sym} 3060 -350 0 0 {name=l109 lab=x}
+C {devices/lab_pin.sym} 3100 -350 0 0 {name=l110 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} 2660 -410 0 0 {name=annot_M5 ref=M5A}
+T {second stage, 4 fingers of 5u/1u, gm 261 uS sets p2 on the 2 pF load
+out 1.4 to 2.4 V, 59.7 uA} 3270 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=M7A l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=l111 lab=out}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l112 lab=n7}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l113 lab=vbc}
+C {devices/lab_pin.sym} 2620 0 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2760 0 0 0 {name=M7B l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -30 0 0 {name=l115 lab=out}
+C {devices/lab_pin.sym} 2780 30 0 0 {name=l116 lab=n7}
+C {devices/lab_pin.sym} 2740 0 0 0 {name=l117 lab=vbc}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 0 0 0 {name=M7C l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2940 -30 0 0 {name=l119 lab=out}
+C {devices/lab_pin.sym} 2940 30 0 0 {name=l120 lab=n7}
+C {devices/lab_pin.sym} 2900 0 0 0 {name=l121 lab=vbc}
+C {devices/lab_pin.sym} 2940 0 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3080 0 0 0 {name=M7D l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3100 -30 0 0 {name=l123 lab=out}
+C {devices/lab_pin.sym} 3100 30 0 0 {name=l124 lab=n7}
+C {devices/lab_pin.sym} 3060 0 0 0 {name=l125 lab=vbc}
+C {devices/lab_pin.sym} 3100 0 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 2660 -60 0 0 {name=annot_M7 ref=M7A}
+T {sink cascode, 12 units, keeps the sink current flat over the output range} 3270 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 350 0 0 {name=M6A l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 320 0 0 {name=l127 lab=n7}
+C {devices/lab_pin.sym} 2620 380 0 0 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 2580 350 0 0 {name=l129 lab=vbn}
+C {devices/lab_pin.sym} 2620 350 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2760 350 0 0 {name=M6B l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2780 320 0 0 {name=l131 lab=n7}
+C {devices/lab_pin.sym} 2780 380 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 2740 350 0 0 {name=l133 lab=vbn}
+C {devices/lab_pin.sym} 2780 350 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 350 0 0 {name=M6C l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2940 320 0 0 {name=l135 lab=n7}
+C {devices/lab_pin.sym} 2940 380 0 0 {name=l136 lab=vss}
+C {devices/lab_pin.sym} 2900 350 0 0 {name=l137 lab=vbn}
+C {devices/lab_pin.sym} 2940 350 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3080 350 0 0 {name=M6D l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3100 320 0 0 {name=l139 lab=n7}
+C {devices/lab_pin.sym} 3100 380 0 0 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 3060 350 0 0 {name=l141 lab=vbn}
+C {devices/lab_pin.sym} 3100 350 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 2660 290 0 0 {name=annot_M6 ref=M6A}
+T {sink, 12 units on vbn, sets the falling slew on 2 pF
+n7 0.39 V, 59.7 uA} 3270 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4200 -150 0 0 {name=RZ w=0.5u l=31u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4200 -180 0 0 {name=l143 lab=x}
+C {devices/lab_pin.sym} 4200 -120 0 0 {name=l144 lab=z}
+T {15.9 kohm nulling resistor, puts the Miller zero
+in the left half-plane near p2} 4310 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 150 0 0 {name=CC model=cap_cmim w=30u l=19.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 120 0 0 {name=l145 lab=z}
+C {devices/lab_pin.sym} 4200 180 0 0 {name=l146 lab=out}
+T {870 fF Miller capacitor, bottom plate on out
+sets GBW = gm1/Cc, slew 20 uA/Cc = 23 V/us} 4310 120 0 0 0.15 0.15 {}

@@ -1,26 +1,36 @@
 # Phase generator schematic
 
 import os
-import sys
 
 from sch import Sheet
 
 L = "0.45u"
 
-# Size the delay stage
-RLEN, CW = (sys.argv[1], sys.argv[2]) if len(sys.argv) > 2 else ("162u", "7.2u")
-RNOTE = f"{260*float(RLEN[:-1])/0.506/1e3:.0f} kohm rppd"
-CNOTE = f"{1.5*float(CW[:-1])**2+0.08*float(CW[:-1]):.0f} fF"
+# Size the delay element as the layout draws it
+# Each resistor is four 23.5 um rppd strips in series, the height of the two
+# inverter rows, under a 10 um cap_cmim whose bottom plate is on vss. The
+# capacitor's side sets D. At 10 um the clktiming bench reads a least gap of
+# 11.1 ns at ff_cold on this sheet and 12.1 ns on the extracted layout, whose
+# wiring adds 9 to 14 fF to each RC node.
+STRIPS = 4
+STRIP_L = 23.5
+CAP_SIDE = 10.0
+R_KOHM = STRIPS * 260 * STRIP_L / 0.506 / 1e3
+C_FF = 1.5 * CAP_SIDE ** 2
+RNOTE = f"one of {STRIPS} strips, {R_KOHM:.0f} kohm in all at typical"
+CNOTE = f"about {C_FF:.0f} fF delay cap, RC about {R_KOHM * C_FF / 1e3:.1f} ns"
+
 s = Sheet()
 ports = [("ipin", "clk"), ("ipin", "nul"), ("opin", "rst"), ("opin", "rstb"), ("opin", "exc_p"), ("opin", "exc_pb"),
          ("opin", "ref_p"), ("opin", "ref_pb"), ("opin", "trk"), ("opin", "trkb"), ("iopin", "vdd"), ("iopin", "vss")]
 s.port_list(ports, -1400, -900)
 s.text(-1400, -1100, "Non-overlapping phase generator", 0.4)
-s.text(-1400, -1050, "a = buffered clk, b = a delayed by D, c = b delayed by D, D about 13 ns.\n"
+s.text(-1400, -1050, "a = buffered clk, b = a delayed by D, c = b delayed by D.\n"
+       "D is about 11 ns at ff_cold, 14 ns at tt and 17.5 ns at ss_hot, the least gaps of the clktiming bench on this sheet.\n"
        "rst = a AND c, exc_p = b, trk = NOR(a, b), ref_p = nul AND NOT b.\n"
-       "Every output: 2-input gate, then an inverter or an always-on TG of matched delay, then a driver sized to its load.", 0.2)
-
-col = [0]
+       "Each output goes through a 2-input gate, then an inverter or an always-on TG of matched delay, then a driver sized to its load.\n"
+       "Every node swings 0 to vdd. The cell draws only switching current, about 1.3 uA from vdd at 200 kHz and tt.\n"
+       "The layout draws these devices and no more, and its extraction takes the place of wire loads.", 0.2)
 
 
 def inv(tag, x, y, a, y_, wn, wp, l=L, why="logic inverter"):
@@ -53,7 +63,6 @@ def tg(tag, x, y, a, y_, wn, wp):
 # input buffer
 inv("I1", -1000, -500, "clk", "clkn", "1u", "2.5u", why="input buffer, restores the 2 ns bench edge")
 inv("I2", -1000, -100, "clkn", "a", "2u", "5u", why="input buffer, drives gates and the first delay stage")
-s.cpara("Cwa", -1200, -100, "a", "10f", note="line a")
 
 # delay stages: RC into a long-L inverter, then two restoring inverters. Each stage inverts,
 # so each D sees one rising and one falling RC edge and the threshold of the long-L inverter
@@ -61,15 +70,16 @@ s.cpara("Cwa", -1200, -100, "a", "10f", note="line a")
 y0 = 500
 for k, (src, dst) in enumerate([("a", "m1"), ("m1", "b"), ("b", "m2"), ("m2", "c")]):
     x = -1000 + k * 1400
-    s.rppd(f"RD{k}", x - 200, y0, src, f"r{k}", "0.5u", RLEN,
-           note=f"{RNOTE}\nwith the cap, the delay element")
-    s.cmim(f"CD{k}", x - 200, y0 + 250, f"r{k}", "vss", CW, CW, note=f"{CNOTE} delay cap")
+    nodes = [src] + [f"r{k}s{j}" for j in range(1, STRIPS)] + [f"r{k}"]
+    for j in range(STRIPS):
+        s.rppd(f"RD{k}{j}", x - 200 + 200 * j, y0 - 300, nodes[j], nodes[j + 1], "0.5u", f"{STRIP_L}u",
+               note=RNOTE if j == STRIPS - 1 else None)
+    s.cmim(f"CD{k}", x - 200, y0 + 250, f"r{k}", "vss", f"{CAP_SIDE}u", f"{CAP_SIDE}u",
+           note=f"{CNOTE}\ntop plate on the RC node, bottom plate on vss")
     inv(f"DA{k}", x, y0, f"r{k}", f"q{k}", "0.3u", "0.75u", l="1u",
         why="slow-edge inverter, L=1u and minimum width limit shoot-through\nwhile its input ramps with the RC")
     inv(f"DB{k}", x + 450, y0, f"q{k}", f"u{k}", "1u", "2.5u", why="restoring inverter")
-    inv(f"DC{k}", x + 900, y0, f"u{k}", dst, "2u", "5u", why="drives the next RC, Ron well under 60 kohm")
-s.cpara("Cwb", 600, 900, "b", "10f", note="line b")
-s.cpara("Cwc", 3400, 900, "c", "10f", note="line c")
+    inv(f"DC{k}", x + 900, y0, f"u{k}", dst, "2u", "5u", why=f"drives the next RC, Ron well under its {R_KOHM:.0f} kohm")
 
 # nul buffer
 inv("NU", -1000, 1200, "nul", "nulb", "1u", "2.5u", why="nul inverter, static")
@@ -79,8 +89,10 @@ outs = [
     ("RST", "nand", ("a", "c"), "rst", "rstb", ("0.5u", "1.25u")),
     ("EXC", "nand", ("b", "vdd"), "exc_p", "exc_pb", ("1u", "2.5u")),
     ("REF", "nor", ("b", "nulb"), "ref_p", "ref_pb", ("0.5u", "1.25u")),
-    ("TRK", "nor", ("a", "b"), "trk", "trkb", ("0.3u", "0.75u")),
+    ("TRK", "nor", ("a", "b"), "trk", "trkb", ("0.5u", "1.25u")),
 ]
+DRIVER_NOTE = {"TRK": "output driver, 0.5u as the other small drivers, since a 0.3u hv NMOS\n"
+                      "at L=0.45u puts its contacts too close to its gate contacts"}
 for j, (tag, kind, (ia, ib), out, outb, (wdn, wdp)) in enumerate(outs):
     y = 1800 + j * 900
     g = f"g{tag.lower()}"
@@ -95,8 +107,7 @@ for j, (tag, kind, (ia, ib), out, outb, (wdn, wdp)) in enumerate(outs):
         hi, lo = (out, outb)
     else:
         hi, lo = (outb, out)
-    inv(f"D{tag}", 1000, y, f"y{tag.lower()}", hi, wdn, wdp, why="output driver, width scaled with the load\nedge under 5 ns")
+    why = DRIVER_NOTE.get(tag, "output driver, width scaled with the load\nedge under 5 ns")
+    inv(f"D{tag}", 1000, y, f"y{tag.lower()}", hi, wdn, wdp, why=why)
     inv(f"E{tag}", 1450, y, f"x{tag.lower()}", lo, wdn, wdp, why="complement driver, same size")
-    s.cpara(f"Cw{tag}1", 1900, y, out, "10f", note=f"{out} wire")
-    s.cpara(f"Cw{tag}2", 2100, y, outb, "10f", note=f"{outb} wire")
 s.write(os.path.join(os.path.dirname(__file__), "..", "clkgen.sch"))

@@ -1,0 +1,418 @@
+# Bias mirror layout
+
+namespace eval bias {}
+
+# Paint a rectangle in microns
+proc bias::rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Paint a square via area centred on a point
+proc bias::via {layer x y {size 0.2}} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Paint a horizontal line of the given width
+proc bias::hline {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# Paint a vertical line of the given width
+proc bias::vline {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Stop when a generator pin is not where the wiring expects it
+# findlabel leaves the box where it was when the label is missing, so
+# the box is first parked far outside the cell.
+proc bias::anchor {pin x y} {
+    box values -1000 -1000 -1000 -1000
+    findlabel $pin
+    lassign [box values] px py
+    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
+        error "bias: $pin is at ($px, $py), expected ($x, $y)"
+    }
+}
+
+# Paint a tie ring 0.5 um wide inside the given outline
+proc bias::ring {diffusion contact x1 y1 x2 y2} {
+    foreach {inset layer} [list 0 $diffusion 0.1 $contact 0.05 metal1] {
+        set a [expr {$x1 + $inset}]
+        set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]
+        set d [expr {$y2 - $inset}]
+        set e [expr {0.5 - 2 * $inset}]
+        rect $layer $a $b $c [expr {$b + $e}]
+        rect $layer $a [expr {$d - $e}] $c $d
+        rect $layer $a $b [expr {$a + $e}] $d
+        rect $layer [expr {$c - $e}] $b $c $d
+    }
+}
+
+# Raise a strip or pad on Metal2 to a Metal3 track
+proc bias::riser {x y track {width 0.2}} {
+    set low [expr {min($y, $track) - 0.15}]
+    set high [expr {max($y, $track) + 0.15}]
+    vline metal2 $x $low $high $width
+    via via2 $x $track
+}
+
+# Run a gate contact on Metal1 to a Metal3 line
+proc bias::gate {x ygate line} {
+    if {$line > $ygate} {
+        vline metal1 $x [expr {$ygate - 0.08}] [expr {$line + 0.15}]
+    } else {
+        vline metal1 $x [expr {$line - 0.15}] [expr {$ygate + 0.08}]
+    }
+    via via1 $x $line
+    via metal2 $x $line 0.4
+    via via2 $x $line
+}
+
+# Place a cap_cmim of w across and l high with its Metal5 plate centred on (x, y)
+proc bias::unit {name x y w l} {
+    set half_x [expr {$w / 2.0 + 0.6}]
+    set half_y [expr {$l / 2.0 + 0.6}]
+    box values [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x - $half_x}] [expr {$y - $half_y}]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    anchor $name/C1 $x $y
+    anchor $name/C2 [expr {$x + $w / 2.0 + 0.1}] $y
+}
+
+# Place a one-finger hv NMOS centred on x with its active area from y up
+# Its only gate contact is on the given side, top or bottom.
+proc bias::nmos {name x y w l contact} {
+    set active_x [expr {$x - $l / 2.0 - 0.34}]
+    if {$contact eq "top"} {
+        set inset 0.18
+        set top 1
+        set bottom 0
+    } else {
+        set inset 0.37
+        set top 0
+        set bottom 1
+    }
+    box values $active_x [expr {$y - $inset}] $active_x [expr {$y - $inset}]
+    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 guard 0 \
+        topc $top botc $bottom viagate 0
+    set middle [expr {$y + $w / 2.0}]
+    set drain [expr {$x - $l / 2.0 - 0.19}]
+    set source [expr {$x + $l / 2.0 + 0.19}]
+    anchor $name/D $drain $middle
+    anchor $name/S $source $middle
+    return [list $drain $source]
+}
+
+# Place an rppd strip of the kit's generator with its body from y to y + length
+# The strip has a contact head at each end, 0.43 um beyond the body.
+proc bias::strip {name x y length} {
+    box values $x [expr {$y - 0.43}] $x [expr {$y - 0.43}]
+    magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0 guard 0 vias 0
+    anchor $name/R1 [expr {$x + 0.25}] [expr {$y + $length + 0.28}]
+    anchor $name/R2 [expr {$x + 0.25}] [expr {$y - 0.28}]
+}
+
+# Paint a contact head above the end of a resistor leg, as the generator draws it
+proc bias::head {x y} {
+    rect poly $x $y [expr {$x + 0.5}] [expr {$y + 0.43}]
+    rect polycont [expr {$x + 0.07}] [expr {$y + 0.2}] [expr {$x + 0.43}] [expr {$y + 0.36}]
+    rect metal1 [expr {$x + 0.02}] [expr {$y + 0.095}] [expr {$x + 0.48}] [expr {$y + 0.385}]
+}
+
+# Paint an rppd serpentine of an even number of legs with both heads on top
+# The generator's own snake option draws a broken end contact, so the body
+# is painted here with the generator's head geometry. Legs keep 0.4 um apart,
+# where the SalBlock of one leg keeps 0.2 um from the head of the next and
+# the EXTBlocks of neighbouring legs touch. Magic's length is the area over
+# the width, legs plus the gaps that the bends span.
+proc bias::serpentine {x y legs length pitch} {
+    set top [expr {$y + $length}]
+    for {set k 0} {$k < $legs} {incr k} {
+        set xk [expr {$x + $k * $pitch}]
+        rect ppolyres $xk $y [expr {$xk + 0.5}] $top
+        if {$k < $legs - 1} {
+            if {$k % 2 == 0} {
+                rect ppolyres $xk $y [expr {$xk + $pitch + 0.5}] [expr {$y + 0.5}]
+            } else {
+                rect ppolyres $xk [expr {$top - 0.5}] [expr {$xk + $pitch + 0.5}] $top
+            }
+        }
+    }
+    head $x $top
+    head [expr {$x + ($legs - 1) * $pitch}] $top
+}
+
+proc draw_bias {} {
+    set units_before [units]
+    units microns
+    load bias
+    box values -100 -100 300 300
+    select area
+    delete
+
+    # Set the outline
+    set width 51.3
+    set height 47.6
+
+    puts "bias: placing the decoupling capacitors"
+
+    # Place the vbn and vbc decoupling capacitors in one column
+    # Each is 28 um by 22.3 um, the 0.94 pF of a 25 um square, so that the
+    # column is no taller than the devices beside it. Their bottom plates
+    # join into one vss plate.
+    set cap_w 28.0
+    set cap_l 22.3
+    set cap_x 14.6
+    set cap_y(vbn) 11.75
+    set cap_y(vbc) 35.85
+    bias::unit c1 $cap_x $cap_y(vbn) $cap_w $cap_l
+    bias::unit c2 $cap_x $cap_y(vbc) $cap_w $cap_l
+    bias::rect metal5 0 23.4 29.2 24.2
+
+    # Tie the bottom plates to the vss strap by a tab east of the column
+    # Via4 keeps 0.81 um from the MIM, so it sits on the tab.
+    bias::rect metal5 29.1 1.6 30.4 2.8
+    bias::via via4 30.0 2.2 0.4
+    bias::vline metal4 30.0 0.3 2.5 0.6
+    bias::via via3 30.0 0.6
+
+    # Bring each top plate out east on TopMetal1 and down by a staggered stack
+    foreach {net x4 y4 x3} [list vbn 30.3 10.15 30.3 vbc 31.4 33.85 31.4] {
+        set y $cap_y($net)
+        bias::rect metal6 28.0 [expr {$y - 1.0}] 31.8 [expr {$y + 1.0}]
+        bias::via via5 30.8 $y 0.62
+        bias::rect metal5 29.8 [expr {$y - 2.5}] 31.9 [expr {$y + 0.5}]
+        bias::via via4 $x4 $y4 0.4
+        set stack($net) [list $x3 [expr {$y4 - 0.3}]]
+    }
+
+    puts "bias: placing the resistors"
+
+    # Set the resistor strips, each at 0.9 um pitch
+    # R1 is one serpentine of 12 legs with a dummy strip on each side, R2
+    # one of 2 legs with its own dummy on each side.
+    set pitch 0.9
+    set strip_x 31.2
+    set leg_y 3.03
+    set leg1 22.55
+    set leg2 18.8
+    for {set k 0} {$k < 18} {incr k} {
+        set sx($k) [expr {$strip_x + $pitch * $k}]
+    }
+
+    # Draw the substrate ring around the resistors
+    set ring_r 1.3
+    set ring_r_top 27.31
+    bias::ring psubdiff psubdiffcont 30.2 $ring_r 48.5 $ring_r_top
+
+    # Paint R1 and R2 and place their dummies
+    bias::serpentine $sx(1) $leg_y 12 $leg1 $pitch
+    bias::serpentine $sx(15) $leg_y 2 $leg2 $pitch
+    bias::strip rd1 $sx(0) $leg_y $leg1
+    bias::strip rd2 $sx(13) $leg_y $leg1
+    bias::strip rd3 $sx(14) $leg_y $leg2
+    bias::strip rd4 $sx(17) $leg_y $leg2
+
+    # Tie both ends of every dummy strip and the vss end of R1 to the ring
+    foreach k {0 13} {
+        set xc [expr {$sx($k) + 0.25}]
+        bias::vline metal1 $xc [expr {$ring_r + 0.3}] [expr {$leg_y - 0.2}]
+        bias::vline metal1 $xc [expr {$leg_y + $leg1 + 0.2}] [expr {$ring_r_top - 0.3}]
+    }
+    foreach k {14 17} {
+        set xc [expr {$sx($k) + 0.25}]
+        bias::vline metal1 $xc [expr {$ring_r + 0.3}] [expr {$leg_y - 0.2}]
+        bias::vline metal1 $xc [expr {$leg_y + $leg2 + 0.2}] [expr {$ring_r_top - 0.3}]
+    }
+    bias::vline metal1 [expr {$sx(1) + 0.25}] [expr {$leg_y + $leg1 + 0.2}] [expr {$ring_r_top - 0.3}]
+
+    # Set the tracks between the resistors and the NMOS
+    set track(ibias) 27.5
+    set track(vbn) 28.1
+    set track(vx) 28.7
+
+    # Raise the other resistor ends to their tracks
+    foreach {k length net} [list 12 $leg1 vx 15 $leg2 vbn 16 $leg2 ibias] {
+        set xc [expr {$sx($k) + 0.25}]
+        set yc [expr {$leg_y + $length + 0.24}]
+        bias::via via1 $xc $yc
+        bias::riser $xc $yc $track($net) 0.3
+    }
+
+    puts "bias: placing the NMOS"
+
+    # Draw the substrate ring around the NMOS
+    set ring_n 29.2
+    set ring_n_top 38.6
+    bias::ring hvpsubdiff hvpsubdiffcont 30.2 $ring_n 48.5 $ring_n_top
+    bias::vline metal1 30.45 [expr {$ring_r_top - 0.2}] [expr {$ring_n + 0.2}]
+
+    # Set the NMOS rows, the cascodes below and the vbn mirror above
+    set lower 33.0
+    set upper 34.5
+    set line(vbc) 30.3
+    set line(vbn) 37.4
+    set d1_y 33.75
+
+    # Place the mirror row, M1 and M3 each between dummies of their own width
+    # M1 keeps the 2 um finger of the OTA's tail and sink units that copy it.
+    # The dummies take their gate contact below, where one Metal1 plate ties
+    # gate, drain and source to the vss bar.
+    foreach {name x w} {dn1 32.5 2 m1 35.7 2 dn2 38.9 2 m3 42.1 1 dn3 45.3 1} {
+        set contact [expr {[string match dn* $name] ? "bottom" : "top"}]
+        set strip($name) [bias::nmos $name $x $upper $w 2 $contact]
+        if {$contact eq "bottom"} {
+            bias::rect metal1 [expr {$x - 1.34}] 33.6 [expr {$x + 1.34}] [expr {$upper + 0.3}]
+        }
+    }
+
+    # Place the cascodes below, gate contacts on the vbc line
+    set strip(m2) [bias::nmos m2 34.0 [expr {$lower - 2}] 2 1 bottom]
+    set strip(m5) [bias::nmos m5 39.0 [expr {$lower - 1}] 1 1 bottom]
+
+    # Tie the mirror sources to the vss bar between the rows
+    bias::rect metal1 30.25 33.6 48.45 33.9
+    foreach name {m1 m3} {
+        bias::vline metal1 [lindex $strip($name) 1] 33.6 [expr {$upper + 0.3}]
+    }
+
+    # Join M1's drain to the cascode's source
+    bias::riser [lindex $strip(m1) 0] $upper $d1_y
+    bias::riser [lindex $strip(m2) 1] $lower $d1_y
+    bias::hline metal3 $d1_y [expr {[lindex $strip(m1) 0] - 0.15}] [expr {[lindex $strip(m2) 1] + 0.15}]
+
+    # Wire the cascodes to ibias, vbc and vx
+    bias::riser [lindex $strip(m2) 0] [expr {$lower - 2}] $track(ibias)
+    bias::riser [lindex $strip(m5) 0] [expr {$lower - 1}] $line(vbc)
+    bias::riser [lindex $strip(m5) 1] [expr {$lower - 1}] $track(vx)
+    bias::gate 34.0 [expr {$lower - 2 - 0.22}] $line(vbc)
+    bias::gate 39.0 [expr {$lower - 1 - 0.22}] $line(vbc)
+
+    # Wire the mirror gates to vbn
+    bias::gate 35.7 [expr {$upper + 2 + 0.22}] $line(vbn)
+    bias::gate 42.1 [expr {$upper + 1 + 0.22}] $line(vbn)
+
+    puts "bias: placing the PMOS"
+
+    # Draw the NWell and its tie ring
+    set nwell 39.6
+    set nwell_top 46.72
+    bias::rect nwell 30.2 $nwell 51.26 $nwell_top
+    bias::ring hvnsubdiff hvnsubdiffcont 30.82 [expr {$nwell + 0.62}] 50.64 [expr {$nwell_top - 0.62}]
+
+    # Place M4 and M6 side by side between dummy fingers, all 2u/4u
+    # The fingers share their diffusions, so the dummies are off devices
+    # beside pg and vbc with their gates on vdd.
+    set pmos_y 42.6
+    set pmos_x 31.82
+    box values [expr {$pmos_x - 0.62}] [expr {$pmos_y - 0.62}] [expr {$pmos_x - 0.62}] [expr {$pmos_y - 0.62}]
+    magic::gencell sg13g2::sg13_hv_pmos mp w 2 l 4 nf 4 guard 0 topc 1 botc 1 conn_gates 0 viagate 0
+    for {set k 0} {$k <= 4} {incr k} {
+        set px($k) [expr {$pmos_x + 0.15 + 4.38 * $k}]
+        set gx($k) [expr {$pmos_x + 2.34 + 4.38 * $k}]
+    }
+    bias::anchor mp/D0 $px(0) [expr {$pmos_y + 1.0}]
+    bias::anchor mp/S1 $px(1) [expr {$pmos_y + 1.0}]
+    bias::anchor mp/S3 $px(3) [expr {$pmos_y + 1.0}]
+    bias::anchor mp/G3 $gx(3) [expr {$pmos_y + 2.22}]
+
+    # Wire pg to M4's drain and both gates, and vbc to M6's drain
+    set track(vbc) 41.2
+    set track(pg) 41.8
+    set track(vdd) 45.85
+    bias::riser $px(1) $pmos_y $track(pg)
+    bias::riser $px(3) $pmos_y $track(vbc)
+    foreach k {1 2} {
+        bias::gate $gx($k) [expr {$pmos_y - 0.22}] $track(pg)
+    }
+    bias::hline metal3 $track(pg) [expr {$px(1) - 0.15}] [expr {$gx(2) + 0.15}]
+    bias::riser [lindex $strip(m3) 0] [expr {$upper + 1}] $track(pg)
+
+    # Tie the sources and the dummy gates to the ring and the vdd track
+    foreach k {0 2 4} {
+        bias::riser $px($k) [expr {$pmos_y + 2}] $track(vdd)
+    }
+    foreach k {0 3} {
+        bias::vline metal1 $gx($k) [expr {$pmos_y + 2.14}] [expr {$nwell_top - 0.9}]
+    }
+    set y_tie [expr {$nwell_top - 0.87}]
+    bias::rect metal2 31.4 [expr {$y_tie - 0.2}] 50.06 [expr {$y_tie + 0.2}]
+    bias::rect via1 31.5 [expr {$y_tie - 0.1}] 49.96 [expr {$y_tie + 0.1}]
+    bias::rect via2 31.5 [expr {$y_tie - 0.1}] 49.96 [expr {$y_tie + 0.1}]
+    bias::hline metal3 $track(vdd) 31.4 $width 0.6
+
+    puts "bias: wiring the lines"
+
+    # Run the tracks and lines to the stacks, the verticals and the ports
+    set x_vbn 48.9
+    set x_vbc 49.8
+    bias::hline metal3 $track(ibias) [expr {[lindex $strip(m2) 0] - 0.15}] $width
+    bias::hline metal3 $track(vbn) [expr {[lindex $stack(vbn) 0] - 0.15}] [expr {$x_vbn + 0.15}]
+    bias::hline metal3 $track(vx) [expr {[lindex $strip(m5) 1] - 0.15}] [expr {$sx(12) + 0.4}]
+    bias::hline metal3 $line(vbc) 33.85 [expr {$x_vbc + 0.15}]
+    bias::hline metal3 $line(vbn) 35.55 $width
+    bias::hline metal3 $track(vbc) [expr {[lindex $stack(vbc) 0] - 0.15}] $width
+
+    # Join vbn and vbc across the NMOS rows on Metal4 by the east edge
+    bias::vline metal4 $x_vbn [expr {$track(vbn) - 0.15}] [expr {$line(vbn) + 0.15}]
+    bias::via via3 $x_vbn $track(vbn)
+    bias::via via3 $x_vbn $line(vbn)
+    bias::vline metal4 $x_vbc [expr {$line(vbc) - 0.15}] [expr {$track(vbc) + 0.15}]
+    bias::via via3 $x_vbc $line(vbc)
+    bias::via via3 $x_vbc $track(vbc)
+
+    # Bring the capacitor stacks down to their lines
+    lassign $stack(vbn) x y
+    bias::vline metal4 $x $y [expr {$track(vbn) + 0.15}] 0.6
+    bias::via via3 $x $track(vbn)
+    lassign $stack(vbc) x y
+    bias::vline metal4 $x $y [expr {$track(vbc) + 0.15}] 0.6
+    bias::via via3 $x $track(vbc)
+
+    puts "bias: wiring the supplies"
+
+    # Draw the vss strap and tie the rings to it
+    bias::rect metal3 0 0 $width 1.2
+    foreach x {33.0 46.0} {
+        bias::vline metal2 $x 0.3 [expr {$ring_r + 0.4}] 0.6
+        bias::via via1 $x [expr {$ring_r + 0.25}]
+        bias::via via2 $x 0.6
+    }
+
+    puts "bias: labelling the ports"
+
+    # Label the ports in the schematic's order
+    set ports [list \
+        ibias [expr {$width - 1.0}] [expr {$track(ibias) - 0.15}] $width [expr {$track(ibias) + 0.15}] \
+        vbn [expr {$width - 1.0}] [expr {$line(vbn) - 0.15}] $width [expr {$line(vbn) + 0.15}] \
+        vbc [expr {$width - 1.0}] [expr {$track(vbc) - 0.15}] $width [expr {$track(vbc) + 0.15}] \
+        vdd [expr {$width - 1.0}] [expr {$track(vdd) - 0.3}] $width [expr {$track(vdd) + 0.3}] \
+        vss 0 0 $width 1.2]
+    set n 0
+    foreach {name x1 y1 x2 y2} $ports {
+        box values $x1 $y1 $x2 $y2
+        label $name c metal3
+        port make [incr n]
+        puts [format "bias: port %-5s metal3 %.3f %.3f %.3f %.3f" $name $x1 $y1 $x2 $y2]
+    }
+
+    units {*}$units_before
+}
+
+# Write the layout
+set root [pwd]
+file mkdir build/layout/bias
+cd build/layout/bias
+file delete {*}[glob -nocomplain *.mag]
+drc off
+draw_bias
+select top cell
+writeall force
+gds write ../bias.gds
+puts "bias: wrote [file normalize ../bias.gds]"
+cd $root
+quit -noprompt

@@ -24,7 +24,7 @@ The first bias cell held the drain of every cascoded sink at 0.45 V at tt and 0.
 The first cut drew 2.2 uA at tt and 2.46 uA at ff_cold. Its drivers were about four times larger than their loads need, the slow-edge inverters were 1 um wide and the delay capacitors 123 fF. Smaller drivers, minimum-width slow-edge inverters and 79 fF delay capacitors with longer resistors bring it to 1.5 to 1.8 uA.
 
 ## Gap measurement depended on the time step
-With a 1 ns maximum step the gaps read 0.7 ns short. The clktiming bench steps at 0.2 ns.
+On the first phase generator a 1 ns maximum step read the gaps 0.7 ns short, so the clktiming bench stepped at 0.2 ns, and a corner took about 60 s. The redrawn generator's delay elements have slower edges, and with a 2 ns maximum step its gaps read within 0.06 ns of the 0.2 ns run, on the short side, in the runs made while it was drawn. The bench now steps at up to 2 ns and takes about 11 s a corner.
 
 ## Buffer phase margin and fall time
 The buffer's first cut had 49° of phase margin with a 5 kΩ nulling resistor, which 15 kΩ raised to 75°. Its 1 V fall took 150 to 174 ns to settle to 0.1 %, because a 35 uA sink limited the falling slew on 2 pF and the output PMOS gate swung to 2.6 V. The sink is now 50 uA with a 15 uA tail, at the cost of about 20 uA over the planned 45 uA.
@@ -82,3 +82,16 @@ The first confirmation run stopped at ff_cold for 5.425 pF on code 1: the transi
 
 ## The model near the range edges
 `make confirm` also puts the model's settling beside the transistors' for each of the 21 sensors at every corner (`doc/confirm.md`). Inside the ranges, and for the table sensors, the two agree within a few percent. At the range edges and in the bands of the window rule, 30 of the 105 runs differ by more than 15 %, up to 25.4 % (3.125 pF on code 2 at tt: 0.281 us from the model against 0.224 us). These are the sensors where a ring of the step lies close to the ±1 mV band, which is why the trim's 5 % test switches codes there, and a difference of a few percent in the ring's height moves the last exit by a whole ring. Both figures stay far below 1.5 us. The model bench holds the agreement on the table sensors and on 8 pF with the 1 pF code, as the specification's row asks, and does not run these edge sensors.
+
+## Bank bit runs spaced from vo and from each other
+On the first drawn core each array row carried its two bottom-plate runs on Metal3 0.3 um apart, and the Metal4 spines of vo and the three bits stood 0.6 um apart in the wiring gap. The extraction put 11.7 fF between the bit 0 net and vo and 16.6 fF between the bit 1 and bit 2 nets. The second run of each row now lies 2.8 um from the first, under the row's own plates, and the spines moved to a pitch of 1.6 um with vo 1.6 um from bit 0. `signoff extract signoff/core.toml core` then gave 6.9 fF from bit 0 to vo and 7.8 fF between bits 1 and 2. The rest is the facing edges of neighbouring plates in the common-centroid array, which the unit pitch sets. Moving the second run to the far side of the row (6.8 um away) took bits 1 and 2 only to 7.1 fF and raised the coupling of bit 1 to c1 from 4.1 to 7.6 fF, so it was not kept.
+
+The trim bench at tt (`signoff sim signoff/tusqo.toml trim --corner tt`, the other blocks on their schematics) was run on both drawings. The codes stayed 4, 1 and 0, and the settling moves for ±5 % of Cc went as below.
+
+| sensor on its code | settling move, first drawing | settling move, spaced runs |
+|---|---|---|
+| 1 pF, code 4 | 4.61 % | 1.97 % |
+| 4 pF, code 1 | 3.71 % | 3.76 % |
+| 8 pF, code 0 | 2.83 % | 3.14 % |
+
+An earlier trim run on the first drawing gave 4.83 % for the 1 pF code, and the run above, on the same drawing with the present benches, gives 4.61 %. The spacing also lowered Cc at the core's ports by 1 to 2 % on every code (0.3228 to 0.3175 pF at code 0).
