@@ -22,6 +22,9 @@ set num_threads=1
 op
 
 * Stop where the operating point left the bias lines outside their working range
+* A line that cannot be read keeps 0, so the check stops the run.
+let vbn_v = 0
+let vbc_v = 0
 let vbn_v = v(vbn)
 let vbc_v = v(vbc)
 if vbn_v < 0.5 | vbn_v > 1.1 | vbc_v < 0.9 | vbc_v > 1.6

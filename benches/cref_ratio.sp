@@ -47,6 +47,11 @@ save v(sens) v(out) v(vexh) v(vexl) v(vo)
 tran 0.1n 950n
 
 * Read the integrator before and after each step, settled
+* A level that cannot be read keeps 0, so the check of the steps stops the run.
+let vexh_v = 0
+let vexl_v = 0
+let vo_low = 0
+let vo_high = 0
 meas tran held0 find v(out) at=90n
 meas tran sens0 find v(sens) at=90n
 meas tran held1 find v(out) at=340n

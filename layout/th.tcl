@@ -271,10 +271,11 @@ proc draw_th {} {
     th::anchor rz/B 29.5 $y_rz
 
     # Place the hold capacitor over the switches and the pair, its bottom plate on vss
-    box values 0.3 0.4 0.3 0.4
-    magic::gencell sg13g2::cap_cmim ch w 25.8 l 25.8
-    th::anchor ch/C1 13.8 13.9
-    th::anchor ch/C2 26.8 13.9
+    # Its east and north edges stay where the hold strap and the vss tie reach them.
+    box values 2.1 2.2 2.1 2.2
+    magic::gencell sg13g2::cap_cmim ch w 24 l 24
+    th::anchor ch/C1 14.7 14.8
+    th::anchor ch/C2 26.8 14.8
 
     # Place the Miller capacitor over the output stage, its bottom plate on out
     box values 30.3 6.4 30.3 6.4

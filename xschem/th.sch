@@ -14,7 +14,7 @@ C {devices/ipin.sym} -3400 -580 0 0 {name=p7 lab=vbc}
 C {devices/iopin.sym} -3400 -560 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -3400 -540 0 0 {name=p9 lab=vss}
 T {Track-and-hold with unity-gain buffer} -3400 -900 0 0 0.4 0.4 {}
-T {trk high: the transmission gate tracks vo onto the 1 pF hold capacitor. trk low: hold.
+T {trk high: the transmission gate tracks vo onto the hold node's 1 pF. trk low: hold.
 Half-size dummies on the hold node h, driven by the opposite phase, take back the channel charge.
 Buffer: NMOS pair, PMOS mirror, PMOS common-source output, Miller Cc with nulling Rz, 20 + 60 uA.
 Pair 24u/3u and mirror 6u/2u give a buffer offset sigma of 1.3 mV (30 samples, tt), under the OTA's.
@@ -77,10 +77,12 @@ C {devices/lab_pin.sym} -1660 0 0 0 {name=l35 lab=trk}
 C {devices/lab_pin.sym} -1620 0 0 0 {name=l36 lab=vdd}
 C {sg13g2_pr/annotate_fet_params.sym} -1740 -60 0 0 {name=annot_MD2 ref=MD2A}
 T {dummy, half of MS2, takes back the PMOS channel charge} -1450 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -2500 400 0 0 {name=CH model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2500 400 0 0 {name=CH model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -2500 370 0 0 {name=l37 lab=h}
 C {devices/lab_pin.sym} -2500 430 0 0 {name=l38 lab=vss}
-T {1003 fF hold capacitor, bottom plate on vss shields h} -2390 370 0 0 0.15 0.15 {}
+T {868 fF hold capacitor, bottom plate on vss shields h.
+With the buffer's 165 fF input the hold node carries 1.03 pF,
+and vo sees the load that the code table was set on} -2390 370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M2A l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l39 lab=x}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l40 lab=tail}
