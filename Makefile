@@ -60,9 +60,12 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py | $(VENV_READY)
 rules: layout
 	@status=0; for gds in $(GDS); do $(PYTHON_EXE) layout/rules.py $$gds || status=1; done; exit $$status
 
-# Draw the layout picture for the datasheet
+# Draw the layout pictures for the datasheet
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/plots/core_layout.png
+	@for block in $(filter-out core,$(BLOCKS)); do \
+	  $(PYTHON_EXE) layout/picture.py --width 400 build/layout/$$block.gds doc/plots/$${block}_layout.png || exit 1; \
+	done
 
 # Type out the phase generator's delay chain sheet
 schematics: | $(VENV_READY)
