@@ -24,7 +24,7 @@ PYTHON_EXE := $(CURDIR)/$(VENV)/bin/python3
 export PYTHON_EXE
 
 # Drawn blocks, each from its own Magic script
-BLOCKS := $(basename $(notdir $(filter-out layout/readout.tcl,$(wildcard layout/*.tcl))))
+BLOCKS := $(basename $(notdir $(filter-out layout/readout.tcl layout/paint.tcl,$(wildcard layout/*.tcl))))
 GDS := $(patsubst %,build/layout/%.gds,$(BLOCKS))
 NO_RESISTOR := scnet
 
@@ -50,7 +50,7 @@ build/netlist/%.spice: xschem/%.sch
 # Draw each block, then add the resistor block layer that Magic leaves off
 layout: $(GDS)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py | $(VENV_READY)
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py | $(VENV_READY)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@grep -q '^$*: wrote' build/layout/$*.log || { tail -20 build/layout/$*.log; echo "Magic did not write $*"; exit 1; }
@@ -81,7 +81,7 @@ codes: netlist layout | $(VENV_READY)
 # Run every bench once at the crossings of the corner ranges
 CROSSINGS := ff_low_hot,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_best_passives,ff_worst_passives
 crossings: netlist layout | $(VENV_READY)
-	signoff sim signoff/crossings/crossings.toml clktiming dc_gain offset bufferloop loopgain resetloop conversion conversion_nul \
+	signoff sim signoff/crossings/crossings.toml clktiming dc_gain offset bufferloop loopgain resetloop conversion conversion_nul residue \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings -j $(JOBS) 2>&1 | tee build/crossings.log
 
 # Run the model bench at every corner, which leaves each corner's parameters for the model's command

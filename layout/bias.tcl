@@ -1,57 +1,8 @@
 # Bias mirror layout
 
-namespace eval bias {}
-
-# Paint a rectangle in microns
-proc bias::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a square via area centred on a point
-proc bias::via {layer x y {size 0.2}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Paint a horizontal line of the given width
-proc bias::hline {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-# Paint a vertical line of the given width
-proc bias::vline {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# Stop when a generator pin is not where the wiring expects it
-# findlabel leaves the box where it was when the label is missing, so
-# the box is first parked far outside the cell.
-proc bias::anchor {pin x y} {
-    box values -1000 -1000 -1000 -1000
-    findlabel $pin
-    lassign [box values] px py
-    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
-        error "bias: $pin is at ($px, $py), expected ($x, $y)"
-    }
-}
-
-# Paint a tie ring 0.5 um wide inside the given outline
-proc bias::ring {diffusion contact x1 y1 x2 y2} {
-    foreach {inset layer} [list 0 $diffusion 0.1 $contact 0.05 metal1] {
-        set a [expr {$x1 + $inset}]
-        set b [expr {$y1 + $inset}]
-        set c [expr {$x2 - $inset}]
-        set d [expr {$y2 - $inset}]
-        set e [expr {0.5 - 2 * $inset}]
-        rect $layer $a $b $c [expr {$b + $e}]
-        rect $layer $a [expr {$d - $e}] $c $d
-        rect $layer $a $b [expr {$a + $e}] $d
-        rect $layer [expr {$c - $e}] $b $c $d
-    }
-}
+source layout/paint.tcl
+set paint::block bias
+namespace eval bias {namespace path ::paint}
 
 # Raise a strip or pad on Metal2 to a Metal3 track
 proc bias::riser {x y track {width 0.2}} {
@@ -171,22 +122,22 @@ proc draw_bias {} {
     set cap_y(vbc) 35.85
     bias::unit c1 $cap_x $cap_y(vbn) $cap_w $cap_l
     bias::unit c2 $cap_x $cap_y(vbc) $cap_w $cap_l
-    bias::rect metal5 0 23.4 29.2 24.2
+    paint::rect metal5 0 23.4 29.2 24.2
 
     # Tie the bottom plates to the vss strap by a tab east of the column
     # Via4 keeps 0.81 um from the MIM, so it sits on the tab.
-    bias::rect metal5 29.1 1.6 30.4 2.8
-    bias::via via4 30.0 2.2 0.4
-    bias::vline metal4 30.0 0.3 2.5 0.6
-    bias::via via3 30.0 0.6
+    paint::rect metal5 29.1 1.6 30.4 2.8
+    paint::via via4 30.0 2.2 0.4
+    paint::vline metal4 30.0 0.3 2.5 0.6
+    paint::via via3 30.0 0.6
 
     # Bring each top plate out east on TopMetal1 and down by a staggered stack
     foreach {net x4 y4 x3} [list vbn 30.3 10.15 30.3 vbc 31.4 33.85 31.4] {
         set y $cap_y($net)
-        bias::rect metal6 28.0 [expr {$y - 1.0}] 31.8 [expr {$y + 1.0}]
-        bias::via via5 30.8 $y 0.62
-        bias::rect metal5 29.8 [expr {$y - 2.5}] 31.9 [expr {$y + 0.5}]
-        bias::via via4 $x4 $y4 0.4
+        paint::rect metal6 28.0 [expr {$y - 1.0}] 31.8 [expr {$y + 1.0}]
+        paint::via via5 30.8 $y 0.62
+        paint::rect metal5 29.8 [expr {$y - 2.5}] 31.9 [expr {$y + 0.5}]
+        paint::via via4 $x4 $y4 0.4
         set stack($net) [list $x3 [expr {$y4 - 0.3}]]
     }
 
@@ -207,7 +158,7 @@ proc draw_bias {} {
     # Draw the substrate ring around the resistors
     set ring_r 1.3
     set ring_r_top 27.31
-    bias::ring psubdiff psubdiffcont 30.2 $ring_r 48.5 $ring_r_top
+    paint::ring psubdiff psubdiffcont 30.2 $ring_r 48.5 $ring_r_top
 
     # Paint R1 and R2 and place their dummies
     bias::serpentine $sx(1) $leg_y 12 $leg1 $pitch
@@ -220,15 +171,15 @@ proc draw_bias {} {
     # Tie both ends of every dummy strip and the vss end of R1 to the ring
     foreach k {0 13} {
         set xc [expr {$sx($k) + 0.25}]
-        bias::vline metal1 $xc [expr {$ring_r + 0.3}] [expr {$leg_y - 0.2}]
-        bias::vline metal1 $xc [expr {$leg_y + $leg1 + 0.2}] [expr {$ring_r_top - 0.3}]
+        paint::vline metal1 $xc [expr {$ring_r + 0.3}] [expr {$leg_y - 0.2}]
+        paint::vline metal1 $xc [expr {$leg_y + $leg1 + 0.2}] [expr {$ring_r_top - 0.3}]
     }
     foreach k {14 17} {
         set xc [expr {$sx($k) + 0.25}]
-        bias::vline metal1 $xc [expr {$ring_r + 0.3}] [expr {$leg_y - 0.2}]
-        bias::vline metal1 $xc [expr {$leg_y + $leg2 + 0.2}] [expr {$ring_r_top - 0.3}]
+        paint::vline metal1 $xc [expr {$ring_r + 0.3}] [expr {$leg_y - 0.2}]
+        paint::vline metal1 $xc [expr {$leg_y + $leg2 + 0.2}] [expr {$ring_r_top - 0.3}]
     }
-    bias::vline metal1 [expr {$sx(1) + 0.25}] [expr {$leg_y + $leg1 + 0.2}] [expr {$ring_r_top - 0.3}]
+    paint::vline metal1 [expr {$sx(1) + 0.25}] [expr {$leg_y + $leg1 + 0.2}] [expr {$ring_r_top - 0.3}]
 
     # Set the tracks between the resistors and the NMOS
     set track(ibias) 27.5
@@ -239,7 +190,7 @@ proc draw_bias {} {
     foreach {k length net} [list 12 $leg1 vx 15 $leg2 vbn 16 $leg2 ibias] {
         set xc [expr {$sx($k) + 0.25}]
         set yc [expr {$leg_y + $length + 0.24}]
-        bias::via via1 $xc $yc
+        paint::via via1 $xc $yc
         bias::riser $xc $yc $track($net) 0.3
     }
 
@@ -248,8 +199,8 @@ proc draw_bias {} {
     # Draw the substrate ring around the NMOS
     set ring_n 29.2
     set ring_n_top 38.6
-    bias::ring hvpsubdiff hvpsubdiffcont 30.2 $ring_n 48.5 $ring_n_top
-    bias::vline metal1 30.45 [expr {$ring_r_top - 0.2}] [expr {$ring_n + 0.2}]
+    paint::ring hvpsubdiff hvpsubdiffcont 30.2 $ring_n 48.5 $ring_n_top
+    paint::vline metal1 30.45 [expr {$ring_r_top - 0.2}] [expr {$ring_n + 0.2}]
 
     # Set the NMOS rows, the cascodes below and the vbn mirror above
     set lower 33.0
@@ -266,7 +217,7 @@ proc draw_bias {} {
         set contact [expr {[string match dn* $name] ? "bottom" : "top"}]
         set strip($name) [bias::nmos $name $x $upper $w 2 $contact]
         if {$contact eq "bottom"} {
-            bias::rect metal1 [expr {$x - 1.34}] 33.6 [expr {$x + 1.34}] [expr {$upper + 0.3}]
+            paint::rect metal1 [expr {$x - 1.34}] 33.6 [expr {$x + 1.34}] [expr {$upper + 0.3}]
         }
     }
 
@@ -275,15 +226,15 @@ proc draw_bias {} {
     set strip(m5) [bias::nmos m5 39.0 [expr {$lower - 1}] 1 1 bottom]
 
     # Tie the mirror sources to the vss bar between the rows
-    bias::rect metal1 30.25 33.6 48.45 33.9
+    paint::rect metal1 30.25 33.6 48.45 33.9
     foreach name {m1 m3} {
-        bias::vline metal1 [lindex $strip($name) 1] 33.6 [expr {$upper + 0.3}]
+        paint::vline metal1 [lindex $strip($name) 1] 33.6 [expr {$upper + 0.3}]
     }
 
     # Join M1's drain to the cascode's source
     bias::riser [lindex $strip(m1) 0] $upper $d1_y
     bias::riser [lindex $strip(m2) 1] $lower $d1_y
-    bias::hline metal3 $d1_y [expr {[lindex $strip(m1) 0] - 0.15}] [expr {[lindex $strip(m2) 1] + 0.15}]
+    paint::hline metal3 $d1_y [expr {[lindex $strip(m1) 0] - 0.15}] [expr {[lindex $strip(m2) 1] + 0.15}]
 
     # Wire the cascodes to ibias, vbc and vx
     bias::riser [lindex $strip(m2) 0] [expr {$lower - 2}] $track(ibias)
@@ -301,8 +252,8 @@ proc draw_bias {} {
     # Draw the NWell and its tie ring
     set nwell 39.6
     set nwell_top 46.72
-    bias::rect nwell 30.2 $nwell 51.26 $nwell_top
-    bias::ring hvnsubdiff hvnsubdiffcont 30.82 [expr {$nwell + 0.62}] 50.64 [expr {$nwell_top - 0.62}]
+    paint::rect nwell 30.2 $nwell 51.26 $nwell_top
+    paint::ring hvnsubdiff hvnsubdiffcont 30.82 [expr {$nwell + 0.62}] 50.64 [expr {$nwell_top - 0.62}]
 
     # Place M4 and M6 side by side between dummy fingers, all 2u/4u
     # The fingers share their diffusions, so the dummies are off devices
@@ -315,10 +266,10 @@ proc draw_bias {} {
         set px($k) [expr {$pmos_x + 0.15 + 4.38 * $k}]
         set gx($k) [expr {$pmos_x + 2.34 + 4.38 * $k}]
     }
-    bias::anchor mp/D0 $px(0) [expr {$pmos_y + 1.0}]
-    bias::anchor mp/S1 $px(1) [expr {$pmos_y + 1.0}]
-    bias::anchor mp/S3 $px(3) [expr {$pmos_y + 1.0}]
-    bias::anchor mp/G3 $gx(3) [expr {$pmos_y + 2.22}]
+    paint::anchor mp/D0 $px(0) [expr {$pmos_y + 1.0}]
+    paint::anchor mp/S1 $px(1) [expr {$pmos_y + 1.0}]
+    paint::anchor mp/S3 $px(3) [expr {$pmos_y + 1.0}]
+    paint::anchor mp/G3 $gx(3) [expr {$pmos_y + 2.22}]
 
     # Wire pg to M4's drain and both gates, and vbc to M6's drain
     set track(vbc) 41.2
@@ -329,7 +280,7 @@ proc draw_bias {} {
     foreach k {1 2} {
         bias::gate $gx($k) [expr {$pmos_y - 0.22}] $track(pg)
     }
-    bias::hline metal3 $track(pg) [expr {$px(1) - 0.15}] [expr {$gx(2) + 0.15}]
+    paint::hline metal3 $track(pg) [expr {$px(1) - 0.15}] [expr {$gx(2) + 0.15}]
     bias::riser [lindex $strip(m3) 0] [expr {$upper + 1}] $track(pg)
 
     # Tie the sources and the dummy gates to the ring and the vdd track
@@ -337,50 +288,50 @@ proc draw_bias {} {
         bias::riser $px($k) [expr {$pmos_y + 2}] $track(vdd)
     }
     foreach k {0 3} {
-        bias::vline metal1 $gx($k) [expr {$pmos_y + 2.14}] [expr {$nwell_top - 0.9}]
+        paint::vline metal1 $gx($k) [expr {$pmos_y + 2.14}] [expr {$nwell_top - 0.9}]
     }
     set y_tie [expr {$nwell_top - 0.87}]
-    bias::rect metal2 31.4 [expr {$y_tie - 0.2}] 50.06 [expr {$y_tie + 0.2}]
-    bias::rect via1 31.5 [expr {$y_tie - 0.1}] 49.96 [expr {$y_tie + 0.1}]
-    bias::rect via2 31.5 [expr {$y_tie - 0.1}] 49.96 [expr {$y_tie + 0.1}]
-    bias::hline metal3 $track(vdd) 31.4 $width 0.6
+    paint::rect metal2 31.4 [expr {$y_tie - 0.2}] 50.06 [expr {$y_tie + 0.2}]
+    paint::rect via1 31.5 [expr {$y_tie - 0.1}] 49.96 [expr {$y_tie + 0.1}]
+    paint::rect via2 31.5 [expr {$y_tie - 0.1}] 49.96 [expr {$y_tie + 0.1}]
+    paint::hline metal3 $track(vdd) 31.4 $width 0.6
 
     puts "bias: wiring the lines"
 
     # Run the tracks and lines to the stacks, the verticals and the ports
     set x_vbn 48.9
     set x_vbc 49.8
-    bias::hline metal3 $track(ibias) [expr {[lindex $strip(m2) 0] - 0.15}] $width
-    bias::hline metal3 $track(vbn) [expr {[lindex $stack(vbn) 0] - 0.15}] [expr {$x_vbn + 0.15}]
-    bias::hline metal3 $track(vx) [expr {[lindex $strip(m5) 1] - 0.15}] [expr {$sx(12) + 0.4}]
-    bias::hline metal3 $line(vbc) 33.85 [expr {$x_vbc + 0.15}]
-    bias::hline metal3 $line(vbn) 35.55 $width
-    bias::hline metal3 $track(vbc) [expr {[lindex $stack(vbc) 0] - 0.15}] $width
+    paint::hline metal3 $track(ibias) [expr {[lindex $strip(m2) 0] - 0.15}] $width
+    paint::hline metal3 $track(vbn) [expr {[lindex $stack(vbn) 0] - 0.15}] [expr {$x_vbn + 0.15}]
+    paint::hline metal3 $track(vx) [expr {[lindex $strip(m5) 1] - 0.15}] [expr {$sx(12) + 0.4}]
+    paint::hline metal3 $line(vbc) 33.85 [expr {$x_vbc + 0.15}]
+    paint::hline metal3 $line(vbn) 35.55 $width
+    paint::hline metal3 $track(vbc) [expr {[lindex $stack(vbc) 0] - 0.15}] $width
 
     # Join vbn and vbc across the NMOS rows on Metal4 by the east edge
-    bias::vline metal4 $x_vbn [expr {$track(vbn) - 0.15}] [expr {$line(vbn) + 0.15}]
-    bias::via via3 $x_vbn $track(vbn)
-    bias::via via3 $x_vbn $line(vbn)
-    bias::vline metal4 $x_vbc [expr {$line(vbc) - 0.15}] [expr {$track(vbc) + 0.15}]
-    bias::via via3 $x_vbc $line(vbc)
-    bias::via via3 $x_vbc $track(vbc)
+    paint::vline metal4 $x_vbn [expr {$track(vbn) - 0.15}] [expr {$line(vbn) + 0.15}]
+    paint::via via3 $x_vbn $track(vbn)
+    paint::via via3 $x_vbn $line(vbn)
+    paint::vline metal4 $x_vbc [expr {$line(vbc) - 0.15}] [expr {$track(vbc) + 0.15}]
+    paint::via via3 $x_vbc $line(vbc)
+    paint::via via3 $x_vbc $track(vbc)
 
     # Bring the capacitor stacks down to their lines
     lassign $stack(vbn) x y
-    bias::vline metal4 $x $y [expr {$track(vbn) + 0.15}] 0.6
-    bias::via via3 $x $track(vbn)
+    paint::vline metal4 $x $y [expr {$track(vbn) + 0.15}] 0.6
+    paint::via via3 $x $track(vbn)
     lassign $stack(vbc) x y
-    bias::vline metal4 $x $y [expr {$track(vbc) + 0.15}] 0.6
-    bias::via via3 $x $track(vbc)
+    paint::vline metal4 $x $y [expr {$track(vbc) + 0.15}] 0.6
+    paint::via via3 $x $track(vbc)
 
     puts "bias: wiring the supplies"
 
     # Draw the vss strap and tie the rings to it
-    bias::rect metal3 0 0 $width 1.2
+    paint::rect metal3 0 0 $width 1.2
     foreach x {33.0 46.0} {
-        bias::vline metal2 $x 0.3 [expr {$ring_r + 0.4}] 0.6
-        bias::via via1 $x [expr {$ring_r + 0.25}]
-        bias::via via2 $x 0.6
+        paint::vline metal2 $x 0.3 [expr {$ring_r + 0.4}] 0.6
+        paint::via via1 $x [expr {$ring_r + 0.25}]
+        paint::via via2 $x 0.6
     }
 
     puts "bias: labelling the ports"

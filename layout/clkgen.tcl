@@ -1,41 +1,13 @@
 # Phase generator layout
 
-namespace eval clkgen {}
-
-# Paint a rectangle in microns
-proc clkgen::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a square via area centred on a point
-proc clkgen::via {layer x y {size 0.2}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source layout/paint.tcl
+set paint::block clkgen
+namespace eval clkgen {namespace path ::paint}
 
 # Paint a vertical line of the given width
 proc clkgen::vline {layer x y1 y2 {width 0.2}} {
     set h [expr {$width / 2.0}]
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-}
-
-# Paint a horizontal line of the given width
-proc clkgen::hline {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
-}
-
-# Stop when a generator pin is not where the wiring expects it
-# findlabel leaves the box where it was when the label is missing, so
-# the box is first parked far outside the cell.
-proc clkgen::anchor {pin x y} {
-    box values -1000 -1000 -1000 -1000
-    findlabel $pin
-    lassign [box values] px py
-    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
-        error "clkgen: $pin is at ($px, $py), expected ($x, $y)"
-    }
 }
 
 # Set the outline and the rows
@@ -335,17 +307,17 @@ proc draw_clkgen {} {
     puts "clkgen: drawing wells, ties and rails"
 
     # Draw the NWell under both PMOS rows and the ties
-    clkgen::rect nwell 0.3 7.28 $east 20.32
+    paint::rect nwell 0.3 7.28 $east 20.32
     clkgen::tie hvnsubdiff hvnsubdiffcont 13.8 1.0 [expr {$east - 0.7}]
-    clkgen::rect metal1 0.35 13.6 [expr {$east - 0.05}] 14.0
+    paint::rect metal1 0.35 13.6 [expr {$east - 0.05}] 14.0
     clkgen::tie hvpsubdiff hvpsubdiffcont 0.5 0.3 $east
     clkgen::tie hvpsubdiff hvpsubdiffcont 25.9 0.3 $east
 
     # Draw the supply straps on Metal3
     set width 57.6
-    clkgen::rect metal3 0 0 $width 1.0
-    clkgen::rect metal3 0 [expr {$height - 1.0}] $width $height
-    clkgen::rect metal3 0 13.3 $east 14.3
+    paint::rect metal3 0 0 $width 1.0
+    paint::rect metal3 0 [expr {$height - 1.0}] $width $height
+    paint::rect metal3 0 13.3 $east 14.3
 
     puts "clkgen: placing the delay resistors and capacitors"
 
@@ -359,22 +331,22 @@ proc draw_clkgen {} {
     magic::gencell sg13g2::rppd rd w 0.5 l 23.5 bar 0 nx 16 res_spacing 0.72
     for {set k 0} {$k < 16} {incr k} {
         set sx($k) [expr {$rx + 0.81 + 1.22 * $k}]
-        clkgen::anchor rd/R1_$k $sx($k) 25.23
-        clkgen::anchor rd/R2_$k $sx($k) 1.17
+        paint::anchor rd/R1_$k $sx($k) 25.23
+        paint::anchor rd/R2_$k $sx($k) 1.17
     }
-    clkgen::anchor rd/B [expr {($sx(0) + $sx(15)) / 2.0}] 0.46
+    paint::anchor rd/B [expr {($sx(0) + $sx(15)) / 2.0}] 0.46
     for {set n 0} {$n < 4} {incr n} {
         set k [expr {4 * $n}]
         foreach layer {metal1 metal2} {
-            clkgen::hline $layer 25.23 $sx($k) $sx([expr {$k + 1}]) 0.29
-            clkgen::hline $layer 1.17 $sx([expr {$k + 1}]) $sx([expr {$k + 2}]) 0.29
-            clkgen::hline $layer 25.23 $sx([expr {$k + 2}]) $sx([expr {$k + 3}]) 0.29
+            paint::hline $layer 25.23 $sx($k) $sx([expr {$k + 1}]) 0.29
+            paint::hline $layer 1.17 $sx([expr {$k + 1}]) $sx([expr {$k + 2}]) 0.29
+            paint::hline $layer 25.23 $sx([expr {$k + 2}]) $sx([expr {$k + 3}]) 0.29
         }
     }
 
     # Tie the resistor ring to both vss rails
-    clkgen::rect metal1 [expr {$east - 0.1}] 0.35 [expr {$rx + 0.1}] 0.6
-    clkgen::rect metal1 [expr {$east - 0.1}] 25.8 [expr {$rx + 0.1}] 26.05
+    paint::rect metal1 [expr {$east - 0.1}] 0.35 [expr {$rx + 0.1}] 0.6
+    paint::rect metal1 [expr {$east - 0.1}] 25.8 [expr {$rx + 0.1}] 26.05
 
     # Raise each resistor end to its track
     # Row 1 takes a, m1, b and the ends r0 and r1, row 2 takes m2 and the ends r2 and r3.
@@ -382,7 +354,7 @@ proc draw_clkgen {} {
     foreach {k row net} $ends {
         set y $clkgen::track_y($row,[dict get [set track$row] $net])
         clkgen::vline metal2 $sx($k) 1.17 [expr {$y + 0.15}]
-        clkgen::via via2 $sx($k) $y
+        paint::via via2 $sx($k) $y
         set reach($row,$net) $sx($k)
     }
 
@@ -401,12 +373,12 @@ proc draw_clkgen {} {
         set half [expr {$side / 2.0 + 0.6}]
         box values [expr {$cx($i) - $half}] [expr {$cy($j) - $half}] [expr {$cx($i) - $half}] [expr {$cy($j) - $half}]
         magic::gencell sg13g2::cap_cmim $name w $side l $side
-        clkgen::anchor $name/C1 $cx($i) $cy($j)
+        paint::anchor $name/C1 $cx($i) $cy($j)
     }
     set sheet_w [expr {$cx(0) - $side / 2.0 - 0.6}]
     set sheet_s [expr {$cy(0) - $side / 2.0 - 0.6}]
     set sheet_n [expr {$cy(1) + $side / 2.0 + 0.6}]
-    clkgen::rect metal5 $sheet_w $sheet_s $sheet_e $sheet_n
+    paint::rect metal5 $sheet_w $sheet_s $sheet_e $sheet_n
 
     # Bring each top plate out to a TopVia1 island beside the sheet
     # The island sits on its node's track, so one via stack joins them.
@@ -416,22 +388,22 @@ proc draw_clkgen {} {
         set xi [expr {$edge + $dir * 0.61}]
         set plate [expr {$cx($i) + $dir * ($side / 2.0 - 0.5)}]
         set outer [expr {$edge + $dir * 1.24}]
-        clkgen::rect metal6 [expr {min($plate, $outer)}] [expr {$y - 0.82}] [expr {max($plate, $outer)}] [expr {$y + 0.82}]
-        clkgen::via via5 $xi $y 0.62
-        clkgen::via via4 $xi $y
-        clkgen::via metal4 $xi $y 0.4
-        clkgen::via via3 $xi $y
+        paint::rect metal6 [expr {min($plate, $outer)}] [expr {$y - 0.82}] [expr {max($plate, $outer)}] [expr {$y + 0.82}]
+        paint::via via5 $xi $y 0.62
+        paint::via via4 $xi $y
+        paint::via metal4 $xi $y 0.4
+        paint::via via3 $xi $y
         set reach($row,$net) [list $reach($row,$net) $xi]
     }
 
     # Tie the sheet to the vss straps
     foreach x {38.5 50.5} {
         clkgen::vline metal4 $x 0.35 [expr {$sheet_s + 0.5}] 0.4
-        clkgen::via via3 $x 0.5
-        clkgen::via via4 $x [expr {$sheet_s + 0.3}]
+        paint::via via3 $x 0.5
+        paint::via via4 $x [expr {$sheet_s + 0.3}]
         clkgen::vline metal4 $x [expr {$sheet_n - 0.5}] [expr {$height - 0.35}] 0.4
-        clkgen::via via3 $x [expr {$height - 0.5}]
-        clkgen::via via4 $x [expr {$sheet_n - 0.3}]
+        paint::via via3 $x [expr {$height - 0.5}]
+        paint::via via4 $x [expr {$sheet_n - 0.3}]
     }
 
     puts "clkgen: wiring the channels"
@@ -447,7 +419,7 @@ proc draw_clkgen {} {
     foreach {net row x} $risers {
         set y $clkgen::track_y($row,[dict get [set track$row] $net])
         clkgen::vline metal4 $x [expr {$y - 0.15}] $height 0.3
-        clkgen::via via3 $x $y
+        paint::via via3 $x $y
         set reach($row,$net) $x
         set pin($net) $x
     }

@@ -1,30 +1,8 @@
 # Hard core layout
 
-namespace eval core {}
-
-# Paint a rectangle in microns
-proc core::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a square via area centred on a point
-proc core::via {layer x y {size 0.2}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Stop when a generator pin is not where the wiring expects it
-# findlabel leaves the box where it was when the label is missing, so
-# the box is first parked far outside the cell.
-proc core::anchor {pin x y} {
-    box values -1000 -1000 -1000 -1000
-    findlabel $pin
-    lassign [box values] px py
-    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
-        error "core: $pin is at ($px, $py), expected ($x, $y)"
-    }
-}
+source layout/paint.tcl
+set paint::block core
+namespace eval core {namespace path ::paint}
 
 # Stop when a part's pin box is not where the top-level wiring expects it
 proc core::pin_box {pin x1 y1 x2 y2} {
@@ -38,24 +16,9 @@ proc core::pin_box {pin x1 y1 x2 y2} {
     }
 }
 
-# Paint a tie ring 0.5 um wide inside the given outline
-proc core::ring {diffusion contact x1 y1 x2 y2} {
-    foreach {inset layer} [list 0 $diffusion 0.1 $contact 0.05 metal1] {
-        set a [expr {$x1 + $inset}]
-        set b [expr {$y1 + $inset}]
-        set c [expr {$x2 - $inset}]
-        set d [expr {$y2 - $inset}]
-        set e [expr {0.5 - 2 * $inset}]
-        rect $layer $a $b $c [expr {$b + $e}]
-        rect $layer $a [expr {$d - $e}] $c $d
-        rect $layer $a $b [expr {$a + $e}] $d
-        rect $layer [expr {$c - $e}] $b $c $d
-    }
-}
-
 # OTA
 
-namespace eval ota {namespace path ::core}
+namespace eval ota {namespace path {::core ::paint}}
 
 # Paint a 0.3 um Metal3 track through via centres from x1 to x2
 proc ota::track {y x1 x2} {
@@ -139,11 +102,11 @@ proc draw_ota {} {
     # Draw the substrate ring around both NMOS rows
     # ThickGateOx grows 0.27 um beyond the ring, so the ring stays 0.3 um
     # inside the east edge to keep the cell outline on the pins.
-    core::ring hvpsubdiff hvpsubdiffcont 0.5 0.3 [expr {$width - 0.3}] 13.33
+    paint::ring hvpsubdiff hvpsubdiffcont 0.5 0.3 [expr {$width - 0.3}] 13.33
 
     # Draw the NWell and its tie ring
-    core::rect nwell 8.03 14.21 35.51 28.79
-    core::ring hvnsubdiff hvnsubdiffcont 8.65 14.83 34.89 28.17
+    paint::rect nwell 8.03 14.21 35.51 28.79
+    paint::ring hvnsubdiff hvnsubdiffcont 8.65 14.83 34.89 28.17
 
     # Place sink, tail and cascode on one row
     ota::nrow m6 1.8 $yb 2 2 6
@@ -167,13 +130,13 @@ proc draw_ota {} {
     # Tie sources and drains of the bottom row to its three tracks
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {1.95 + 2.38 * $k}]
-        if {$k % 2 == 0} {core::via via2 $x 2.37} else {core::via via2 $x 2.92}
+        if {$k % 2 == 0} {paint::via via2 $x 2.37} else {paint::via via2 $x 2.92}
         set x [expr {28.35 + 1.38 * $k}]
-        if {$k % 2 == 0} {core::via via2 $x 2.92} else {core::via via2 $x 2.37}
+        if {$k % 2 == 0} {paint::via via2 $x 2.92} else {paint::via via2 $x 2.37}
     }
     for {set k 0} {$k < 5} {incr k} {
         set x [expr {17.53 + 2.38 * $k}]
-        if {$k % 2 == 0} {core::via via2 $x 2.37} else {core::via via2 $x 3.47}
+        if {$k % 2 == 0} {paint::via via2 $x 2.37} else {paint::via via2 $x 3.47}
     }
     ota::track 2.37 1.95 27.05
     ota::track 2.37 29.73 35.25
@@ -182,26 +145,26 @@ proc draw_ota {} {
 
     # Join the bias gates and run them to the west edge
     for {set k 0} {$k < 6} {incr k} {
-        core::via via2 [expr {3.14 + 2.38 * $k}] 4.14
-        core::via via2 [expr {29.04 + 1.38 * $k}] 1.70
+        paint::via via2 [expr {3.14 + 2.38 * $k}] 4.14
+        paint::via via2 [expr {29.04 + 1.38 * $k}] 1.70
     }
     for {set k 0} {$k < 4} {incr k} {
-        core::via via2 [expr {18.72 + 2.38 * $k}] 4.14
+        paint::via via2 [expr {18.72 + 2.38 * $k}] 4.14
     }
     ota::track 4.14 0.15 25.86
     ota::track 1.70 0.15 35.94
 
     # Join the pair's sources, drains and gates
     foreach i {1 2 3 4} {
-        core::via via2 [expr {6.29 + 5.2 * $i + 2.19}] 7.06
+        paint::via via2 [expr {6.29 + 5.2 * $i + 2.19}] 7.06
     }
     foreach i {1 4} {
-        core::via via2 [expr {6.29 + 5.2 * $i - 2.19}] 10.26
-        core::via via2 [expr {6.29 + 5.2 * $i}] 11.88
+        paint::via via2 [expr {6.29 + 5.2 * $i - 2.19}] 10.26
+        paint::via via2 [expr {6.29 + 5.2 * $i}] 11.88
     }
     foreach i {2 3} {
-        core::via via2 [expr {6.29 + 5.2 * $i - 2.19}] 8.66
-        core::via via2 [expr {6.29 + 5.2 * $i}] 5.44
+        paint::via via2 [expr {6.29 + 5.2 * $i - 2.19}] 8.66
+        paint::via via2 [expr {6.29 + 5.2 * $i}] 5.44
     }
     ota::track 7.06 13.68 29.28
     ota::track 8.66 14.5 19.7
@@ -213,43 +176,43 @@ proc draw_ota {} {
     # One Metal2 plate shorts each dummy's drain, source and gate, so that
     # LVS drops it as a device with every terminal on vss.
     foreach x {6.29 32.29} {
-        core::rect metal2 [expr {$x - 2.29}] 5.295 [expr {$x + 2.29}] 12.025
+        paint::rect metal2 [expr {$x - 2.29}] 5.295 [expr {$x + 2.29}] 12.025
     }
-    core::rect metal2 0.55 8.36 4.0 8.96
-    core::rect metal2 34.58 8.36 38.03 8.96
-    core::via via1 0.75 8.66
-    core::via via1 37.83 8.66
+    paint::rect metal2 0.55 8.36 4.0 8.96
+    paint::rect metal2 34.58 8.36 38.03 8.96
+    paint::via via1 0.75 8.66
+    paint::via via1 37.83 8.66
 
     # Join the mirror's sources, drains and gates
     foreach i {1 2 3 4} {
-        core::via via2 [expr {11.29 + 3.2 * $i}] 17.28
+        paint::via via2 [expr {11.29 + 3.2 * $i}] 17.28
     }
     foreach x {15.68 16.5 22.08 22.9} {
-        core::via via2 $x 23.9
+        paint::via via2 $x 23.9
     }
-    core::via via2 13.3 19.1
-    core::via via2 25.28 19.1
-    core::via via2 18.88 20.7
-    core::via via2 19.7 20.7
+    paint::via via2 13.3 19.1
+    paint::via via2 25.28 19.1
+    paint::via via2 18.88 20.7
+    paint::via via2 19.7 20.7
     ota::track 17.28 14.49 24.09
     ota::track 19.1 13.3 25.28
-    core::rect metal3 14.34 17.13 14.64 19.25
+    paint::rect metal3 14.34 17.13 14.64 19.25
 
     # Tie the mirror's dummies to vdd
     foreach x {11.29 27.29} {
-        core::rect metal2 [expr {$x - 1.29}] 17.135 [expr {$x + 1.29}] 25.865
-        core::via via2 $x 23.9
+        paint::rect metal2 [expr {$x - 1.29}] 17.135 [expr {$x + 1.29}] 25.865
+        paint::via via2 $x 23.9
     }
 
     # Wire the second stage to c1, vo and vdd
     # The generator's gate pads at l = 0.5 um are under the Metal2 area
     # rule, so both are lengthened away from the device.
-    core::rect metal2 32.86 15.85 33.14 16.43
-    core::rect metal2 32.86 26.57 33.14 27.15
-    core::via via2 33.0 16.13
-    core::rect metal3 32.85 15.98 33.15 20.85
-    core::via via2 32.56 22.3
-    core::via via2 33.44 23.9
+    paint::rect metal2 32.86 15.85 33.14 16.43
+    paint::rect metal2 32.86 26.57 33.14 27.15
+    paint::via via2 33.0 16.13
+    paint::rect metal3 32.85 15.98 33.15 20.85
+    paint::via via2 32.56 22.3
+    paint::via via2 33.44 23.9
     ota::track 20.7 18.88 [expr {$width - 0.15}]
     ota::track 22.3 32.56 [expr {$width - 0.15}]
     ota::track 23.9 11.29 33.44
@@ -264,16 +227,16 @@ proc draw_ota {} {
     }
 
     # Draw the supply straps over the tie rings
-    core::rect metal3 0 0 $width 1.0
-    core::rect metal2 0.95 0.4 37.63 0.7
-    core::rect via1 1.0 0.45 37.58 0.65
-    core::rect via2 1.0 0.45 37.58 0.65
-    core::rect metal3 0 27.6 $width 28.79
-    core::rect metal2 9.15 27.77 34.35 28.07
-    core::rect via1 9.2 27.82 34.3 28.02
-    core::rect via2 9.2 27.82 34.3 28.02
+    paint::rect metal3 0 0 $width 1.0
+    paint::rect metal2 0.95 0.4 37.63 0.7
+    paint::rect via1 1.0 0.45 37.58 0.65
+    paint::rect via2 1.0 0.45 37.58 0.65
+    paint::rect metal3 0 27.6 $width 28.79
+    paint::rect metal2 9.15 27.77 34.35 28.07
+    paint::rect via1 9.2 27.82 34.3 28.02
+    paint::rect via2 9.2 27.82 34.3 28.02
     foreach x {10.5 19.3 29.7} {
-        core::rect metal3 [expr {$x - 0.2}] 23.75 [expr {$x + 0.2}] 27.7
+        paint::rect metal3 [expr {$x - 0.2}] 23.75 [expr {$x + 0.2}] 27.7
     }
 
     # Label the ports in the schematic's order
@@ -298,19 +261,7 @@ proc draw_ota {} {
 
 # Compensation bank
 
-namespace eval ccbank {namespace path ::core}
-
-# Paint a horizontal line of the given width
-proc ccbank::hline {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-# Paint a vertical line of the given width
-proc ccbank::vline {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
+namespace eval ccbank {namespace path {::core ::paint}}
 
 # Place a cap_cmim with its Metal5 plate centred on (x, y)
 proc ccbank::unit {name x y side} {
@@ -442,9 +393,9 @@ proc draw_ccbank {} {
     # Via4 keeps 0.81 um from the MIM, more than the plate's 0.6 um margin, so it sits on a tab.
     for {set c 0} {$c < 5} {incr c} {
         for {set r 0} {$r < 5} {incr r} {
-            core::rect metal5 [expr {$ux($c) - 0.6}] [expr {$uy($r) - 6.3}] \
+            paint::rect metal5 [expr {$ux($c) - 0.6}] [expr {$uy($r) - 6.3}] \
                 [expr {$ux($c) + 0.6}] [expr {$uy($r) - 5.4}]
-            core::rect via4 [expr {$ux($c) - 0.3}] [expr {$uy($r) - 6.2}] \
+            paint::rect via4 [expr {$ux($c) - 0.3}] [expr {$uy($r) - 6.2}] \
                 [expr {$ux($c) + 0.3}] [expr {$uy($r) - 5.8}]
         }
     }
@@ -452,13 +403,13 @@ proc draw_ccbank {} {
     # Join the top plates of the core on TopMetal1
     for {set r 1} {$r <= 3} {incr r} {
         foreach c {1 2} {
-            core::rect metal6 [expr {$ux($c) + 4.58}] [expr {$uy($r) - 1.1}] \
+            paint::rect metal6 [expr {$ux($c) + 4.58}] [expr {$uy($r) - 1.1}] \
                 [expr {$ux([expr {$c + 1}]) - 4.58}] [expr {$uy($r) + 1.1}]
         }
     }
     foreach c {1 2 3} {
         foreach r {1 2} {
-            core::rect metal6 [expr {$ux($c) - 1.1}] [expr {$uy($r) + 4.58}] \
+            paint::rect metal6 [expr {$ux($c) - 1.1}] [expr {$uy($r) + 4.58}] \
                 [expr {$ux($c) + 1.1}] [expr {$uy([expr {$r + 1}]) - 4.58}]
         }
     }
@@ -467,11 +418,11 @@ proc draw_ccbank {} {
     for {set i 0} {$i < 4} {incr i} {
         set j [expr {$i + 1}]
         foreach r {0 4} {
-            core::rect metal6 [expr {$ux($i) + 4.58}] [expr {$uy($r) - 1.1}] \
+            paint::rect metal6 [expr {$ux($i) + 4.58}] [expr {$uy($r) - 1.1}] \
                 [expr {$ux($j) - 4.58}] [expr {$uy($r) + 1.1}]
         }
         foreach c {0 4} {
-            core::rect metal6 [expr {$ux($c) - 1.1}] [expr {$uy($i) + 4.58}] \
+            paint::rect metal6 [expr {$ux($c) - 1.1}] [expr {$uy($i) + 4.58}] \
                 [expr {$ux($c) + 1.1}] [expr {$uy($j) - 4.58}]
         }
     }
@@ -489,8 +440,8 @@ proc draw_ccbank {} {
             set east 0
             foreach c {1 2 3} {
                 if {$unit_net($c,$r) eq $net} {
-                    ccbank::vline metal4 $ux($c) [expr {$uy($r) - 6.3}] [expr {$y + 0.15}] 0.7
-                    core::via via3 $ux($c) $y
+                    paint::vline metal4 $ux($c) [expr {$uy($r) - 6.3}] [expr {$y + 0.15}] 0.7
+                    paint::via via3 $ux($c) $y
                     set east $ux($c)
                 }
             }
@@ -499,23 +450,23 @@ proc draw_ccbank {} {
             } else {
                 set west $x_sw([string index $net 2])
             }
-            ccbank::hline metal3 $y [expr {$west - 0.15}] [expr {$east + 0.15}]
+            paint::hline metal3 $y [expr {$west - 0.15}] [expr {$east + 0.15}]
         }
     }
 
     # Tie the dummy bottom plates to a Metal4 ring
-    ccbank::hline metal4 [expr {$uy(0) - 6.0}] [expr {$ux(0) - 0.35}] 84.1 0.7
-    ccbank::hline metal4 [expr {$uy(4) - 6.0}] [expr {$ux(0) - 0.35}] [expr {$ux(4) + 0.35}] 0.7
+    paint::hline metal4 [expr {$uy(0) - 6.0}] [expr {$ux(0) - 0.35}] 84.1 0.7
+    paint::hline metal4 [expr {$uy(4) - 6.0}] [expr {$ux(0) - 0.35}] [expr {$ux(4) + 0.35}] 0.7
     foreach c {0 4} {
-        ccbank::vline metal4 $ux($c) [expr {$uy(0) - 6.35}] [expr {$uy(4) - 5.65}] 0.7
+        paint::vline metal4 $ux($c) [expr {$uy(0) - 6.35}] [expr {$uy(4) - 5.65}] 0.7
     }
 
     # Bring the dummy top plates down to the ring east of the array
-    core::rect metal6 [expr {$ux(4) + 4.28}] [expr {$uy(0) - 1.1}] $width [expr {$uy(0) + 1.1}]
-    core::rect metal5 83.0 [expr {$uy(0) - 2.5}] 84.6 [expr {$uy(0) + 1.0}]
-    core::via via5 83.81 $uy(0) 0.62
-    core::via via4 83.8 [expr {$uy(0) - 1.95}] 0.4
-    ccbank::vline metal4 83.8 0.3 [expr {$uy(0) - 1.6}] 0.6
+    paint::rect metal6 [expr {$ux(4) + 4.28}] [expr {$uy(0) - 1.1}] $width [expr {$uy(0) + 1.1}]
+    paint::rect metal5 83.0 [expr {$uy(0) - 2.5}] 84.6 [expr {$uy(0) + 1.0}]
+    paint::via via5 83.81 $uy(0) 0.62
+    paint::via via4 83.8 [expr {$uy(0) - 1.95}] 0.4
+    paint::vline metal4 83.8 0.3 [expr {$uy(0) - 1.6}] 0.6
 
     puts "ccbank: placing the reset capacitor and resistor"
 
@@ -534,15 +485,15 @@ proc draw_ccbank {} {
 
     # Join the reset capacitor plates across the gaps
     foreach r {0 1} {
-        core::rect metal5 [expr {$crst_x - 0.4}] [expr {$cy($r) - 1.0}] \
+        paint::rect metal5 [expr {$crst_x - 0.4}] [expr {$cy($r) - 1.0}] \
             [expr {$crst_x + 0.4}] [expr {$cy($r) + 1.0}]
-        core::rect metal6 [expr {$crst_x - 1.2}] [expr {$cy($r) - 1.1}] \
+        paint::rect metal6 [expr {$crst_x - 1.2}] [expr {$cy($r) - 1.1}] \
             [expr {$crst_x + 1.2}] [expr {$cy($r) + 1.1}]
     }
     foreach c {0 1} {
-        core::rect metal5 [expr {$cx($c) - 1.0}] [expr {$crst_y - 0.4}] \
+        paint::rect metal5 [expr {$cx($c) - 1.0}] [expr {$crst_y - 0.4}] \
             [expr {$cx($c) + 1.0}] [expr {$crst_y + 0.4}]
-        core::rect metal6 [expr {$cx($c) - 1.1}] [expr {$crst_y - 1.2}] \
+        paint::rect metal6 [expr {$cx($c) - 1.1}] [expr {$crst_y - 1.2}] \
             [expr {$cx($c) + 1.1}] [expr {$crst_y + 1.2}]
     }
 
@@ -552,17 +503,17 @@ proc draw_ccbank {} {
     magic::gencell sg13g2::rppd rz w 1 l 30 bar 0
     set rsw_end [expr {$rz_y + 15.28}]
     set rz_end [expr {$rz_y - 15.28}]
-    core::anchor rz/R1 $x_rz $rsw_end
-    core::anchor rz/R2 $x_rz $rz_end
-    core::anchor rz/B $x_rz [expr {$rz_y - 15.99}]
+    paint::anchor rz/R1 $x_rz $rsw_end
+    paint::anchor rz/R2 $x_rz $rz_end
+    paint::anchor rz/B $x_rz [expr {$rz_y - 15.99}]
 
     # Join the resistor's rz end to the bottom plates by a short stack
-    core::via via2 $x_rz $rz_end
-    core::via metal3 $x_rz $rz_end 0.5
-    core::via via3 $x_rz $rz_end
-    core::via metal4 $x_rz $rz_end 0.5
-    core::via via4 $x_rz $rz_end 0.3
-    core::rect metal5 [expr {$x_rz - 0.5}] [expr {$rz_end - 0.5}] \
+    paint::via via2 $x_rz $rz_end
+    paint::via metal3 $x_rz $rz_end 0.5
+    paint::via via3 $x_rz $rz_end
+    paint::via metal4 $x_rz $rz_end 0.5
+    paint::via via4 $x_rz $rz_end 0.3
+    paint::rect metal5 [expr {$x_rz - 0.5}] [expr {$rz_end - 0.5}] \
         [expr {$cx(0) - 14.8}] [expr {$rz_end + 0.5}]
 
     puts "ccbank: placing the switches"
@@ -580,9 +531,9 @@ proc draw_ccbank {} {
     set ring_y2 [expr {$track(2,5) + 1.0}]
 
     # Draw the substrate ring and the NWell with its tie ring
-    core::ring hvpsubdiff hvpsubdiffcont 1.0 $ring_y1 6.9 $ring_y2
-    core::rect nwell 7.9 [expr {$ring_y1 - 0.62}] 16.98 [expr {$ring_y2 + 0.62}]
-    core::ring hvnsubdiff hvnsubdiffcont 8.52 $ring_y1 16.36 $ring_y2
+    paint::ring hvpsubdiff hvpsubdiffcont 1.0 $ring_y1 6.9 $ring_y2
+    paint::rect nwell 7.9 [expr {$ring_y1 - 0.62}] 16.98 [expr {$ring_y2 + 0.62}]
+    paint::ring hvnsubdiff hvnsubdiffcont 8.52 $ring_y1 16.36 $ring_y2
 
     # Place and wire each bit's switch, inverter and keeper
     foreach n {0 1 2} {
@@ -594,8 +545,8 @@ proc draw_ccbank {} {
         ccbank::mos pmos mk$n $x_mk $y 1 0.4
 
         # Tie the inverter sources to the rings
-        ccbank::hline metal1 $y 1.4 [expr {$x_min - 0.4}] 0.4
-        ccbank::hline metal1 $y 8.9 [expr {$x_mip - 0.35}] 0.4
+        paint::hline metal1 $y 1.4 [expr {$x_min - 0.4}] 0.4
+        paint::hline metal1 $y 8.9 [expr {$x_mip - 0.35}] 0.4
 
         # Raise drains, sources and gates to the band's tracks
         set c1 $track($n,1)
@@ -613,11 +564,11 @@ proc draw_ccbank {} {
         ccbank::gate $x_mk [expr {$y + 0.72}] $t
 
         # Draw the band's tracks out to the pins and spines
-        ccbank::hline metal3 $c1 [expr {$x_mk + 0.24}] [expr {$x_c1 + 0.15}]
-        ccbank::hline metal3 $sw [expr {$x_mn - 0.565}] [expr {$x_sw($n) + 0.15}]
-        ccbank::hline metal3 $vo [expr {$x_mn + 0.265}] [expr {$x_vo + 0.15}]
-        ccbank::hline metal3 $tb [expr {$x_min + 0.265}] [expr {$x_mp + 0.15}]
-        ccbank::hline metal3 $t 0 [expr {$x_mk + 0.15}]
+        paint::hline metal3 $c1 [expr {$x_mk + 0.24}] [expr {$x_c1 + 0.15}]
+        paint::hline metal3 $sw [expr {$x_mn - 0.565}] [expr {$x_sw($n) + 0.15}]
+        paint::hline metal3 $vo [expr {$x_mn + 0.265}] [expr {$x_vo + 0.15}]
+        paint::hline metal3 $tb [expr {$x_min + 0.265}] [expr {$x_mp + 0.15}]
+        paint::hline metal3 $t 0 [expr {$x_mk + 0.15}]
     }
 
     # Place and wire the reset switch
@@ -629,17 +580,17 @@ proc draw_ccbank {} {
     set rst $track(reset,4)
     set rstb $track(reset,5)
     ccbank::tgate $x_mn $x_mp $y $rsw $vo $rst $rstb
-    ccbank::hline metal3 $rsw [expr {$x_mn - 0.565}] [expr {$x_rz + 0.15}]
-    ccbank::hline metal3 $vo [expr {$x_mn + 0.265}] [expr {$x_vo + 0.15}]
-    ccbank::hline metal3 $rst 0 [expr {$x_mn + 0.15}]
-    ccbank::hline metal3 $rstb 0 [expr {$x_mp + 0.15}]
+    paint::hline metal3 $rsw [expr {$x_mn - 0.565}] [expr {$x_rz + 0.15}]
+    paint::hline metal3 $vo [expr {$x_mn + 0.265}] [expr {$x_vo + 0.15}]
+    paint::hline metal3 $rst 0 [expr {$x_mn + 0.15}]
+    paint::hline metal3 $rstb 0 [expr {$x_mp + 0.15}]
 
     # Join the resistor's switch end to the reset switch
-    core::via via2 $x_rz $rsw_end
-    core::via metal3 $x_rz $rsw_end 0.5
-    core::via via3 $x_rz $rsw_end
-    ccbank::vline metal4 $x_rz [expr {$rsw_end - 0.3}] [expr {$rsw + 0.3}] 0.6
-    core::via via3 $x_rz $rsw
+    paint::via via2 $x_rz $rsw_end
+    paint::via metal3 $x_rz $rsw_end 0.5
+    paint::via via3 $x_rz $rsw_end
+    paint::vline metal4 $x_rz [expr {$rsw_end - 0.3}] [expr {$rsw + 0.3}] 0.6
+    paint::via via3 $x_rz $rsw
 
     puts "ccbank: wiring c1, vo and the bit nets"
 
@@ -656,49 +607,49 @@ proc draw_ccbank {} {
     }
 
     # Bring c1 from the array's top plates down to its spine
-    core::via via6 [expr {$ux(1) + 5.78}] $uy(2) 1.9
-    core::rect metal7 [expr {$x_c1 - 1.0}] [expr {$uy(2) - 1.0}] [expr {$ux(1) + 6.78}] [expr {$uy(2) + 1.0}]
-    core::rect metal6 [expr {$x_c1 - 1.0}] [expr {$uy(2) - 3.5}] [expr {$x_c1 + 1.0}] [expr {$uy(2) + 1.0}]
-    core::via via6 $x_c1 $uy(2) 1.9
-    core::rect metal5 [expr {$x_c1 - 0.6}] [expr {$uy(2) - 3.4}] [expr {$x_c1 + 0.6}] [expr {$uy(2) - 1.2}]
-    core::via via5 $x_c1 [expr {$uy(2) - 2.79}] 0.62
-    core::via via4 $x_c1 [expr {$uy(2) - 1.7}] 0.4
+    paint::via via6 [expr {$ux(1) + 5.78}] $uy(2) 1.9
+    paint::rect metal7 [expr {$x_c1 - 1.0}] [expr {$uy(2) - 1.0}] [expr {$ux(1) + 6.78}] [expr {$uy(2) + 1.0}]
+    paint::rect metal6 [expr {$x_c1 - 1.0}] [expr {$uy(2) - 3.5}] [expr {$x_c1 + 1.0}] [expr {$uy(2) + 1.0}]
+    paint::via via6 $x_c1 $uy(2) 1.9
+    paint::rect metal5 [expr {$x_c1 - 0.6}] [expr {$uy(2) - 3.4}] [expr {$x_c1 + 0.6}] [expr {$uy(2) - 1.2}]
+    paint::via via5 $x_c1 [expr {$uy(2) - 2.79}] 0.62
+    paint::via via4 $x_c1 [expr {$uy(2) - 1.7}] 0.4
     ccbank::spine $x_c1 [list $track(0,1) $track(1,1) $track(2,1) $c1_pin]
 
     # Run c1 down to the reset capacitor on TopMetal2
-    core::rect metal7 [expr {$crst_x - 1.0}] [expr {$cy(1) - 1.0}] [expr {$crst_x + 1.0}] [expr {$uy(2) + 1.0}]
-    core::via via6 $crst_x $cy(1) 1.9
+    paint::rect metal7 [expr {$crst_x - 1.0}] [expr {$cy(1) - 1.0}] [expr {$crst_x + 1.0}] [expr {$uy(2) + 1.0}]
+    paint::via via6 $crst_x $cy(1) 1.9
 
     # Draw the pin corridors to the west edge
-    ccbank::hline metal3 $vo_pin 0 [expr {$x_vo + 0.3}] 0.5
-    ccbank::hline metal3 $c1_pin 0 [expr {$x_c1 + 0.3}] 0.5
+    paint::hline metal3 $vo_pin 0 [expr {$x_vo + 0.3}] 0.5
+    paint::hline metal3 $c1_pin 0 [expr {$x_c1 + 0.3}] 0.5
 
     puts "ccbank: wiring the supplies"
 
     # Draw the supply straps
-    core::rect metal3 0 0 $width 1.2
-    core::rect metal3 0 [expr {$height - 1.2}] $width $height
+    paint::rect metal3 0 0 $width 1.2
+    paint::rect metal3 0 [expr {$height - 1.2}] $width $height
 
     # Tie the substrate ring and the resistor's ring to vss
-    ccbank::vline metal2 3.5 0.1 [expr {$ring_y1 + 0.4}] 0.6
-    core::via via1 3.5 [expr {$ring_y1 + 0.25}]
-    core::via via2 3.5 0.6
-    ccbank::hline metal1 $rz_y 3.2 [expr {$x_rz - 1.0}] 0.4
-    core::via via1 3.5 $rz_y
+    paint::vline metal2 3.5 0.1 [expr {$ring_y1 + 0.4}] 0.6
+    paint::via via1 3.5 [expr {$ring_y1 + 0.25}]
+    paint::via via2 3.5 0.6
+    paint::hline metal1 $rz_y 3.2 [expr {$x_rz - 1.0}] 0.4
+    paint::via via1 3.5 $rz_y
 
     # Tie the dummy ring to vss
-    core::via via3 83.8 0.6
+    paint::via via3 83.8 0.6
 
     # Tie the NWell ring to vdd
     set x_vdd 12.0
     set y_tie [expr {$ring_y2 - 0.25}]
-    core::via via1 $x_vdd $y_tie
-    core::via metal2 $x_vdd $y_tie 0.4
-    core::via via2 $x_vdd $y_tie
-    core::via metal3 $x_vdd $y_tie 0.4
-    core::via via3 $x_vdd $y_tie
-    ccbank::vline metal4 $x_vdd [expr {$y_tie - 0.2}] [expr {$height - 0.3}] 0.6
-    core::via via3 $x_vdd [expr {$height - 0.6}]
+    paint::via via1 $x_vdd $y_tie
+    paint::via metal2 $x_vdd $y_tie 0.4
+    paint::via via2 $x_vdd $y_tie
+    paint::via metal3 $x_vdd $y_tie 0.4
+    paint::via via3 $x_vdd $y_tie
+    paint::vline metal4 $x_vdd [expr {$y_tie - 0.2}] [expr {$height - 0.3}] 0.6
+    paint::via via3 $x_vdd [expr {$height - 0.6}]
 
     puts "ccbank: labelling the ports"
 
@@ -789,27 +740,27 @@ proc draw_core {} {
     set ota_c1 [expr {$ota_y + 20.7}]
     core::track $ota_vo 38.38 40.0
     core::riser 40.0 $ota_vo 109.04
-    core::rect metal3 39.8 108.79 $bank_x 109.29
+    paint::rect metal3 39.8 108.79 $bank_x 109.29
     core::track $ota_c1 38.38 41.6
     core::riser 41.6 $ota_c1 110.04
-    core::rect metal3 41.4 109.79 $bank_x 110.29
+    paint::rect metal3 41.4 109.79 $bank_x 110.29
 
     # Bring t2 down past the OTA, then every trim and reset pin out to the west edge
-    core::rect metal3 43.0 106.29 $bank_x 106.59
+    paint::rect metal3 43.0 106.29 $bank_x 106.59
     core::riser 43.2 106.44 97.5
     core::track 97.5 0 43.2
-    core::rect metal3 0 93.91 $bank_x 94.21
-    core::rect metal3 0 81.53 $bank_x 81.83
-    core::rect metal3 0 69.15 $bank_x 69.45
-    core::rect metal3 0 68.55 $bank_x 68.85
+    paint::rect metal3 0 93.91 $bank_x 94.21
+    paint::rect metal3 0 81.53 $bank_x 81.83
+    paint::rect metal3 0 69.15 $bank_x 69.45
+    paint::rect metal3 0 68.55 $bank_x 68.85
 
     # Join the supplies
-    core::rect metal3 38.0 [expr {$ota_y + 27.6}] [expr {$bank_x + 1.0}] 127.7
-    core::rect metal3 38.0 $ota_y 45.5 [expr {$ota_y + 1.0}]
-    core::rect metal3 44.1 0 [expr {$bank_x + 1.0}] 1.2
-    core::rect metal4 44.1 0.1 45.5 [expr {$ota_y + 0.9}]
-    core::rect via3 44.3 0.3 45.3 1.0
-    core::rect via3 44.3 [expr {$ota_y + 0.2}] 45.3 [expr {$ota_y + 0.8}]
+    paint::rect metal3 38.0 [expr {$ota_y + 27.6}] [expr {$bank_x + 1.0}] 127.7
+    paint::rect metal3 38.0 $ota_y 45.5 [expr {$ota_y + 1.0}]
+    paint::rect metal3 44.1 0 [expr {$bank_x + 1.0}] 1.2
+    paint::rect metal4 44.1 0.1 45.5 [expr {$ota_y + 0.9}]
+    paint::rect via3 44.3 0.3 45.3 1.0
+    paint::rect via3 44.3 [expr {$ota_y + 0.2}] 45.3 [expr {$ota_y + 0.8}]
 
     # Label the ports in the order of spice/core.spice
     set ports [list \

@@ -1,57 +1,8 @@
 # Switched-capacitor network layout
 
-namespace eval scnet {}
-
-# Paint a rectangle in microns
-proc scnet::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a square via area centred on a point
-proc scnet::via {layer x y {size 0.2}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Paint a horizontal line of the given width
-proc scnet::hline {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-# Paint a vertical line of the given width
-proc scnet::vline {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# Stop when a generator pin is not where the wiring expects it
-# findlabel leaves the box where it was when the label is missing, so
-# the box is first parked far outside the cell.
-proc scnet::anchor {pin x y} {
-    box values -1000 -1000 -1000 -1000
-    findlabel $pin
-    lassign [box values] px py
-    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
-        error "scnet: $pin is at ($px, $py), expected ($x, $y)"
-    }
-}
-
-# Paint a tie ring 0.5 um wide inside the given outline
-proc scnet::ring {diffusion contact x1 y1 x2 y2} {
-    foreach {inset layer} [list 0 $diffusion 0.1 $contact 0.05 metal1] {
-        set a [expr {$x1 + $inset}]
-        set b [expr {$y1 + $inset}]
-        set c [expr {$x2 - $inset}]
-        set d [expr {$y2 - $inset}]
-        set e [expr {0.5 - 2 * $inset}]
-        rect $layer $a $b $c [expr {$b + $e}]
-        rect $layer $a [expr {$d - $e}] $c $d
-        rect $layer $a $b [expr {$a + $e}] $d
-        rect $layer [expr {$c - $e}] $b $c $d
-    }
-}
+source layout/paint.tcl
+set paint::block scnet
+namespace eval scnet {namespace path ::paint}
 
 # Place a cap_cmim unit with its Metal5 plate centred on (x, y)
 proc scnet::unit {name x y side} {
@@ -215,7 +166,7 @@ proc draw_scnet {} {
             if {$c == 0 || $c == 5} {
                 set low [expr {$uy($r) - $pitch_y + $plate_half - 0.1}]
             }
-            scnet::rect metal5 [expr {$ux($c) - 0.6}] $low \
+            paint::rect metal5 [expr {$ux($c) - 0.6}] $low \
                 [expr {$ux($c) + 0.6}] [expr {$uy($r) - 5.06}]
         }
     }
@@ -223,7 +174,7 @@ proc draw_scnet {} {
     # Join the bottom and top dummy rows on Metal5
     foreach r {0 5} {
         for {set c 0} {$c < 5} {incr c} {
-            scnet::rect metal5 [expr {$ux($c) + $plate_half - 0.1}] [expr {$uy($r) - 0.6}] \
+            paint::rect metal5 [expr {$ux($c) + $plate_half - 0.1}] [expr {$uy($r) - 0.6}] \
                 [expr {$ux([expr {$c + 1}]) - $plate_half + 0.1}] [expr {$uy($r) + 0.6}]
         }
     }
@@ -232,13 +183,13 @@ proc draw_scnet {} {
     # The links between rows sit off the tab column, clear of the Metal4 stubs.
     for {set r 1} {$r <= 4} {incr r} {
         foreach c {1 2 3} {
-            scnet::rect metal6 [expr {$ux($c) + $top_half}] [expr {$uy($r) - 1.1}] \
+            paint::rect metal6 [expr {$ux($c) + $top_half}] [expr {$uy($r) - 1.1}] \
                 [expr {$ux([expr {$c + 1}]) - $top_half}] [expr {$uy($r) + 1.1}]
         }
     }
     for {set c 1} {$c <= 4} {incr c} {
         foreach r {1 2 3} {
-            scnet::rect metal6 [expr {$ux($c) + 1.4}] [expr {$uy($r) + $top_half}] \
+            paint::rect metal6 [expr {$ux($c) + 1.4}] [expr {$uy($r) + $top_half}] \
                 [expr {$ux($c) + 3.6}] [expr {$uy([expr {$r + 1}]) - $top_half}]
         }
     }
@@ -247,23 +198,23 @@ proc draw_scnet {} {
     for {set i 0} {$i < 5} {incr i} {
         set j [expr {$i + 1}]
         foreach r {0 5} {
-            scnet::rect metal6 [expr {$ux($i) + $top_half}] [expr {$uy($r) - 1.1}] \
+            paint::rect metal6 [expr {$ux($i) + $top_half}] [expr {$uy($r) - 1.1}] \
                 [expr {$ux($j) - $top_half}] [expr {$uy($r) + 1.1}]
         }
         foreach c {0 5} {
-            scnet::rect metal6 [expr {$ux($c) + 1.4}] [expr {$uy($i) + $top_half}] \
+            paint::rect metal6 [expr {$ux($c) + 1.4}] [expr {$uy($i) + $top_half}] \
                 [expr {$ux($c) + 3.6}] [expr {$uy($j) - $top_half}]
         }
     }
 
     # Tie both dummy plates to the vss strap by the array's south-east corner
     set y $uy(0)
-    scnet::rect metal6 [expr {$ux(5) + $top_half}] [expr {$y - 1.1}] 67.5 [expr {$y + 1.1}]
-    scnet::rect metal5 [expr {$ux(5) + $plate_half - 0.1}] [expr {$y - 2.5}] 67.5 [expr {$y + 1.1}]
-    scnet::via via5 66.55 $y 0.62
-    scnet::via via4 66.55 [expr {$y - 1.95}] 0.4
-    scnet::vline metal4 66.55 0.3 [expr {$y - 1.65}] 0.6
-    scnet::via via3 66.55 0.6
+    paint::rect metal6 [expr {$ux(5) + $top_half}] [expr {$y - 1.1}] 67.5 [expr {$y + 1.1}]
+    paint::rect metal5 [expr {$ux(5) + $plate_half - 0.1}] [expr {$y - 2.5}] 67.5 [expr {$y + 1.1}]
+    paint::via via5 66.55 $y 0.62
+    paint::via via4 66.55 [expr {$y - 1.95}] 0.4
+    paint::vline metal4 66.55 0.3 [expr {$y - 1.65}] 0.6
+    paint::via via3 66.55 0.6
 
     puts "scnet: wiring the bottom plates"
 
@@ -279,14 +230,14 @@ proc draw_scnet {} {
                 if {$unit_net($c,$r) ne $net} {
                     continue
                 }
-                scnet::rect via4 [expr {$ux($c) - 0.3}] [expr {$uy($r) - 5.86}] \
+                paint::rect via4 [expr {$ux($c) - 0.3}] [expr {$uy($r) - 5.86}] \
                     [expr {$ux($c) + 0.3}] [expr {$uy($r) - 5.46}]
-                scnet::vline metal4 $ux($c) [expr {$uy($r) - 5.96}] [expr {$y + 0.15}] 0.7
-                scnet::via via3 $ux($c) $y
+                paint::vline metal4 $ux($c) [expr {$uy($r) - 5.96}] [expr {$y + 0.15}] 0.7
+                paint::via via3 $ux($c) $y
                 set west [expr {min($west, $ux($c))}]
             }
-            scnet::hline metal3 $y [expr {$west - 0.15}] [expr {$spine + 0.15}]
-            scnet::via via3 $spine $y
+            paint::hline metal3 $y [expr {$west - 0.15}] [expr {$spine + 0.15}]
+            paint::via via3 $spine $y
         }
     }
 
@@ -323,9 +274,9 @@ proc draw_scnet {} {
     # Draw the substrate ring around the NMOS and the NWell with its tie ring
     set ring_y1 1.6
     set ring_y2 59.6
-    scnet::ring hvpsubdiff hvpsubdiffcont 68.2 $ring_y1 72.8 $ring_y2
-    scnet::rect nwell 73.8 [expr {$ring_y1 - 0.62}] 81.68 [expr {$ring_y2 + 0.62}]
-    scnet::ring hvnsubdiff hvnsubdiffcont 74.42 $ring_y1 81.06 $ring_y2
+    paint::ring hvpsubdiff hvpsubdiffcont 68.2 $ring_y1 72.8 $ring_y2
+    paint::rect nwell 73.8 [expr {$ring_y1 - 0.62}] 81.68 [expr {$ring_y2 + 0.62}]
+    paint::ring hvnsubdiff hvnsubdiffcont 74.42 $ring_y1 81.06 $ring_y2
 
     # Place the reset switch and its dummies
     # Each row of the band takes one phase, rst above and rstb below, so
@@ -346,15 +297,15 @@ proc draw_scnet {} {
         scnet::riser $x $down $sens_y
     }
     scnet::riser [lindex $m2 0] $down $sens_y
-    scnet::hline metal3 $sens_y [expr {$x_stack - 0.15}] [expr {[lindex $m12 1] + 0.15}]
+    paint::hline metal3 $sens_y [expr {$x_stack - 0.15}] [expr {[lindex $m12 1] + 0.15}]
 
     # Join the switch to vo above and below its rows
     scnet::riser [lindex $m1 0] [expr {$up + 6}] $vo_upper
     scnet::riser [lindex $m2 1] [expr {$down - 6}] $vo_lower
-    scnet::hline metal3 $vo_upper [expr {$x_vo - 0.15}] [expr {[lindex $m1 0] + 0.15}]
-    scnet::hline metal3 $vo_lower [expr {$x_vo - 0.15}] [expr {[lindex $m2 1] + 0.15}]
-    scnet::via via3 $x_vo $vo_upper
-    scnet::via via3 $x_vo $vo_lower
+    paint::hline metal3 $vo_upper [expr {$x_vo - 0.15}] [expr {[lindex $m1 0] + 0.15}]
+    paint::hline metal3 $vo_lower [expr {$x_vo - 0.15}] [expr {[lindex $m2 1] + 0.15}]
+    paint::via via3 $x_vo $vo_upper
+    paint::via via3 $x_vo $vo_lower
 
     # Wire the reset phases
     scnet::gate $x_n [scnet::gate_y $up 1 6] $line(rst)
@@ -382,12 +333,12 @@ proc draw_scnet {} {
             scnet::riser $x $edge [set $net]
         }
     }
-    scnet::hline metal3 $plate [expr {$x_plate - 0.15}] [expr {[lindex $m8 1] + 0.15}]
-    scnet::via via3 $x_plate $plate
-    scnet::hline metal3 $vexl [expr {[lindex $m7 0] - 0.15}] $width
-    scnet::hline metal3 $vexh [expr {[lindex $m7 0] - 0.15}] $width
-    scnet::via via3 $x_vexl $vexl
-    scnet::via via3 $x_vexh $vexh
+    paint::hline metal3 $plate [expr {$x_plate - 0.15}] [expr {[lindex $m8 1] + 0.15}]
+    paint::via via3 $x_plate $plate
+    paint::hline metal3 $vexl [expr {[lindex $m7 0] - 0.15}] $width
+    paint::hline metal3 $vexh [expr {[lindex $m7 0] - 0.15}] $width
+    paint::via via3 $x_vexl $vexl
+    paint::via via3 $x_vexh $vexh
 
     # Wire the Cref phases
     scnet::gate $x_n [scnet::gate_y $up 1 2] $line(ref_p)
@@ -413,15 +364,15 @@ proc draw_scnet {} {
             scnet::riser $x $edge [set $net]
         }
     }
-    scnet::hline metal3 $exc [expr {[lindex $m3 1] - 0.15}] $width
-    scnet::hline metal3 $vexl [expr {[lindex $m3 0] - 0.15}] [expr {$x_vexl + 0.15}]
-    scnet::hline metal3 $vexh [expr {[lindex $m3 0] - 0.15}] [expr {$x_vexh + 0.15}]
-    scnet::via via3 $x_vexl $vexl
-    scnet::via via3 $x_vexh $vexh
+    paint::hline metal3 $exc [expr {[lindex $m3 1] - 0.15}] $width
+    paint::hline metal3 $vexl [expr {[lindex $m3 0] - 0.15}] [expr {$x_vexl + 0.15}]
+    paint::hline metal3 $vexh [expr {[lindex $m3 0] - 0.15}] [expr {$x_vexh + 0.15}]
+    paint::via via3 $x_vexl $vexl
+    paint::via via3 $x_vexh $vexh
 
     # Join vexl and vexh of both drivers on Metal4 by the east edge
-    scnet::vline metal4 $x_vexl [expr {$vexl - 0.15}] [expr {$band(ref,1) + 0.15}]
-    scnet::vline metal4 $x_vexh [expr {$vexh - 0.15}] [expr {$band(ref,2) + 0.15}]
+    paint::vline metal4 $x_vexl [expr {$vexl - 0.15}] [expr {$band(ref,1) + 0.15}]
+    paint::vline metal4 $x_vexh [expr {$vexh - 0.15}] [expr {$band(ref,2) + 0.15}]
 
     # Wire the excitation phases
     scnet::gate $x_n [scnet::gate_y $up 1 5] $line(exc_p)
@@ -431,53 +382,53 @@ proc draw_scnet {} {
 
     # Draw the phase lines out to the east edge
     foreach name {rst rstb ref_p ref_pb exc_p exc_pb} {
-        scnet::hline metal3 $line($name) [expr {$x_n - 0.15}] $width
+        paint::hline metal3 $line($name) [expr {$x_n - 0.15}] $width
     }
 
     puts "scnet: wiring vo and sens"
 
     # Run the bottom plate spines under the east dummy column
-    scnet::vline metal4 $x_vo [expr {$track(vo,1) - 0.3}] $height 0.6
-    scnet::vline metal4 $x_plate [expr {$track(plate,1) - 0.3}] [expr {$track(plate,4) + 0.3}] 0.6
+    paint::vline metal4 $x_vo [expr {$track(vo,1) - 0.3}] $height 0.6
+    paint::vline metal4 $x_plate [expr {$track(plate,1) - 0.3}] [expr {$track(plate,4) + 0.3}] 0.6
 
     # Take sens off the core on TopMetal2, north to its port and east to the switch
     # The route runs over the dummy top plates, which shield it from the
     # spines below.
     set x_sens [expr {$ux(3) + 5.44}]
     set y_sens $uy(4)
-    scnet::via via6 $x_sens $y_sens 1.9
-    scnet::rect metal7 [expr {$x_sens - 1.0}] [expr {$y_sens - 1.0}] [expr {$x_stack + 1.0}] [expr {$y_sens + 1.0}]
-    scnet::rect metal7 [expr {$x_sens - 1.0}] [expr {$y_sens - 1.0}] [expr {$x_sens + 1.0}] $height
+    paint::via via6 $x_sens $y_sens 1.9
+    paint::rect metal7 [expr {$x_sens - 1.0}] [expr {$y_sens - 1.0}] [expr {$x_stack + 1.0}] [expr {$y_sens + 1.0}]
+    paint::rect metal7 [expr {$x_sens - 1.0}] [expr {$y_sens - 1.0}] [expr {$x_sens + 1.0}] $height
 
     # Bring sens down to the switch by a staggered via stack
-    scnet::rect metal6 [expr {$x_stack - 1.0}] [expr {$sens_y + 1.2}] [expr {$x_stack + 1.0}] [expr {$y_sens + 1.0}]
-    scnet::via via6 $x_stack $y_sens 1.9
-    scnet::via via5 $x_stack [expr {$sens_y + 2.1}] 0.62
-    scnet::rect metal5 [expr {$x_stack - 0.8}] [expr {$sens_y + 0.5}] [expr {$x_stack + 0.8}] [expr {$sens_y + 2.51}]
-    scnet::via via4 $x_stack [expr {$sens_y + 1.0}] 0.4
-    scnet::vline metal4 $x_stack [expr {$sens_y - 0.3}] [expr {$sens_y + 1.3}] 0.6
-    scnet::via via3 $x_stack $sens_y
+    paint::rect metal6 [expr {$x_stack - 1.0}] [expr {$sens_y + 1.2}] [expr {$x_stack + 1.0}] [expr {$y_sens + 1.0}]
+    paint::via via6 $x_stack $y_sens 1.9
+    paint::via via5 $x_stack [expr {$sens_y + 2.1}] 0.62
+    paint::rect metal5 [expr {$x_stack - 0.8}] [expr {$sens_y + 0.5}] [expr {$x_stack + 0.8}] [expr {$sens_y + 2.51}]
+    paint::via via4 $x_stack [expr {$sens_y + 1.0}] 0.4
+    paint::vline metal4 $x_stack [expr {$sens_y - 0.3}] [expr {$sens_y + 1.3}] 0.6
+    paint::via via3 $x_stack $sens_y
 
     # Shield the stack and the sens track with Metal1 tied to the substrate ring
-    scnet::rect metal1 65.8 [expr {$sens_y - 0.3}] 67.4 [expr {$y_sens + 1.0}]
-    scnet::rect metal1 65.8 [expr {$sens_y - 0.3}] 72.75 [expr {$sens_y + 0.3}]
+    paint::rect metal1 65.8 [expr {$sens_y - 0.3}] 67.4 [expr {$y_sens + 1.0}]
+    paint::rect metal1 65.8 [expr {$sens_y - 0.3}] 72.75 [expr {$sens_y + 0.3}]
 
     puts "scnet: wiring the supplies"
 
     # Draw the vss strap and tie the substrate ring to it
-    scnet::rect metal3 0 0 $width 1.2
+    paint::rect metal3 0 0 $width 1.2
     foreach x {69.2 71.8} {
-        scnet::vline metal2 $x 0.3 [expr {$ring_y1 + 0.4}] 0.6
-        scnet::via via1 $x [expr {$ring_y1 + 0.25}]
-        scnet::via via2 $x 0.6
+        paint::vline metal2 $x 0.3 [expr {$ring_y1 + 0.4}] 0.6
+        paint::via via1 $x [expr {$ring_y1 + 0.25}]
+        paint::via via2 $x 0.6
     }
 
     # Tie the NWell ring to the vdd strap at the top
     set y_tie [expr {$ring_y2 - 0.25}]
-    scnet::rect metal2 75.2 [expr {$y_tie - 0.2}] 79.9 [expr {$y_tie + 0.2}]
-    scnet::rect via1 75.3 [expr {$y_tie - 0.1}] 79.8 [expr {$y_tie + 0.1}]
-    scnet::rect via2 75.3 [expr {$y_tie - 0.1}] 79.8 [expr {$y_tie + 0.1}]
-    scnet::rect metal3 75.2 [expr {$y_tie - 0.2}] 79.9 $height
+    paint::rect metal2 75.2 [expr {$y_tie - 0.2}] 79.9 [expr {$y_tie + 0.2}]
+    paint::rect via1 75.3 [expr {$y_tie - 0.1}] 79.8 [expr {$y_tie + 0.1}]
+    paint::rect via2 75.3 [expr {$y_tie - 0.1}] 79.8 [expr {$y_tie + 0.1}]
+    paint::rect metal3 75.2 [expr {$y_tie - 0.2}] 79.9 $height
 
     puts "scnet: labelling the ports"
 

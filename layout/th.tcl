@@ -1,24 +1,8 @@
 # Track-and-hold layout
 
-namespace eval th {}
-
-# Paint a rectangle in microns
-proc th::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a square via area centred on a point
-proc th::via {layer x y {size 0.2}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Paint a vertical line of the given width
-proc th::vline {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-}
+source layout/paint.tcl
+set paint::block th
+namespace eval th {namespace path ::paint}
 
 # Paint a 0.3 um Metal3 track through via centres, clipped to the cell
 proc th::track {y x1 x2} {
@@ -26,33 +10,6 @@ proc th::track {y x1 x2} {
     set a [expr {max(0.0, min($x1, $x2) - 0.15)}]
     set b [expr {min($width, max($x1, $x2) + 0.15)}]
     rect metal3 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
-}
-
-# Stop when a generator pin is not where the wiring expects it
-# findlabel leaves the box where it was when the label is missing, so
-# the box is first parked far outside the cell.
-proc th::anchor {pin x y} {
-    box values -1000 -1000 -1000 -1000
-    findlabel $pin
-    lassign [box values] px py
-    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
-        error "th: $pin is at ($px, $py), expected ($x, $y)"
-    }
-}
-
-# Paint a tie ring 0.5 um wide inside the given outline
-proc th::ring {diffusion contact x1 y1 x2 y2} {
-    foreach {inset layer} [list 0 $diffusion 0.1 $contact 0.05 metal1] {
-        set a [expr {$x1 + $inset}]
-        set b [expr {$y1 + $inset}]
-        set c [expr {$x2 - $inset}]
-        set d [expr {$y2 - $inset}]
-        set e [expr {0.5 - 2 * $inset}]
-        rect $layer $a $b $c [expr {$b + $e}]
-        rect $layer $a [expr {$d - $e}] $c $d
-        rect $layer $a $b [expr {$a + $e}] $d
-        rect $layer [expr {$c - $e}] $b $c $d
-    }
 }
 
 # Place a one-finger hv nmos centred on (x, y), drain west
@@ -180,14 +137,14 @@ proc draw_th {} {
     set gate_high [expr {$ys + 2.22}]
 
     # Place the NMOS switch and its dummy in a substrate ring
-    th::ring hvpsubdiff hvpsubdiffcont 0.3 0.3 6.6 [expr {$ys + 3.67}]
+    paint::ring hvpsubdiff hvpsubdiffcont 0.3 0.3 6.6 [expr {$ys + 3.67}]
     th::row nmos ms1 1.6 $ys 4 0.45 2 0
     th::nmos md1 4.645 $ys 4 0.45 0
 
     # Place the PMOS switch and its dummy in an NWell
     set nwell_top [expr {$ys + 5.29}]
-    th::rect nwell 7.6 0.3 19.7 $nwell_top
-    th::ring hvnsubdiff hvnsubdiffcont 8.22 0.92 19.08 [expr {$nwell_top - 0.62}]
+    paint::rect nwell 7.6 0.3 19.7 $nwell_top
+    paint::ring hvnsubdiff hvnsubdiffcont 8.22 0.92 19.08 [expr {$nwell_top - 0.62}]
     th::row pmos ms2 9.0 $ys 4 0.45 4 0
     th::row pmos md2 14.5 $ys 4 0.45 2 0
 
@@ -229,7 +186,7 @@ proc draw_th {} {
     # Place the pair as dummy, M1, M2, M2, M1, dummy
     set ring_bottom [expr {$nwell_top + 0.88}]
     set yp [expr {$ring_bottom + 7.67}]
-    th::ring hvpsubdiff hvpsubdiffcont 0.3 $ring_bottom 27.58 [expr {$ring_bottom + 15.34}]
+    paint::ring hvpsubdiff hvpsubdiffcont 0.3 $ring_bottom 27.58 [expr {$ring_bottom + 15.34}]
     set pair {dn0 m1a m2a m2b m1b dn1}
     for {set i 0} {$i < 6} {incr i} {
         set xp($i) [expr {3.44 + 4.2 * $i}]
@@ -240,15 +197,15 @@ proc draw_th {} {
 
     # Place the sink, cascode and tail in a substrate ring
     set yo 9.07
-    th::ring hvpsubdiff hvpsubdiffcont 29.0 4.4 53.34 13.74
+    paint::ring hvpsubdiff hvpsubdiffcont 29.0 4.4 53.34 13.74
     th::row nmos m6 30.3 $yo 6 2 4
     th::row nmos m7 40.64 $yo 6 1 4
     th::row nmos mt 46.98 $yo 4 2 2
 
     # Place the mirror and the output device in an NWell
     set ym 20.41
-    th::rect nwell 29.0 14.62 60.6 26.2
-    th::ring hvnsubdiff hvnsubdiffcont 29.62 15.24 59.98 25.58
+    paint::rect nwell 29.0 14.62 60.6 26.2
+    paint::ring hvnsubdiff hvnsubdiffcont 29.62 15.24 59.98 25.58
     set mirror {dp0 m3a m4a m4b m3b dp1}
     for {set i 0} {$i < 6} {incr i} {
         set xm($i) [expr {32.3 + 3.2 * $i}]
@@ -266,22 +223,22 @@ proc draw_th {} {
     rotate 90
     select clear
     set y_rz 2.57
-    th::anchor rz/R1 61.77 $y_rz
-    th::anchor rz/R2 30.21 $y_rz
-    th::anchor rz/B 29.5 $y_rz
+    paint::anchor rz/R1 61.77 $y_rz
+    paint::anchor rz/R2 30.21 $y_rz
+    paint::anchor rz/B 29.5 $y_rz
 
     # Place the hold capacitor over the switches and the pair, its bottom plate on vss
     # Its east and north edges stay where the hold strap and the vss tie reach them.
     box values 2.1 2.2 2.1 2.2
     magic::gencell sg13g2::cap_cmim ch w 24 l 24
-    th::anchor ch/C1 14.7 14.8
-    th::anchor ch/C2 26.8 14.8
+    paint::anchor ch/C1 14.7 14.8
+    paint::anchor ch/C2 26.8 14.8
 
     # Place the Miller capacitor over the output stage, its bottom plate on out
     box values 30.3 6.4 30.3 6.4
     magic::gencell sg13g2::cap_cmim cc w 30 l 19.2
-    th::anchor cc/C1 45.9 16.6
-    th::anchor cc/C2 61.0 16.6
+    paint::anchor cc/C1 45.9 16.6
+    paint::anchor cc/C2 61.0 16.6
 
     puts "th: wiring the hold node"
 
@@ -290,21 +247,21 @@ proc draw_th {} {
     th::track $y_h $n1(1) $x_hold
 
     # Shield the open stretch of the hold track from below
-    th::rect metal2 17.5 5.7 28.0 7.5
-    th::via via2 24.0 5.95
+    paint::rect metal2 17.5 5.7 28.0 7.5
+    paint::via via2 24.0 5.95
     th::via3 24.0 5.95
 
     # Climb to the hold capacitor's top plate beside its bottom plate
     th::via3 $x_hold $y_h
-    th::via via4 $x_hold $y_h 0.4
-    th::rect metal5 [expr {$x_hold - 0.82}] [expr {$y_h - 0.82}] [expr {$x_hold + 0.82}] [expr {$y_h + 0.82}]
-    th::via via5 $x_hold $y_h 0.62
-    th::rect metal6 25.0 [expr {$y_h - 0.82}] [expr {$x_hold + 0.82}] [expr {$y_h + 0.82}]
+    paint::via via4 $x_hold $y_h 0.4
+    paint::rect metal5 [expr {$x_hold - 0.82}] [expr {$y_h - 0.82}] [expr {$x_hold + 0.82}] [expr {$y_h + 0.82}]
+    paint::via via5 $x_hold $y_h 0.62
+    paint::rect metal6 25.0 [expr {$y_h - 0.82}] [expr {$x_hold + 0.82}] [expr {$y_h + 0.82}]
 
     # Join the pair's hold gates and bring them down to the hold track
     set pad_low [expr {$yp - 6.22}]
     set pad_high [expr {$yp + 6.22}]
-    foreach i {2 3} {th::via via2 $xp($i) $pad_low}
+    foreach i {2 3} {paint::via via2 $xp($i) $pad_low}
     th::track $pad_low $xp(2) $xp(3)
     th::riser 14.0 $y_h $pad_low
 
@@ -318,39 +275,39 @@ proc draw_th {} {
     set y_fb [expr {$pad_high + 0.64}]
 
     # Join the pair's tails, drains and inverting gates
-    foreach i {1 2 3 4} {th::via via2 [expr {$xp($i) + 1.69}] $y_tail}
-    foreach i {2 3} {th::via via2 [expr {$xp($i) - 1.69}] $y_x}
+    foreach i {1 2 3 4} {paint::via via2 [expr {$xp($i) + 1.69}] $y_tail}
+    foreach i {2 3} {paint::via via2 [expr {$xp($i) - 1.69}] $y_x}
     foreach i {1 4} {
-        th::via via2 [expr {$xp($i) - 1.69}] $y_d1
-        th::vline metal2 $xp($i) $pad_high [expr {$y_fb + 0.15}]
-        th::via via2 $xp($i) $y_fb
+        paint::via via2 [expr {$xp($i) - 1.69}] $y_d1
+        paint::vline metal2 $xp($i) $pad_high [expr {$y_fb + 0.15}]
+        paint::via via2 $xp($i) $y_fb
     }
     th::track $y_fb $xp(1) $width
 
     # Tie the pair's dummies to the substrate ring
     foreach i {0 5} {th::plate $xp($i) $yp 12 3}
-    th::rect metal2 0.35 [expr {$yp - 0.3}] $xp(0) [expr {$yp + 0.3}]
-    th::via via1 0.55 $yp
-    th::rect metal2 $xp(5) [expr {$yp - 0.3}] 27.53 [expr {$yp + 0.3}]
-    th::via via1 27.33 $yp
+    paint::rect metal2 0.35 [expr {$yp - 0.3}] $xp(0) [expr {$yp + 0.3}]
+    paint::via via1 0.55 $yp
+    paint::rect metal2 $xp(5) [expr {$yp - 0.3}] 27.53 [expr {$yp + 0.3}]
+    paint::via via1 27.33 $yp
 
     # Join the mirror's diode, gates, drains and sources
     set y_mirror_x [expr {$ym - 1.11}]
     set y_vdd [expr {$ym - 0.11}]
-    th::rect metal3 [expr {$xm(1) - 1.34}] [expr {$ym + 0.94}] [expr {$xm(4) + 0.15}] [expr {$ym + 1.87}]
-    foreach i {1 4} {th::via via2 [expr {$xm($i) - 1.19}] [expr {$ym + 1.09}]}
+    paint::rect metal3 [expr {$xm(1) - 1.34}] [expr {$ym + 0.94}] [expr {$xm(4) + 0.15}] [expr {$ym + 1.87}]
+    foreach i {1 4} {paint::via via2 [expr {$xm($i) - 1.19}] [expr {$ym + 1.09}]}
     foreach i {1 2 3 4} {
-        th::via via2 $xm($i) [expr {$ym + 1.72}]
-        th::via via2 [expr {$xm($i) + 1.19}] $y_vdd
+        paint::via via2 $xm($i) [expr {$ym + 1.72}]
+        paint::via via2 [expr {$xm($i) + 1.19}] $y_vdd
     }
-    foreach i {2 3} {th::via via2 [expr {$xm($i) - 1.19}] $y_mirror_x}
+    foreach i {2 3} {paint::via via2 [expr {$xm($i) - 1.19}] $y_mirror_x}
     th::track $y_mirror_x [expr {$xm(2) - 1.19}] [expr {$xm(3) - 1.19}]
     th::riser 39.1 $y_mirror_x $y_x
 
     # Tie the mirror's dummies to vdd
     foreach i {0 5} {
         th::plate $xm($i) $ym 3 2
-        th::via via2 $xm($i) $y_vdd
+        paint::via via2 $xm($i) $y_vdd
     }
 
     # Run d1 from the pair to the mirror
@@ -359,13 +316,13 @@ proc draw_th {} {
 
     # Run x from the pair drains to the output device's gates
     set x_m5 51.9
-    for {set k 0} {$k < 4} {incr k} {th::via via2 [expr {$x_m5 + 1.46 + 1.38 * $k}] $y_x}
+    for {set k 0} {$k < 4} {incr k} {paint::via via2 [expr {$x_m5 + 1.46 + 1.38 * $k}] $y_x}
     th::track $y_x [expr {$xp(2) - 1.69}] [expr {$x_m5 + 1.46 + 1.38 * 3}]
 
     # Join the output device's drains and sources
     set y_m5_out [expr {$ym - 2.01}]
-    foreach k {0 2 4} {th::via via2 [expr {$x_m5 + 0.77 + 1.38 * $k}] $y_m5_out}
-    foreach k {1 3} {th::via via2 [expr {$x_m5 + 0.77 + 1.38 * $k}] $y_vdd}
+    foreach k {0 2 4} {paint::via via2 [expr {$x_m5 + 0.77 + 1.38 * $k}] $y_m5_out}
+    foreach k {1 3} {paint::via via2 [expr {$x_m5 + 0.77 + 1.38 * $k}] $y_vdd}
     th::track $y_vdd $xm(0) [expr {$x_m5 + 0.77 + 1.38 * 3}]
     th::track $y_m5_out [expr {$x_m5 + 0.77}] 59.5
 
@@ -376,12 +333,12 @@ proc draw_th {} {
     set y_n7 11.6
     set y_vbn [expr {$yo - 3.22}]
     set y_vbc [expr {$yo + 3.22}]
-    foreach k {1 3} {th::via via2 [expr {30.45 + 2.38 * $k}] $y_vss}
-    th::via via2 49.51 $y_vss
-    foreach k {0 2 4} {th::via via2 [expr {30.45 + 2.38 * $k}] $y_n7}
-    foreach k {1 3} {th::via via2 [expr {40.79 + 1.38 * $k}] $y_n7}
-    foreach k {0 2 4} {th::via via2 [expr {40.79 + 1.38 * $k}] $y_out}
-    foreach x {47.13 51.89} {th::via via2 $x $y_tail_stub}
+    foreach k {1 3} {paint::via via2 [expr {30.45 + 2.38 * $k}] $y_vss}
+    paint::via via2 49.51 $y_vss
+    foreach k {0 2 4} {paint::via via2 [expr {30.45 + 2.38 * $k}] $y_n7}
+    foreach k {1 3} {paint::via via2 [expr {40.79 + 1.38 * $k}] $y_n7}
+    foreach k {0 2 4} {paint::via via2 [expr {40.79 + 1.38 * $k}] $y_out}
+    foreach x {47.13 51.89} {paint::via via2 $x $y_tail_stub}
     th::track $y_vss 32.83 53.09
     th::track $y_n7 30.45 44.93
     th::track $y_out 40.79 $width
@@ -389,8 +346,8 @@ proc draw_th {} {
 
     # Join the bias gates
     for {set k 0} {$k < 4} {incr k} {
-        th::via via2 [expr {31.64 + 2.38 * $k}] $y_vbn
-        th::via via2 [expr {41.48 + 1.38 * $k}] $y_vbc
+        paint::via via2 [expr {31.64 + 2.38 * $k}] $y_vbn
+        paint::via via2 [expr {41.48 + 1.38 * $k}] $y_vbc
     }
     foreach x {48.32 50.70} {th::drop $x [expr {$yo - 2.22}] $y_vbn}
     th::track $y_vbn 31.64 $width
@@ -403,33 +360,33 @@ proc draw_th {} {
     # Join out from the output device to the cascode, the port and the Miller capacitor
     set x_out 59.5
     th::riser $x_out $y_out $y_m5_out
-    th::vline metal4 $x_out 5.25 $y_out 0.5
-    th::via via4 $x_out 5.5 0.4
-    th::rect metal5 59.0 5.0 60.0 6.6
+    paint::vline metal4 $x_out 5.25 $y_out 0.5
+    paint::via via4 $x_out 5.5 0.4
+    paint::rect metal5 59.0 5.0 60.0 6.6
 
     puts "th: wiring the nulling resistor"
 
     # Join the resistor's x end to the x track
     set x_rz_x 30.21
-    th::via metal2 $x_rz_x $y_rz 0.4
-    th::via via2 $x_rz_x $y_rz
+    paint::via metal2 $x_rz_x $y_rz 0.4
+    paint::via via2 $x_rz_x $y_rz
     th::riser $x_rz_x $y_rz $y_x
 
     # Climb from the resistor's z end to the Miller capacitor's top plate
     set x_rz_z 61.77
-    th::via metal2 $x_rz_z $y_rz 0.4
-    th::via via2 $x_rz_z $y_rz
+    paint::via metal2 $x_rz_z $y_rz 0.4
+    paint::via via2 $x_rz_z $y_rz
     th::via3 $x_rz_z $y_rz
-    th::via via4 $x_rz_z $y_rz 0.4
-    th::rect metal5 61.18 [expr {$y_rz - 0.82}] 62.82 [expr {$y_rz + 0.82}]
-    th::via via5 62.0 $y_rz 0.62
-    th::rect metal6 59.0 [expr {$y_rz - 0.82}] 62.82 9.2
+    paint::via via4 $x_rz_z $y_rz 0.4
+    paint::rect metal5 61.18 [expr {$y_rz - 0.82}] 62.82 [expr {$y_rz + 0.82}]
+    paint::via via5 62.0 $y_rz 0.62
+    paint::rect metal6 59.0 [expr {$y_rz - 0.82}] 62.82 9.2
 
     puts "th: wiring the supplies"
 
     # Draw the rails
-    th::rect metal3 0 0 $width 1.0
-    th::rect metal3 0 [expr {$height - 1.0}] $width $height
+    paint::rect metal3 0 0 $width 1.0
+    paint::rect metal3 0 [expr {$height - 1.0}] $width $height
 
     # Tie the switch substrate ring to vss
     foreach x {2.0 4.5} {th::tie $x 0.55}
@@ -437,10 +394,10 @@ proc draw_th {} {
     # Tie the pair's ring, and the hold capacitor's bottom plate, to vss
     th::tie 24.0 [expr {$ring_bottom + 0.25}]
     th::riser 24.0 $vss_y [expr {$ring_bottom + 0.25}]
-    th::rect metal5 27.2 19.5 28.3 21.5
-    th::via via4 27.9 20.5 0.4
-    th::rect metal4 27.13 20.3 28.1 20.7
-    th::via via3 27.33 20.5
+    paint::rect metal5 27.2 19.5 28.3 21.5
+    paint::via via4 27.9 20.5 0.4
+    paint::rect metal4 27.13 20.3 28.1 20.7
+    paint::via via3 27.33 20.5
     th::tie 27.33 20.5
 
     # Tie the output ring to vss
@@ -448,9 +405,9 @@ proc draw_th {} {
     th::riser 53.09 $vss_y $y_vss
 
     # Tie the resistor's ring to vss
-    th::via metal1 29.5 $y_rz 0.4
+    paint::via metal1 29.5 $y_rz 0.4
     th::tie 29.5 $y_rz
-    th::rect metal3 29.3 $vss_y 29.7 $y_rz
+    paint::rect metal3 29.3 $vss_y 29.7 $y_rz
 
     # Tie the switch NWell to vdd
     set y_well_tie [expr {$nwell_top - 0.87}]
