@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), and two found while the model was built (rows 18 and 19). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Results are from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout, unless a row says otherwise.
+The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), two found while the model was built (rows 18 and 19), and a fourth set from runs on the landed design and a reading of the revised plan for the drawn readout, the pad-aware code choice and the modes (rows 20 to 27). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Rows 1 to 19 give results from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout and the other blocks on their schematics, unless a row says otherwise. Rows 20 to 27 give results from the sign-off runs with every block extracted (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The table holds the faults that were found in the plan before any circuit was bu
    * - 3
      - Each track starts with the 1 pF hold capacitor up to 1 V away from vo. A buffer on 25 uA with the large Miller capacitor that a unity-gain buffer needs slews at 2 to 6 V/us, which lands in the settling time.
      - Degrades settling and feeds case 2.
-     - The buffer runs at about 65 uA with a 0.6 pF Miller capacitor and a 15 kΩ rppd nulling resistor. The conversion bench measures at ``out`` with the hold capacitor starting once a full step away and once at the previous result, and takes the worse.
+     - The buffer runs at about 65 uA with a 0.6 pF Miller capacitor and a 15 kΩ rppd nulling resistor (80 uA and 0.87 pF since its pair grew, row 21). The conversion bench measures at ``out`` with the hold capacitor starting once a full step away and once at the previous result, and takes the worse.
      - bufferloop, every corner: at least 67.1°. conversion: settling at most 0.351 us (ss_hot, 8 pF).
    * - 4
      - The bench's settling contains the clock-to-excitation delay, slewing, the buffer and the hold start, and jumps where a ring crosses the band edge. A bare two-pole model is 21 to 42 % low.
@@ -107,3 +107,43 @@ The table holds the faults that were found in the plan before any circuit was bu
      - A sensor in those bands gets no code.
      - Such a sensor takes the code whose Q lies nearest the middle of 0.5 to 0.707, and the model's command says so. Three bits cannot close the bands (design notes), so a later bank should have a fourth bit.
      - ``make confirm``: every sensor run in those bands kept Q inside 0.5 to 0.707 and settled within 1.5 us at every corner, among them 1.269, 1.306, 3.131, 3.3, 3.831, 5.431, 6.5 and 6.812 pF with Q 0.532 to 0.612 (``doc/confirm.md``).
+   * - 20
+     - A new machine with a stock Debian python3. ``.ci/run`` stopped at ``pip install`` with "externally-managed-environment", and ``make demo`` and ``make test`` installed no Python package, so numpy, control and the klayout module were missing.
+     - The two README commands fail on a fresh machine.
+     - The Makefile builds its own virtual environment in ``build/venv`` from ``requirements.txt``, puts it first on the PATH it exports, and runs every Python step and command bench from it. ``.ci/run`` installs python3-venv where ``python3 -m venv`` fails.
+     - CIREF
+   * - 21
+     - Thirty fixed-seed mismatch samples of the 4 pF conversion at tt spread the held step with σ 7.9 mV, while the OTA's input offset is 1.95 mV. The buffer's 2 um × 1 um pair and 3 um × 1 um mirror add their offset to ``out`` one to one.
+     - Untrimmed output offset four times the OTA's.
+     - The buffer pair is 24 um × 3 um a side and the mirror 6 um × 2 um, with the Miller capacitor and the sink current raised to keep the phase margin and the falling slew. The residue bench holds vexl at vexh and prints the held output minus vref, with a row at every corner and a row on its spread.
+     - A unity-gain deck of the buffer alone (not kept) gave σ 6.72 mV before and 1.26 mV after, on 30 samples. residue: −0.62 to −1.49 mV over the corners (limit ±3 mV). readout_offset: σ 1.83 mV over 30 samples at tt (limit 4 mV), against 1.39 mV for the OTA's own offset row. bufferloop: at least 63.0° (ff_hot).
+   * - 22
+     - Sensors at the code-range edges on the model's codes, with 1 fF in place of the 0.5 pF pads, reach Q 0.70 to 0.737 at tt, ss_hot and ff_cold (1.32 pF on code 3: 0.734 at tt). The datasheet allows any pad up to 0.5 pF, while the code choice assumed exactly 0.5 pF.
+     - The bank's Q claim fails for a sensor with small pads.
+     - The model's command takes the measured capacitance of each plate to ground (``--pad``, 0.5 pF when not given), chooses the code for it and prints the pads it assumed. The datasheet's trim procedure measures them.
+     - pytest: 1.32 pF takes code 3 with 0.5 pF pads and code 4 with none on the recorded parameters, and a negative, too large or non-numeric pad is refused. ``make confirm`` (commit 746bdc7): both edges of every code range for no pad, each on its no-pad code, and the sensors of the 0.5 pF table, 37 sensors at the five corners with Q 0.521 to 0.693 and settling within 0.390 us, no miss (``doc/confirm.md``). The no-pad edges alone gave Q 0.521 to 0.693.
+   * - 23
+     - On the drawn core the bank's bit runs coupled 11.7 fF into vo and 16.6 fF between bits 1 and 2, which adds to Cc through the units parked on c1 and put the 1 pF code's settling move at 4.83 %, next to the trim's 5 % edge.
+     - The 1 pF code can leave the trim's rule with the next layout change.
+     - The second run of each array row lies 2.8 um from the first, and the spines of vo and the bits stand 1.6 um apart. The extraction gives 6.9 fF and 7.8 fF.
+     - trim at tt with the other blocks on their schematics: settling move of the 1 pF code 4.61 % on the first drawing and 1.97 % on the spaced runs (design notes). With every block extracted: 3.00, 3.74 and 3.02 % for 1, 4 and 8 pF, codes unchanged (``make codes``).
+   * - 24
+     - Low-power mode at ff_hot. With the tails and sinks at a third, every gm falls by about 0.53 while the nulling resistors stay, so the buffer lands near 50° and the reset loop at 8 pF near 49°.
+     - The buffer and reset margins fail in the low-power mode.
+     - Each nulling resistor becomes two rppd sections, the second shorted at full power, and the loops and the conversion get rows with ``lp`` high.
+     - Not built: the low-power mode does not exist yet, so no run covers this row.
+   * - 25
+     - A programmable Cref with an 8 pF sensor and 7 pF of Cref puts about 16.7 pF on the summing node, where code 0 gives Q about 0.50 at tt and 0.48 at ss_cold and the reset loop falls to about 47°. An unselected Cref unit would still load sens.
+     - No code qualifies above about 14 pF on sens.
+     - The Cref range stays within what the bank reaches, unselected units are parked on sens, and Crst and Rz are sized for the largest load.
+     - Not built: the programmable Cref does not exist yet, so no run covers this row.
+   * - 26
+     - The loop benches instantiate ``readout``, while a configuration of the flat macro joins vo and fb, so no run would put the top-level routing under the loop and phase-gap rows. The phase gap has the least margin, on bench loads of 50 to 300 fF where the drawn gates are 6 to 41 fF.
+     - Loop and timing rows never judged on the assembly.
+     - The clktiming bench loads each phase net with the gates that it drives in the drawn blocks and a route estimate of 0.15 fF/um. The configurations of the stubbed ``readout`` and of the macro ``tusqo`` belong to the assembled macro.
+     - clktiming with the drawn loads: least gap 11.1 ns on the schematic and 12.07 ns with clkgen extracted, at ff_cold (``signoff run signoff/clkgen.toml``). The assembled macro is not built, so ``readout.toml`` and ``macro.toml`` do not exist yet and stand in ``signoff/pending``.
+   * - 27
+     - Once scnet is drawn, a planted swap of ref_p and ref_pb that patches only the schematic leaves the extraction unchanged, so LVS breaks and no figure moves, or conversion_nul_tt reads 0.999 V and the fault escapes.
+     - A planted fault stops testing its row.
+     - The patch changes ``layout/scnet.tcl`` and ``xschem/scnet.sch`` alike, and its entry builds both with ``make netlist layout``.
+     - [[fault]] in ``signoff/tusqo.toml``: caught by conversion_nul_tt, 1.649 V at tt with the fault (limit 0.97 to 1.03 V), 0.982 V without it.

@@ -119,3 +119,6 @@ Magic's rppd snake option drew a second end contact that fails DRC, extracted th
 
 ## Load on vo once every block was extracted
 With every block extracted, the trim bench at tt found no qualifying code for the 4 pF sensor: code 1 gave Q 0.694 (66.2°), above the trim's 0.686, and code 2 moved its settling by 9.9 % for ±5 % of Cc. Loop-gain runs at tt with one block at a time back on its schematic split the rise. The larger buffer pair added 0.010 (the new th schematic against the old one), and the extracted scnet another 0.009, from about 47 fF more on vo than its schematic had (the Cf bottom plates and the plate run beside vo). An AC run of th alone in track read 1.165 pF at its input against 1.101 pF before the pair grew. The hold capacitor went from 25.8 um (1.003 pF) to 24 um (0.868 pF), so that vo sees the load that the code table was set on, and the hold node still carries about 1.03 pF with the buffer's input. On the schematic of th with the other blocks extracted, 24.2 um gave the 4 pF sensor Q 0.677 and 23.6 um gave 0.672 at tt.
+
+## Code choice and the sensor's pads
+The code table and the model assumed 0.5 pF from each sensor plate to ground, as the benches have. With 1 fF in place of those pads, sensors at the edges of the code ranges on the model's codes reached Q 0.70 to 0.737 at tt, ss_hot and ff_cold, because a smaller pad on sens raises the feedback factor. The model's command now takes the measured pad (`--pad`) and chooses the code for it, and `make curves` writes a second set of code ranges for no pad. On the present design the no-pad ranges sit about 20 % higher in Cx than the 0.5 pF ranges (code 4 from 1.18 to 1.81 pF against 1.00 to 1.33 pF), and the confirmation ran both edges of each of them on its no-pad code at the five corners with Q 0.521 to 0.693 and no miss (`make confirm`, commit 746bdc7).
