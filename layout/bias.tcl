@@ -4,36 +4,6 @@ source layout/paint.tcl
 set paint::block bias
 namespace eval bias {namespace path ::paint}
 
-# Raise a strip or pad on Metal2 to a Metal3 track
-proc bias::riser {x y track {width 0.2}} {
-    set low [expr {min($y, $track) - 0.15}]
-    set high [expr {max($y, $track) + 0.15}]
-    vline metal2 $x $low $high $width
-    via via2 $x $track
-}
-
-# Run a gate contact on Metal1 to a Metal3 line
-proc bias::gate {x ygate line} {
-    if {$line > $ygate} {
-        vline metal1 $x [expr {$ygate - 0.08}] [expr {$line + 0.15}]
-    } else {
-        vline metal1 $x [expr {$line - 0.15}] [expr {$ygate + 0.08}]
-    }
-    via via1 $x $line
-    via metal2 $x $line 0.4
-    via via2 $x $line
-}
-
-# Place a cap_cmim of w across and l high with its Metal5 plate centred on (x, y)
-proc bias::unit {name x y w l} {
-    set half_x [expr {$w / 2.0 + 0.6}]
-    set half_y [expr {$l / 2.0 + 0.6}]
-    box values [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x - $half_x}] [expr {$y - $half_y}]
-    magic::gencell sg13g2::cap_cmim $name w $w l $l
-    anchor $name/C1 $x $y
-    anchor $name/C2 [expr {$x + $w / 2.0 + 0.1}] $y
-}
-
 # Place a one-finger hv NMOS centred on x with its active area from y up
 # Its only gate contact is on the given side, top or bottom.
 proc bias::nmos {name x y w l contact} {
@@ -120,8 +90,8 @@ proc draw_bias {} {
     set cap_x 14.6
     set cap_y(vbn) 11.75
     set cap_y(vbc) 35.85
-    bias::unit c1 $cap_x $cap_y(vbn) $cap_w $cap_l
-    bias::unit c2 $cap_x $cap_y(vbc) $cap_w $cap_l
+    paint::unit c1 $cap_x $cap_y(vbn) $cap_w $cap_l
+    paint::unit c2 $cap_x $cap_y(vbc) $cap_w $cap_l
     paint::rect metal5 0 23.4 29.2 24.2
 
     # Tie the bottom plates to the vss strap by a tab east of the column
@@ -191,7 +161,7 @@ proc draw_bias {} {
         set xc [expr {$sx($k) + 0.25}]
         set yc [expr {$leg_y + $length + 0.24}]
         paint::via via1 $xc $yc
-        bias::riser $xc $yc $track($net) 0.3
+        paint::riser $xc $yc $track($net) 0.3
     }
 
     puts "bias: placing the NMOS"
@@ -232,20 +202,20 @@ proc draw_bias {} {
     }
 
     # Join M1's drain to the cascode's source
-    bias::riser [lindex $strip(m1) 0] $upper $d1_y
-    bias::riser [lindex $strip(m2) 1] $lower $d1_y
+    paint::riser [lindex $strip(m1) 0] $upper $d1_y
+    paint::riser [lindex $strip(m2) 1] $lower $d1_y
     paint::hline metal3 $d1_y [expr {[lindex $strip(m1) 0] - 0.15}] [expr {[lindex $strip(m2) 1] + 0.15}]
 
     # Wire the cascodes to ibias, vbc and vx
-    bias::riser [lindex $strip(m2) 0] [expr {$lower - 2}] $track(ibias)
-    bias::riser [lindex $strip(m5) 0] [expr {$lower - 1}] $line(vbc)
-    bias::riser [lindex $strip(m5) 1] [expr {$lower - 1}] $track(vx)
-    bias::gate 34.0 [expr {$lower - 2 - 0.22}] $line(vbc)
-    bias::gate 39.0 [expr {$lower - 1 - 0.22}] $line(vbc)
+    paint::riser [lindex $strip(m2) 0] [expr {$lower - 2}] $track(ibias)
+    paint::riser [lindex $strip(m5) 0] [expr {$lower - 1}] $line(vbc)
+    paint::riser [lindex $strip(m5) 1] [expr {$lower - 1}] $track(vx)
+    paint::gate 34.0 [expr {$lower - 2 - 0.22}] $line(vbc)
+    paint::gate 39.0 [expr {$lower - 1 - 0.22}] $line(vbc)
 
     # Wire the mirror gates to vbn
-    bias::gate 35.7 [expr {$upper + 2 + 0.22}] $line(vbn)
-    bias::gate 42.1 [expr {$upper + 1 + 0.22}] $line(vbn)
+    paint::gate 35.7 [expr {$upper + 2 + 0.22}] $line(vbn)
+    paint::gate 42.1 [expr {$upper + 1 + 0.22}] $line(vbn)
 
     puts "bias: placing the PMOS"
 
@@ -275,17 +245,17 @@ proc draw_bias {} {
     set track(vbc) 41.2
     set track(pg) 41.8
     set track(vdd) 45.85
-    bias::riser $px(1) $pmos_y $track(pg)
-    bias::riser $px(3) $pmos_y $track(vbc)
+    paint::riser $px(1) $pmos_y $track(pg)
+    paint::riser $px(3) $pmos_y $track(vbc)
     foreach k {1 2} {
-        bias::gate $gx($k) [expr {$pmos_y - 0.22}] $track(pg)
+        paint::gate $gx($k) [expr {$pmos_y - 0.22}] $track(pg)
     }
     paint::hline metal3 $track(pg) [expr {$px(1) - 0.15}] [expr {$gx(2) + 0.15}]
-    bias::riser [lindex $strip(m3) 0] [expr {$upper + 1}] $track(pg)
+    paint::riser [lindex $strip(m3) 0] [expr {$upper + 1}] $track(pg)
 
     # Tie the sources and the dummy gates to the ring and the vdd track
     foreach k {0 2 4} {
-        bias::riser $px($k) [expr {$pmos_y + 2}] $track(vdd)
+        paint::riser $px($k) [expr {$pmos_y + 2}] $track(vdd)
     }
     foreach k {0 3} {
         paint::vline metal1 $gx($k) [expr {$pmos_y + 2.14}] [expr {$nwell_top - 0.9}]
@@ -343,13 +313,7 @@ proc draw_bias {} {
         vbc [expr {$width - 1.0}] [expr {$track(vbc) - 0.15}] $width [expr {$track(vbc) + 0.15}] \
         vdd [expr {$width - 1.0}] [expr {$track(vdd) - 0.3}] $width [expr {$track(vdd) + 0.3}] \
         vss 0 0 $width 1.2]
-    set n 0
-    foreach {name x1 y1 x2 y2} $ports {
-        box values $x1 $y1 $x2 $y2
-        label $name c metal3
-        port make [incr n]
-        puts [format "bias: port %-5s metal3 %.3f %.3f %.3f %.3f" $name $x1 $y1 $x2 $y2]
-    }
+    paint::label_ports bias $ports metal3
 
     units {*}$units_before
 }

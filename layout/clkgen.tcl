@@ -486,13 +486,7 @@ proc draw_clkgen {} {
             [expr {$pin($net) + 0.15}] $height
     }
     lappend ports vdd metal3 0 13.3 $east 14.3 vss metal3 0 0 $width 1.0
-    set n 0
-    foreach {name layer x1 y1 x2 y2} $ports {
-        box values $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make [incr n]
-        puts [format "clkgen: port %-6s %s %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
-    }
+    paint::label_ports clkgen $ports
 }
 
 # Write the layout

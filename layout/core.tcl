@@ -32,32 +32,6 @@ proc ota::trunk {x y1 y2} {
     via via3 $x $y2
 }
 
-# Place a one-finger hv nmos centred on (x, y)
-proc ota::nmos {name x y w l} {
-    box values [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}] \
-        [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}]
-    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 guard 0 topc 1 botc 1
-    anchor $name/D [expr {$x - $l / 2.0 - 0.19}] $y
-    anchor $name/S [expr {$x + $l / 2.0 + 0.19}] $y
-    anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
-}
-
-# Place a one-finger hv pmos centred on (x, y), drain west or flipped east
-proc ota::pmos {name x y w l {flip 0}} {
-    box values [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}] \
-        [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}]
-    magic::gencell sg13g2::sg13_hv_pmos $name w $w l $l nf 1 guard 0 topc 1 botc 1
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
-    set side [expr {$flip ? 1 : -1}]
-    anchor $name/D [expr {$x + $side * ($l / 2.0 + 0.19)}] $y
-    anchor $name/S [expr {$x - $side * ($l / 2.0 + 0.19)}] $y
-    anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
-}
-
 # Place a multi-finger hv nmos on one diffusion with its left edge at x
 proc ota::nrow {name x y w l nf} {
     box values $x [expr {$y - $w / 2.0 - 0.37}] $x [expr {$y - $w / 2.0 - 0.37}]
@@ -115,17 +89,17 @@ proc draw_ota {} {
 
     # Place the input pair as dummy, M1, M2, M2, M1, dummy
     for {set i 0} {$i < 6} {incr i} {
-        ota::nmos [lindex $pair $i] [expr {6.29 + 5.2 * $i}] $yp 6 4
+        paint::nmos [lindex $pair $i] [expr {6.29 + 5.2 * $i}] $yp 6 4
     }
 
     # Place the mirror on the pair's axis, mirror-symmetric about it
     # M4's drains face each other, which keeps c1 away from the vdd strips.
     for {set i 0} {$i < 6} {incr i} {
-        ota::pmos [lindex $mirror $i] [expr {11.29 + 3.2 * $i}] $yq 8 2 [expr {$i == 2 || $i == 4}]
+        paint::pmos [lindex $mirror $i] [expr {11.29 + 3.2 * $i}] $yq 8 2 [expr {$i == 2 || $i == 4}]
     }
 
     # Place the second stage by the east edge
-    ota::pmos m5 33.0 $yq 10 0.5
+    paint::pmos m5 33.0 $yq 10 0.5
 
     # Tie sources and drains of the bottom row to its three tracks
     for {set k 0} {$k < 7} {incr k} {
@@ -249,12 +223,7 @@ proc draw_ota {} {
         vbc 0 1.55 1.0 1.85 \
         vdd 0 27.6 $width 28.79 \
         vss 0 0 $width 1.0]
-    set n 0
-    foreach {name x1 y1 x2 y2} $ports {
-        box values $x1 $y1 $x2 $y2
-        label $name c metal3
-        port make [incr n]
-    }
+    paint::label_ports ota $ports metal3
 
     units {*}$units_before
 }
@@ -262,15 +231,6 @@ proc draw_ota {} {
 # Compensation bank
 
 namespace eval ccbank {namespace path {::core ::paint}}
-
-# Place a cap_cmim with its Metal5 plate centred on (x, y)
-proc ccbank::unit {name x y side} {
-    set half [expr {$side / 2.0 + 0.6}]
-    box [expr {$x - $half}] [expr {$y - $half}] [expr {$x - $half}] [expr {$y - $half}]
-    magic::gencell sg13g2::cap_cmim $name w $side l $side
-    anchor $name/C1 $x $y
-    anchor $name/C2 [expr {$x + $side / 2.0 + 0.1}] $y
-}
 
 # Place a one-finger hv MOS centred on (x, y) with no via on its gate
 # Leave the gate contacts on Metal1 so that drain and source strips can rise past them on Metal2.
@@ -376,7 +336,7 @@ proc draw_ccbank {} {
         1 3 c3c sw2   2 3 c2b sw1   3 3 c3d sw2
     }
     foreach {c r name net} $core {
-        ccbank::unit $name $ux($c) $uy($r) $side
+        paint::unit $name $ux($c) $uy($r) $side
         set unit_net($c,$r) $net
     }
 
@@ -384,7 +344,7 @@ proc draw_ccbank {} {
     for {set c 0} {$c < 5} {incr c} {
         for {set r 0} {$r < 5} {incr r} {
             if {![info exists unit_net($c,$r)]} {
-                ccbank::unit dummy$c$r $ux($c) $uy($r) $side
+                paint::unit dummy$c$r $ux($c) $uy($r) $side
             }
         }
     }
@@ -480,7 +440,7 @@ proc draw_ccbank {} {
     set cy(0) [expr {$crst_y - $crst_pitch / 2.0}]
     set cy(1) [expr {$crst_y + $crst_pitch / 2.0}]
     foreach {name c r} {cra 0 1 crb 1 1 crc 0 0 crd 1 0} {
-        ccbank::unit $name $cx($c) $cy($r) $crst_side
+        paint::unit $name $cx($c) $cy($r) $crst_side
     }
 
     # Join the reset capacitor plates across the gaps
@@ -664,13 +624,7 @@ proc draw_ccbank {} {
         rstb metal3 0 [expr {$rstb - 0.15}] 1.0 [expr {$rstb + 0.15}] \
         vdd metal3 0 [expr {$height - 1.2}] $width $height \
         vss metal3 0 0 $width 1.2]
-    set n 0
-    foreach {name layer x1 y1 x2 y2} $ports {
-        box $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make [incr n]
-        puts [format "ccbank: port %-4s %s %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
-    }
+    paint::label_ports ccbank $ports
 
     units {*}$units_before
 }
@@ -777,12 +731,7 @@ proc draw_core {} {
         vbc 0 [expr {$ota_y + 1.55}] 1.0 [expr {$ota_y + 1.85}] \
         vdd 38.0 [expr {$ota_y + 27.6}] 47.38 127.7 \
         vss 44.1 0 47.38 1.2]
-    set n 0
-    foreach {name x1 y1 x2 y2} $ports {
-        box values $x1 $y1 $x2 $y2
-        label $name c metal3
-        port make [incr n]
-    }
+    paint::label_ports core $ports metal3
 }
 
 # Write the layout

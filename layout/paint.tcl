@@ -55,3 +55,77 @@ proc paint::ring {diffusion contact x1 y1 x2 y2} {
         rect $layer [expr {$c - $e}] $b $c $d
     }
 }
+
+# Place a one-finger hv nmos centred on (x, y), drain west
+# With strips 0 its source and drain stay on Metal1.
+proc paint::nmos {name x y w l {strips 100}} {
+    box values [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}] \
+        [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}]
+    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 guard 0 topc 1 botc 1 \
+        viasrc $strips viadrn $strips
+    anchor $name/D [expr {$x - $l / 2.0 - 0.19}] $y
+    anchor $name/S [expr {$x + $l / 2.0 + 0.19}] $y
+    anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
+}
+
+# Place a one-finger hv pmos centred on (x, y), drain west or flipped east
+proc paint::pmos {name x y w l {flip 0}} {
+    box values [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}] \
+        [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}]
+    magic::gencell sg13g2::sg13_hv_pmos $name w $w l $l nf 1 guard 0 topc 1 botc 1
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set side [expr {$flip ? 1 : -1}]
+    anchor $name/D [expr {$x + $side * ($l / 2.0 + 0.19)}] $y
+    anchor $name/S [expr {$x - $side * ($l / 2.0 + 0.19)}] $y
+    anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
+}
+
+# Place a cap_cmim of w across and l high, square unless l is given, with its Metal5 plate centred on (x, y)
+proc paint::unit {name x y w {l ""}} {
+    if {$l eq ""} {
+        set l $w
+    }
+    set half_x [expr {$w / 2.0 + 0.6}]
+    set half_y [expr {$l / 2.0 + 0.6}]
+    box values [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x - $half_x}] [expr {$y - $half_y}]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    anchor $name/C1 $x $y
+    anchor $name/C2 [expr {$x + $w / 2.0 + 0.1}] $y
+}
+
+# Raise a strip or pad on Metal2 to a Metal3 track, up or down
+proc paint::riser {x y track {width 0.2}} {
+    set low [expr {min($y, $track) - 0.15}]
+    set high [expr {max($y, $track) + 0.15}]
+    vline metal2 $x $low $high $width
+    via via2 $x $track
+}
+
+# Run a gate contact on Metal1 to a Metal3 line, up or down
+proc paint::gate {x ygate line} {
+    if {$line > $ygate} {
+        vline metal1 $x [expr {$ygate - 0.08}] [expr {$line + 0.15}]
+    } else {
+        vline metal1 $x [expr {$line - 0.15}] [expr {$ygate + 0.08}]
+    }
+    via via1 $x $line
+    via metal2 $x $line 0.4
+    via via2 $x $line
+}
+
+# Label the ports in order and report each one
+# Entries are name layer x1 y1 x2 y2, or name x1 y1 x2 y2 on the given layer.
+proc paint::label_ports {prefix ports {layer ""}} {
+    set n 0
+    set fields [expr {$layer eq "" ? {name layer x1 y1 x2 y2} : {name x1 y1 x2 y2}}]
+    foreach $fields $ports {
+        box values $x1 $y1 $x2 $y2
+        label $name c $layer
+        port make [incr n]
+        puts [format "%s: port %-6s %s %.3f %.3f %.3f %.3f" $prefix $name $layer $x1 $y1 $x2 $y2]
+    }
+}

@@ -4,15 +4,6 @@ source layout/paint.tcl
 set paint::block scnet
 namespace eval scnet {namespace path ::paint}
 
-# Place a cap_cmim unit with its Metal5 plate centred on (x, y)
-proc scnet::unit {name x y side} {
-    set half [expr {$side / 2.0 + 0.6}]
-    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x - $half}] [expr {$y - $half}]
-    magic::gencell sg13g2::cap_cmim $name w $side l $side
-    anchor $name/C1 $x $y
-    anchor $name/C2 [expr {$x + $side / 2.0 + 0.1}] $y
-}
-
 # Place an hv MOS whose active area starts at an inner edge of its row
 # A device of the upper row (side 1) grows up from the edge, one of the
 # lower row (side -1) grows down. Each finger's strip centre is returned,
@@ -65,28 +56,6 @@ proc scnet::mos {type name x edge side w l nf} {
 # Give the outer gate contact of a row device
 proc scnet::gate_y {edge side w} {
     expr {$side > 0 ? $edge + $w + 0.22 : $edge - $w - 0.22}
-}
-
-# Extend a drain or source strip on Metal2 to a Metal3 track
-proc scnet::riser {x edge track} {
-    set low [expr {min($edge, $track) - 0.15}]
-    set high [expr {max($edge, $track) + 0.15}]
-    vline metal2 $x $low $high 0.2
-    via via2 $x $track
-}
-
-# Run a gate contact on Metal1 to a Metal3 line
-# The riser stops at the contact's far edge, since a middle strip of a
-# multi-finger device ends just beyond it.
-proc scnet::gate {x ygate line} {
-    if {$line > $ygate} {
-        vline metal1 $x [expr {$ygate - 0.08}] [expr {$line + 0.15}]
-    } else {
-        vline metal1 $x [expr {$line - 0.15}] [expr {$ygate + 0.08}]
-    }
-    via via1 $x $line
-    via metal2 $x $line 0.4
-    via via2 $x $line
 }
 
 proc draw_scnet {} {
@@ -142,7 +111,7 @@ proc draw_scnet {} {
     foreach {r nets} $pattern {
         foreach net $nets c {1 2 3 4} {
             set name [expr {$net eq "vo" ? "cf" : "cref"}][incr count($net)]
-            scnet::unit $name $ux($c) $uy($r) $side
+            paint::unit $name $ux($c) $uy($r) $side
             set unit_net($c,$r) $net
         }
     }
@@ -151,7 +120,7 @@ proc draw_scnet {} {
     for {set c 0} {$c < 6} {incr c} {
         for {set r 0} {$r < 6} {incr r} {
             if {![info exists unit_net($c,$r)]} {
-                scnet::unit dummy$c$r $ux($c) $uy($r) $side
+                paint::unit dummy$c$r $ux($c) $uy($r) $side
             }
         }
     }
@@ -289,29 +258,29 @@ proc draw_scnet {} {
     set m2 [scnet::mos pmos m2 $x_p $down -1 6 0.45 1]
 
     # Join the switch to sens between its rows
-    scnet::riser [lindex $m1 1] $up $sens_y
+    paint::riser [lindex $m1 1] $up $sens_y
     foreach x $m12 {
-        scnet::riser $x $up $sens_y
+        paint::riser $x $up $sens_y
     }
     foreach x $m11 {
-        scnet::riser $x $down $sens_y
+        paint::riser $x $down $sens_y
     }
-    scnet::riser [lindex $m2 0] $down $sens_y
+    paint::riser [lindex $m2 0] $down $sens_y
     paint::hline metal3 $sens_y [expr {$x_stack - 0.15}] [expr {[lindex $m12 1] + 0.15}]
 
     # Join the switch to vo above and below its rows
-    scnet::riser [lindex $m1 0] [expr {$up + 6}] $vo_upper
-    scnet::riser [lindex $m2 1] [expr {$down - 6}] $vo_lower
+    paint::riser [lindex $m1 0] [expr {$up + 6}] $vo_upper
+    paint::riser [lindex $m2 1] [expr {$down - 6}] $vo_lower
     paint::hline metal3 $vo_upper [expr {$x_vo - 0.15}] [expr {[lindex $m1 0] + 0.15}]
     paint::hline metal3 $vo_lower [expr {$x_vo - 0.15}] [expr {[lindex $m2 1] + 0.15}]
     paint::via via3 $x_vo $vo_upper
     paint::via via3 $x_vo $vo_lower
 
     # Wire the reset phases
-    scnet::gate $x_n [scnet::gate_y $up 1 6] $line(rst)
-    scnet::gate $x_p [scnet::gate_y $up 1 3] $line(rst)
-    scnet::gate $x_n [scnet::gate_y $down -1 3.5] $line(rstb)
-    scnet::gate $x_p [scnet::gate_y $down -1 6] $line(rstb)
+    paint::gate $x_n [scnet::gate_y $up 1 6] $line(rst)
+    paint::gate $x_p [scnet::gate_y $up 1 3] $line(rst)
+    paint::gate $x_n [scnet::gate_y $down -1 3.5] $line(rstb)
+    paint::gate $x_p [scnet::gate_y $down -1 6] $line(rstb)
 
     # Place the Cref plate driver
     # The lower PMOS sits half a strip pitch east of the upper one, so that
@@ -330,7 +299,7 @@ proc draw_scnet {} {
     foreach {strips edge nets} [list $m7 $up {vexh plate} $m10 $up {vexl plate} \
                                      $m9 $down {vexl plate} $m8 $down {vexh plate}] {
         foreach x $strips net $nets {
-            scnet::riser $x $edge [set $net]
+            paint::riser $x $edge [set $net]
         }
     }
     paint::hline metal3 $plate [expr {$x_plate - 0.15}] [expr {[lindex $m8 1] + 0.15}]
@@ -341,10 +310,10 @@ proc draw_scnet {} {
     paint::via via3 $x_vexh $vexh
 
     # Wire the Cref phases
-    scnet::gate $x_n [scnet::gate_y $up 1 2] $line(ref_p)
-    scnet::gate $x_p [scnet::gate_y $up 1 4] $line(ref_p)
-    scnet::gate $x_n [scnet::gate_y $down -1 2] $line(ref_pb)
-    scnet::gate $x_q [scnet::gate_y $down -1 4] $line(ref_pb)
+    paint::gate $x_n [scnet::gate_y $up 1 2] $line(ref_p)
+    paint::gate $x_p [scnet::gate_y $up 1 4] $line(ref_p)
+    paint::gate $x_n [scnet::gate_y $down -1 2] $line(ref_pb)
+    paint::gate $x_q [scnet::gate_y $down -1 4] $line(ref_pb)
 
     # Place the sensor driver, its lower PMOS offset as in the Cref driver
     set up $band(exc,upper)
@@ -361,7 +330,7 @@ proc draw_scnet {} {
     foreach {strips edge nets} [list $m3 $up {vexh exc vexh} $m6 $up {vexl exc vexl exc vexl} \
                                      $m5 $down {vexl exc vexl} $m4 $down {vexh exc vexh exc vexh}] {
         foreach x $strips net $nets {
-            scnet::riser $x $edge [set $net]
+            paint::riser $x $edge [set $net]
         }
     }
     paint::hline metal3 $exc [expr {[lindex $m3 1] - 0.15}] $width
@@ -375,10 +344,10 @@ proc draw_scnet {} {
     paint::vline metal4 $x_vexh [expr {$vexh - 0.15}] [expr {$band(ref,2) + 0.15}]
 
     # Wire the excitation phases
-    scnet::gate $x_n [scnet::gate_y $up 1 5] $line(exc_p)
-    scnet::gate $x_p [scnet::gate_y $up 1 5] $line(exc_p)
-    scnet::gate $x_n [scnet::gate_y $down -1 5] $line(exc_pb)
-    scnet::gate $x_q [scnet::gate_y $down -1 5] $line(exc_pb)
+    paint::gate $x_n [scnet::gate_y $up 1 5] $line(exc_p)
+    paint::gate $x_p [scnet::gate_y $up 1 5] $line(exc_p)
+    paint::gate $x_n [scnet::gate_y $down -1 5] $line(exc_pb)
+    paint::gate $x_q [scnet::gate_y $down -1 5] $line(exc_pb)
 
     # Draw the phase lines out to the east edge
     foreach name {rst rstb ref_p ref_pb exc_p exc_pb} {
@@ -448,13 +417,7 @@ proc draw_scnet {} {
         ref_pb metal3 [expr {$width - 1.0}] [expr {$line(ref_pb) - 0.15}] $width [expr {$line(ref_pb) + 0.15}] \
         vdd metal3 75.2 [expr {$height - 1.0}] 79.9 $height \
         vss metal3 0 0 $width 1.2]
-    set n 0
-    foreach {name layer x1 y1 x2 y2} $ports {
-        box values $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make [incr n]
-        puts [format "scnet: port %-6s %s %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
-    }
+    paint::label_ports scnet $ports
 
     units {*}$units_before
 }

@@ -12,28 +12,6 @@ proc th::track {y x1 x2} {
     rect metal3 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
 }
 
-# Place a one-finger hv nmos centred on (x, y), drain west
-# With strips 0 its source and drain stay on Metal1.
-proc th::nmos {name x y w l {strips 100}} {
-    box values [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}] \
-        [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}]
-    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 guard 0 topc 1 botc 1 \
-        viasrc $strips viadrn $strips
-    anchor $name/D [expr {$x - $l / 2.0 - 0.19}] $y
-    anchor $name/S [expr {$x + $l / 2.0 + 0.19}] $y
-    anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
-}
-
-# Place a one-finger hv pmos centred on (x, y), drain west
-proc th::pmos {name x y w l} {
-    box values [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}] \
-        [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}]
-    magic::gencell sg13g2::sg13_hv_pmos $name w $w l $l nf 1 guard 0 topc 1 botc 1
-    anchor $name/D [expr {$x - $l / 2.0 - 0.19}] $y
-    anchor $name/S [expr {$x + $l / 2.0 + 0.19}] $y
-    anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
-}
-
 # Place a multi-finger hv MOS on one diffusion with its left edge at x and centre at y
 # Strip k (0 to nf) sits at x_strip + k pitch, and gate k at x_gate + k pitch.
 # With strips 0 the sources and drains stay on Metal1.
@@ -139,7 +117,7 @@ proc draw_th {} {
     # Place the NMOS switch and its dummy in a substrate ring
     paint::ring hvpsubdiff hvpsubdiffcont 0.3 0.3 6.6 [expr {$ys + 3.67}]
     th::row nmos ms1 1.6 $ys 4 0.45 2 0
-    th::nmos md1 4.645 $ys 4 0.45 0
+    paint::nmos md1 4.645 $ys 4 0.45 0
 
     # Place the PMOS switch and its dummy in an NWell
     set nwell_top [expr {$ys + 5.29}]
@@ -190,7 +168,7 @@ proc draw_th {} {
     set pair {dn0 m1a m2a m2b m1b dn1}
     for {set i 0} {$i < 6} {incr i} {
         set xp($i) [expr {3.44 + 4.2 * $i}]
-        th::nmos [lindex $pair $i] $xp($i) $yp 12 3
+        paint::nmos [lindex $pair $i] $xp($i) $yp 12 3
     }
 
     puts "th: placing the output stage"
@@ -209,7 +187,7 @@ proc draw_th {} {
     set mirror {dp0 m3a m4a m4b m3b dp1}
     for {set i 0} {$i < 6} {incr i} {
         set xm($i) [expr {32.3 + 3.2 * $i}]
-        th::pmos [lindex $mirror $i] $xm($i) $ym 3 2
+        paint::pmos [lindex $mirror $i] $xm($i) $ym 3 2
     }
     th::row pmos m5 51.9 $ym 5 1 4
 
@@ -432,13 +410,7 @@ proc draw_th {} {
         vbc [expr {$width - 1.0}] [expr {$y_vbc - 0.15}] $width [expr {$y_vbc + 0.15}] \
         vdd 0 [expr {$height - 1.0}] $width $height \
         vss 0 0 $width 1.0]
-    set n 0
-    foreach {name x1 y1 x2 y2} $ports {
-        box values $x1 $y1 $x2 $y2
-        label $name c metal3
-        port make [incr n]
-        puts [format "th: port %-4s %.3f %.3f %.3f %.3f" $name $x1 $y1 $x2 $y2]
-    }
+    paint::label_ports th $ports metal3
 }
 
 # Write the layout

@@ -126,8 +126,8 @@ The model predicts the bench's own quantity. It starts from the measured clock-t
 | tt | 2.0 % (4 pF) | within 0.46° |
 | ss_cold | 3.7 % (1 pF) | within 0.14° |
 | ss_hot | 2.9 % (1 pF) | within 0.34° |
-| ff_cold | 2.9 % (1 pF) | within 0.56° |
-| ff_hot | 2.2 % (1 pF) | within 0.48° |
+| ff_cold | 2.9 % (1 pF) | within 0.55° |
+| ff_hot | 2.2 % (1 pF) | within 0.47° |
 
 The limit on the settling error is 15 %. For sensors at the edges of the code ranges and in the bands of the window rule, a ring of the step lies close to the ±1 mV band, and there the model's settling differs from the transistors' by up to 25 % (5.906 pF with no pad on code 1 at tt: 0.288 us against 0.229 us, confirmation run, `doc/confirm.md`), and 58 of its 185 runs differ by more than 15 %. Both stay far below 1.5 us. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
 
@@ -143,7 +143,7 @@ The held step over vref for a nominal 1 V step (conversion bench, sign-off run, 
 | ff_cold | 1.0927 V | 1.0926 V | 1.0926 V |
 | ff_hot | 1.0920 V | 1.0919 V | 1.0919 V |
 
-At tt the gain error is −1.43 % extracted and −0.14 % on the schematics (0.9987 V at 1 pF, schematic run). The loop's own part is 1/(1 + β·A0), about 0.01 % (model, parameters of the model run). The extraction adds 11 fF from sens to vo beside the Cf units, so Cf reads 1.012 pF at tt (model run), which accounts for 1.2 %. The hold node couples to vo through the open hold switch by about 2 fF, and as vo returns to vref during the hold the held output follows by about 1.75 mV per volt, another 0.2 %. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by about ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
+At tt the gain error is −1.43 % extracted and −0.13 to −0.15 % on the schematics (0.9985 to 0.9987 V, schematic run). The loop's own part is 1/(1 + β·A0), about 0.01 % (model, parameters of the model run). The extraction adds 11 fF from sens to vo beside the Cf units, so Cf reads 1.012 pF at tt (model run), which accounts for 1.2 %. The hold node couples to vo through the open hold switch by about 2 fF, and as vo returns to vref during the hold the held output follows by about 1.75 mV per volt (scratch runs of th alone while it was drawn, not kept), another 0.2 %. At the slow and fast corners the error follows Cf, whose cap_cmim value moves by about ±10 % with the capacitor corner while the sensor does not. A ratio of Cx to Cf is what you read, so you calibrate the excitation or the result once against a known capacitor.
 
 ## Offset
 

@@ -97,13 +97,13 @@ The trim bench at tt (`signoff sim signoff/tusqo.toml trim --corner tt`, the oth
 An earlier trim run on the first drawing gave 4.83 % for the 1 pF code, and the run above, on the same drawing with the present benches, gives 4.61 %. The spacing also lowered Cc at the core's ports by 1 to 2 % on every code (0.3228 to 0.3175 pF at code 0).
 
 ## Buffer offset
-Thirty fixed-seed mismatch samples of the 4 pF conversion at tt spread the held step with σ 7.9 mV, against the OTA's 1.95 mV. A unity-gain deck of the buffer alone gave 6.72 mV from its 2 um × 1 um pair and 3 um × 1 um mirror. A 12 um × 4 um mirror put its pole near 17 MHz and left 44° of phase margin at ff_hot, so the area went into the pair instead: 24 um × 3 um (two fingers of 12 um for each side, dummy, M1, M2, M2, M1, dummy) with a 6 um × 2 um mirror. The same deck then gave 1.26 mV on the schematic and on the extraction. The larger pair loads the first stage, and the Miller capacitor grew from 0.60 to 0.87 pF with Rz of 15.9 kΩ, which kept 63° or more at every corner.
+Thirty fixed-seed mismatch samples of the 4 pF conversion at tt spread the held step with σ 7.9 mV, against the OTA's 1.95 mV. A unity-gain deck of the buffer alone (a scratch deck, not kept) gave 6.72 mV from its 2 um × 1 um pair and 3 um × 1 um mirror. A 12 um × 4 um mirror put its pole near 17 MHz and left 44° of phase margin at ff_hot, so the area went into the pair instead: 24 um × 3 um (two fingers of 12 um for each side, dummy, M1, M2, M2, M1, dummy) with a 6 um × 2 um mirror. The same deck then gave 1.26 mV on the schematic and on the extraction. The larger pair loads the first stage, and the Miller capacitor grew from 0.60 to 0.87 pF with Rz of 15.9 kΩ, which kept 63° or more at every corner.
 
 ## Buffer falling slew
-On a fall the buffer slews at about (Isink − Itail)/CL. With the tail at 20 uA for the larger pair and the sink at 50 uA it made 14 V/us, and a 1 V fall took 160 ns at ss_cold. The sink is now 60 uA (18 V/us), which costs 15 uA of supply current and puts the power at tt near 0.47 mW.
+On a fall the buffer slews at about (Isink − Itail)/CL. With the tail at 20 uA for the larger pair and the sink at 50 uA it made 14 V/us, and a 1 V fall took 160 ns at ss_cold, in scratch runs of the buffer that were not kept. The sink is now 60 uA (about 18 V/us in the same runs), which costs 15 uA of supply current and puts the power at tt near 0.47 mW.
 
 ## Hold-node coupling to vo
-With Metal2 drain and source strips on the hold switches the extraction put 4.4 fF between vo and the hold node. Metal1-only strips with local vias bring it to 2.0 fF. During the hold, vo returns from the result to vref, and that coupling moves the held output by about 1.75 mV per volt of vo (1.92 at ff_cold). The schematic shows none, and the held 1 V step reads about 0.2 % lower with th extracted.
+With Metal2 drain and source strips on the hold switches the extraction put 4.4 fF between vo and the hold node. Metal1-only strips with local vias bring it to 2.0 fF. During the hold, vo returns from the result to vref, and that coupling moves the held output by about 1.75 mV per volt of vo (1.92 at ff_cold) in scratch runs of th alone that were not kept. The schematic shows none, and the held 1 V step reads about 0.2 % lower with th extracted.
 
 ## Pedestal and the finger count
 With MS1 drawn as two fingers but kept as one ng=2 instance in the schematic, the schematic's pedestal read 1.5 mV above the extraction's. Each drawn finger is now its own instance, and the two views agree within 0.5 mV.
@@ -118,7 +118,7 @@ The clktiming bench loaded the phase nets with 50 to 300 fF. With the drawn gate
 Magic's rppd snake option drew a second end contact that fails DRC, extracted the wrong length and left notches between the resistor blocks of neighbouring legs. The bias script paints each serpentine from the generator's contact-head geometry with legs 0.4 um apart, and the extracted lengths match the schematic (275.0 and 38.0 um).
 
 ## Load on vo once every block was extracted
-With every block extracted, the trim bench at tt found no qualifying code for the 4 pF sensor: code 1 gave Q 0.694 (66.2°), above the trim's 0.686, and code 2 moved its settling by 9.9 % for ±5 % of Cc. Loop-gain runs at tt with one block at a time back on its schematic split the rise. The larger buffer pair added 0.010 (the new th schematic against the old one), and the extracted scnet another 0.009, from about 47 fF more on vo than its schematic had (the Cf bottom plates and the plate run beside vo). An AC run of th alone in track read 1.165 pF at its input against 1.101 pF before the pair grew. The hold capacitor went from 25.8 um (1.003 pF) to 24 um (0.868 pF), so that vo sees the load that the code table was set on, and the hold node still carries about 1.03 pF with the buffer's input. On the schematic of th with the other blocks extracted, 24.2 um gave the 4 pF sensor Q 0.677 and 23.6 um gave 0.672 at tt.
+With every block extracted, the trim bench at tt found no qualifying code for the 4 pF sensor: code 1 gave Q 0.694 (66.2°), above the trim's 0.686, and code 2 moved its settling by 9.9 % for ±5 % of Cc. Loop-gain runs at tt with one block at a time back on its schematic split the rise. The larger buffer pair added 0.010 (the new th schematic against the old one), and the extracted scnet another 0.009, from about 47 fF more on vo than its schematic had (the Cf bottom plates and the plate run beside vo). An AC run of th alone in track (a scratch deck, not kept) read 1.165 pF at its input against 1.101 pF before the pair grew. The hold capacitor went from 25.8 um (1.003 pF) to 24 um (0.868 pF), so that vo sees the load that the code table was set on, and the hold node still carries about 1.03 pF with the buffer's input. In scratch configurations with th on its schematic and the other blocks extracted, 24.2 um gave the 4 pF sensor Q 0.677 and 23.6 um gave 0.672 at tt.
 
 ## Code choice and the sensor's pads
 The code table and the model assumed 0.5 pF from each sensor plate to ground, as the benches have. With 1 fF in place of those pads, sensors at the edges of the code ranges on the model's codes reached Q 0.70 to 0.737 at tt, ss_hot and ff_cold, because a smaller pad on sens raises the feedback factor. The model's command now takes the measured pad (`--pad`) and chooses the code for it, and `make curves` writes a second set of code ranges for no pad. On the present design the no-pad ranges sit about 20 % higher in Cx than the 0.5 pF ranges (code 4 from 1.18 to 1.81 pF against 1.00 to 1.33 pF), and the confirmation ran both edges of each of them on its no-pad code at the five corners with Q 0.521 to 0.693 and no miss (`make confirm`, commit 746bdc7).
