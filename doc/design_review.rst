@@ -111,7 +111,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - A new machine with a stock Debian python3. ``.ci/run`` stopped at ``pip install`` with "externally-managed-environment", and ``make demo`` and ``make test`` installed no Python package, so numpy, control and the klayout module were missing.
      - The two README commands fail on a fresh machine.
      - The Makefile builds its own virtual environment in ``build/venv`` from ``requirements.txt``, puts it first on the PATH it exports, and runs every Python step and command bench from it. ``.ci/run`` installs python3-venv where ``python3 -m venv`` fails.
-     - ``.ci/run`` on a clean clone (commit 7fcae7e) with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME: the Makefile built ``build/venv`` from the stock /usr/bin/python3, pytest passed (316 cases), every configuration ended in SIGNOFF PASS, and the run took 644 s on 8 cores.
+     - ``.ci/run`` on a clean clone (commit 32ff521) with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME: the Makefile built ``build/venv`` from the stock /usr/bin/python3, pytest passed (316 cases), every configuration ended in SIGNOFF PASS, and the run took 587 s on 8 cores.
    * - 21
      - Thirty fixed-seed mismatch samples of the 4 pF conversion at tt spread the held step with σ 7.9 mV, while the OTA's input offset is 1.95 mV. The buffer's 2 um × 1 um pair and 3 um × 1 um mirror add their offset to ``out`` one to one.
      - Untrimmed output offset four times the OTA's.

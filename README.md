@@ -89,7 +89,7 @@ pytest checks the model, its port runs and its commands, the trim rule, the trim
 
 The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with every block extracted and holds each figure to the locked limits of the specification. `signoff run signoff/NAME.toml` checks one drawn block alone (core, scnet, th, bias, clkgen): the kit's DRC, LVS against its schematic and one row of its own at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Four planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase (in scnet's schematic and layout alike), a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, and an input-pair finger wired with the other side in the layout, which LVS must catch.
 
-The clean-clone `.ci/run` of 2026-12-25 (commit 7fcae7e), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 644 s on 8 cores, `make test` included, and every configuration ended in SIGNOFF PASS.
+The clean-clone `.ci/run` of 2026-12-25 (commit 32ff521), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 587 s on 8 cores, `make test` included, and every configuration ended in SIGNOFF PASS.
 
 ## Blocks
 

@@ -11,7 +11,7 @@ The amplifier is a two-stage Miller OTA. Its compensation capacitor is a 3-bit b
 | model run | `make model` (the model bench at the five corners), commit 746bdc7 |
 | curves run | `make curves` on the parameters of the model run, commit 746bdc7 |
 | confirmation run | `make confirm`, commit 746bdc7 |
-| CI | the clean-clone `.ci/run` of 2026-12-25, commit 7fcae7e, which gave the same figures as the sign-off run |
+| CI | the clean-clone `.ci/run` of 2026-12-25, commit 32ff521, which gave the same figures as the sign-off run |
 
 The assembled macro, with the five blocks placed and wired in one layout, is not drawn yet. Until it is, the figures below carry no top-level wiring.
 
