@@ -13,6 +13,8 @@ Tusqo conversion
 .control
 set num_threads=1
 save v(out) v(clk) v(vref) v(vdd) i(vsup)
+save v(xdut.xreadout.rst) v(xdut.xreadout.rstb) v(xdut.xreadout.exc_p) v(xdut.xreadout.exc_pb)
+save v(xdut.xreadout.ref_p) v(xdut.xreadout.ref_pb) v(xdut.xreadout.trk) v(xdut.xreadout.trkb)
 tran 1n 16.3u 0 4n
 
 * Find the clock edges and the settled values
@@ -44,5 +46,23 @@ echo "settle_us = $&settle_us"
 echo "step_v = $&step_v"
 echo "power_mw = $&power_mw"
 echo "settling of the second and third conversion: $&settle2 s, $&settle3 s"
+
+* Read the gaps on the macro's own phase nets, which all switch with nul high
+let nul_level = @vnul[dc]
+if nul_level > 0.5
+  let half = vdd_v/2
+  let ph_clk = v(clk)
+  let ph_rst = v(xdut.xreadout.rst)
+  let ph_rstb = v(xdut.xreadout.rstb)
+  let ph_exc_p = v(xdut.xreadout.exc_p)
+  let ph_exc_pb = v(xdut.xreadout.exc_pb)
+  let ph_ref_p = v(xdut.xreadout.ref_p)
+  let ph_ref_pb = v(xdut.xreadout.ref_pb)
+  let ph_trk = v(xdut.xreadout.trk)
+  let ph_trkb = v(xdut.xreadout.trkb)
+  let t_fall = 7.4u
+  let t_rise = 9.9u
+  source $ROOT/benches/phase_gaps.inc
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 """Tests of the measurements inside the bench decks."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -22,8 +24,9 @@ def control_section(deck_name):
 def run_ngspice(deck, folder):
     path = folder / "measure.sp"
     path.write_text(deck)
+    # Give the decks the project root, as the sign-off runs do, for their sourced scripts
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
+                            text=True, timeout=120, env=dict(os.environ, ROOT=str(ROOT)))
     figures = {}
     for line in (result.stdout + result.stderr).splitlines():
         match = FIGURE.match(line)
@@ -47,10 +50,11 @@ def output_pwl(settle2_ns, settle3_ns, hold_v=2.45):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def conversion_deck(settle2_ns, settle3_ns, hold_v=2.45, load_ohm=33e3):
+def conversion_deck(settle2_ns, settle3_ns, hold_v=2.45, load_ohm=33e3, nul=0):
     return f"""Conversion measure test
 .param vdd=3.3
 vsup vdd 0 {{vdd}}
+vnul nul 0 {nul * 3.3:g}
 rload vdd 0 {load_ohm}
 vvref vref 0 1.4
 vclk clk 0 pulse({{vdd}} 0 2.5u 2n 2n {{2.5u - 2n}} 5u)
@@ -85,6 +89,46 @@ def test_conversion_without_output_gives_no_settling(tmp_path):
     log = result.stdout + result.stderr
     assert "settle_us" not in figures
     assert "error" in log.lower()
+
+
+def phase_sources(after_rise_ns, after_fall_ns, rise_s, fall_s, prefix=""):
+    """Phase lines with known edges after a rising and a falling clock edge, in either order."""
+    sources = []
+    for signal, reset_level in RESET_STATE.items():
+        amplify, reset = (1 - reset_level) * 3.3, reset_level * 3.3
+        edges = sorted([(rise_s + after_rise_ns[signal] * 1e-9, reset),
+                        (fall_s + after_fall_ns[signal] * 1e-9, amplify)])
+        points = [(0, amplify if edges[0][1] == reset else reset)]
+        for time, level in edges:
+            points += [(time - 0.5e-9, points[-1][1]), (time + 0.5e-9, level)]
+        pwl = " ".join(f"{time:.9g} {value:g}" for time, value in points)
+        sources.append(f"v{signal} {prefix}{signal} 0 pwl({pwl})")
+    return sources
+
+
+def conversion_gap_deck(after_rise_ns, after_fall_ns, nul):
+    """Conversion measure on the macro's phase nets, clock falling at 7.5 us and rising at 10 us."""
+    sources = phase_sources(after_rise_ns, after_fall_ns, 10e-6, 7.5e-6, "xdut.xreadout.")
+    deck = conversion_deck(200, 100, nul=nul)
+    return deck.replace(".control", "\n".join(sources) + "\n.control", 1)
+
+
+def test_conversion_gaps_known_edges(tmp_path):
+    print("conversion measure of the macro's phase gaps with nul high")
+    result, figures = run_ngspice(conversion_gap_deck(RISE_EDGES, FALL_EDGES, 1), tmp_path)
+    assert result.returncode == 0
+    assert figures["gap_min_ns"] == pytest.approx(11, abs=0.3)
+    assert figures["gap_rst_exc_ns"] == pytest.approx(13, abs=0.3)
+    assert figures["gap_ref_rst_ns"] == pytest.approx(11, abs=0.3)
+    assert figures["settle_us"] == pytest.approx(0.208, abs=0.003)
+
+
+def test_conversion_with_nul_low_reads_no_gaps(tmp_path):
+    print("conversion measure with nul low, where the Cref phases stand still")
+    result, figures = run_ngspice(conversion_gap_deck(RISE_EDGES, FALL_EDGES, 0), tmp_path)
+    assert result.returncode == 0
+    assert "gap_min_ns" not in figures
+    assert figures["settle_us"] == pytest.approx(0.208, abs=0.003)
 
 
 # Loop gain: phase margin from the two-injection probe
@@ -188,15 +232,7 @@ def clktiming_deck(after_rise_ns, after_fall_ns):
     text = (BENCHES / "clktiming.sp").read_text()
     kept = [line for line in text[:text.index(".control")].splitlines()
             if not re.match(r"^[Xx]", line)]
-    sources = ["rload vdd 0 3.3meg"]
-    for signal, reset_level in RESET_STATE.items():
-        amplify, reset = (1 - reset_level) * 3.3, reset_level * 3.3
-        rise_edge = 5.5e-6 + after_rise_ns[signal] * 1e-9
-        fall_edge = 8.0e-6 + after_fall_ns[signal] * 1e-9
-        points = [(0, amplify), (rise_edge - 0.5e-9, amplify), (rise_edge + 0.5e-9, reset),
-                  (fall_edge - 0.5e-9, reset), (fall_edge + 0.5e-9, amplify)]
-        pwl = " ".join(f"{time:.9g} {value:g}" for time, value in points)
-        sources.append(f"v{signal} {signal} 0 pwl({pwl})")
+    sources = ["rload vdd 0 3.3meg"] + phase_sources(after_rise_ns, after_fall_ns, 5.5e-6, 8.0e-6)
     return "\n".join(kept + sources) + "\n.param vdd=3.3\n" + control_section("clktiming.sp") + "\n.end\n"
 
 
