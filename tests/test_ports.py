@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -99,6 +100,10 @@ def fake_head(offset=0.0):
     return FAKE_CORE.replace("OFFSET", f"{offset:g}").splitlines()
 
 
+def port_deck(key, head_lines, root=ROOT):
+    return ports.run_deck(root, head_lines, ports.RUNS[key])
+
+
 def run_deck(tmp_path, name, deck, names):
     spiceinit = tmp_path / "spiceinit"
     spiceinit.write_text("* no kit models\n")
@@ -131,8 +136,7 @@ def doublet_phase_deg(pole_hz, frequency_hz=1e6):
 @pytest.mark.parametrize("code", [0, 5, 6])
 def test_core_port_figures_known_answer(tmp_path, code):
     print(f"port figures of a known core on code {code}, each within 2 %")
-    figures = run_deck(tmp_path, f"ports_code{code}", ports.core_port_deck(fake_head(), code),
-                       ports.CORE_NAMES)
+    figures = run_deck(tmp_path, f"ports_code{code}", port_deck(code, fake_head()), ports.CORE_NAMES)
     expected = {"vdd_v": 3.3, "temp_c": 27.0, "gmd_s": GMD, "gmo_s": GMO, "g1_s": G1, "g2_s": G2,
                 "c1_f": C1, "c2_f": C2, "cc_f": bank(code), "cin_f": CIN,
                 "islew_up_a": IUP, "islew_down_a": IDOWN, "bank_r_ohm": bank_series_ohm(code),
@@ -144,14 +148,16 @@ def test_core_port_figures_known_answer(tmp_path, code):
 
 def test_reset_branch_known_answer(tmp_path):
     print("Cc with the reset branch in, code 0, within 2 %")
-    figures = run_deck(tmp_path, "ports_reset", ports.core_port_deck(fake_head(), 0, reset=True),
-                       ports.RESET_NAMES)
+    figures = run_deck(tmp_path, "ports_reset", port_deck("reset", fake_head()), ports.RESET_NAMES)
     assert figures["cc_reset_f"] == near(CC0 + CRESET)
+    log = next((tmp_path / "runs").glob("worker*/ports_reset.log")).read_text()
+    with pytest.raises(trim.TrimError, match="missing figures: cc_f$"):
+        trim.parse_figures(log, ports.CORE_NAMES)
 
 
 def test_core_noise_known_answer(tmp_path):
     print("input noise of a known core: thermal noise of R1 over gmd at 21 points, within 2 %")
-    figures = run_deck(tmp_path, "ports_noise", ports.noise_deck(fake_head()), ports.NOISE_NAMES)
+    figures = run_deck(tmp_path, "ports_noise", port_deck("noise", fake_head()), ports.NOISE_NAMES)
     density = math.sqrt(4 * BOLTZMANN * ROOM_K * G1) / GMD
     for k in range(ports.NOISE_POINTS):
         assert figures[f"noise_freq_hz_{k}"] == near(1e5 * 10 ** (k / 5))
@@ -161,15 +167,14 @@ def test_core_noise_known_answer(tmp_path):
 def test_core_deck_without_dc_point_fails(tmp_path):
     print("a core 0.2 V off vref stops its run with a message naming the run")
     with pytest.raises(trim.TrimError, match="ports_code0: ngspice exited with 1"):
-        run_deck(tmp_path, "ports_code0", ports.core_port_deck(fake_head(0.2), 0),
-                 ports.CORE_NAMES)
+        run_deck(tmp_path, "ports_code0", port_deck(0, fake_head(0.2)), ports.CORE_NAMES)
     log = next((tmp_path / "runs").glob("worker*/ports_code0.log")).read_text()
     assert "no DC operating point" in log
 
 
 def test_core_deck_with_a_short_sweep_fails(tmp_path):
     print("a core deck whose sweep stops at 1 MHz, without the 10 MHz point, stops its run")
-    deck = ports.core_port_deck(fake_head(), 0).replace("ac dec 1 1k 10meg", "ac dec 1 1k 1meg")
+    deck = port_deck(0, fake_head()).replace("ac dec 1 1k 10meg", "ac dec 1 1k 1meg")
     with pytest.raises(trim.TrimError, match="ports_code0: ngspice exited with 1"):
         run_deck(tmp_path, "ports_code0", deck, ports.CORE_NAMES)
     log = next((tmp_path / "runs").glob("worker*/ports_code0.log")).read_text()
@@ -184,8 +189,9 @@ def test_readout_loads_known_answer(tmp_path):
     (root / "spice").mkdir(parents=True)
     (root / "benches").mkdir()
     (root / "spice" / "tusqo.spice").write_text(FAKE_READOUT)
-    shutil.copy(ROOT / "benches" / "sens_load.inc", root / "benches" / "sens_load.inc")
-    figures = run_deck(tmp_path, "ports_readout", ports.readout_deck([".param vdd=3.3"], root),
+    for name in ("sens_load.inc", "port_readout.sp"):
+        shutil.copy(ROOT / "benches" / name, root / "benches" / name)
+    figures = run_deck(tmp_path, "ports_readout", port_deck("readout", [".param vdd=3.3"], root),
                        ports.READOUT_NAMES)
     assert figures["cf_f"] == near(CF)
     assert figures["csens_chip_f"] == near(SENS_GROUND + SENS_C1)
@@ -195,9 +201,14 @@ def test_readout_loads_known_answer(tmp_path):
 
 # Reader
 
+# Figures of the recorded reset and readout logs at tt
+RESET_TT = 4.91005e-12
+READOUT_TT = {"cf_f": 1.01212e-12, "csens_chip_f": 1.16737e-12, "cl_f": 1.08689e-12, "rexc_ohm": 377.095}
+
+
 def test_reader_takes_every_figure_of_a_recorded_log():
     print("reading every core figure from the recorded code 3 log at tt")
-    figures = trim.parse_figures((CASES / "ports_code3_tt.log").read_text(), ports.CORE_NAMES)
+    figures = trim.parse_figures((CASES / "ports_code3_tt.log").read_text(), ports.RUNS[3].figures)
     assert set(figures) == set(ports.CORE_NAMES)
     assert figures["cc_f"] == near(7.64798e-13, rel=1e-6)
     assert figures["g2_s"] == near(1.23156e-06, rel=1e-6)
@@ -206,25 +217,42 @@ def test_reader_takes_every_figure_of_a_recorded_log():
     assert figures["bank_r_ohm"] == near(405.586, rel=1e-6)
 
 
+def test_reader_takes_the_reset_and_readout_logs():
+    print("reading the recorded reset and readout logs of the port benches at tt")
+    reset = trim.parse_figures((CASES / "ports_reset_tt.log").read_text(), ports.RUNS["reset"].figures)
+    assert reset == {"cc_reset_f": near(RESET_TT, rel=1e-6)}
+    readout = trim.parse_figures((CASES / "ports_readout_tt.log").read_text(),
+                                 ports.RUNS["readout"].figures)
+    assert readout == near(READOUT_TT, rel=1e-6)
+
+
+def test_reader_refuses_a_log_of_the_other_phase():
+    print("a reset log read as a code run lacks cc_f, and a code log read as the reset run lacks cc_reset_f")
+    with pytest.raises(trim.TrimError, match="missing figures: cc_f$"):
+        trim.parse_figures((CASES / "ports_reset_tt.log").read_text(), ports.RUNS[0].figures)
+    with pytest.raises(trim.TrimError, match="missing figures: cc_reset_f$"):
+        trim.parse_figures((CASES / "ports_code3_tt.log").read_text(), ports.RUNS["reset"].figures)
+
+
 @pytest.mark.parametrize("case, message", [("ports_code3_missing.log", "missing figures: g2_s"),
                                            ("ports_code3_nan.log", "figure cc_f is not finite"),
                                            ("ports_code3_text.log", "figure g1_s is not a number")])
 def test_reader_fails_on_a_bad_log(case, message):
     print(f"checking that {case} fails naming its figure")
     with pytest.raises(trim.TrimError, match=message):
-        trim.parse_figures((CASES / case).read_text(), ports.CORE_NAMES)
+        trim.parse_figures((CASES / case).read_text(), ports.RUNS[3].figures)
 
 
 def test_measure_names_every_missing_input(tmp_path):
-    print("measuring with two benches, the netlist and the header absent")
+    print("measuring with three bench files, the netlist and the header absent")
     root = tmp_path / "root"
     shutil.copytree(ROOT / "spice", root / "spice")
     shutil.copytree(ROOT / "benches", root / "benches")
-    (root / "benches" / "clktiming.sp").unlink()
-    (root / "benches" / "sens_load.inc").unlink()
+    for name in ("clktiming.sp", "sens_load.inc", "port_noise.sp"):
+        (root / "benches" / name).unlink()
     with pytest.raises(ports.PortError) as error:
         ports.measure(root, 1, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work")
-    for name in ("clktiming.sp", "sens_load.inc", "header.spice", "cells.spice"):
+    for name in ("clktiming.sp", "sens_load.inc", "port_noise.sp", "header.spice", "cells.spice"):
         assert name in str(error.value)
 
 
@@ -305,19 +333,72 @@ def test_corner_name_from_header(tmp_path):
         ports.corner_name(header)
 
 
-def test_clock_deck_takes_the_run_header():
-    print("turning the clock bench into a deck on the run's header and cells")
-    deck = ports.clock_deck((ROOT / "benches" / "clktiming.sp").read_text(),
-                            [".include HEADER", ".include CELLS"]).splitlines()
-    assert deck[:3] == ["* Phase generator timing", ".include HEADER", ".include CELLS"]
+# Port benches and their decks
+
+@pytest.mark.parametrize("bench", sorted({run.bench for run in ports.RUNS.values()}))
+def test_port_bench_has_a_title_and_the_run_parameters(bench):
+    names = sorted(set().union(*(run.values for run in ports.RUNS.values() if run.bench == bench)))
+    print(f"checking that {bench} begins with a title line and has one .param line for each of {names}")
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    assert lines and lines[0].strip() and not lines[0].lstrip().startswith(".")
+    for name in names:
+        found = [line for line in lines if re.fullmatch(rf"\.param\s+{name}\s*=\s*\S+\s*", line.strip())]
+        assert len(found) == 1, name
+    assert any(line.strip().lower() == ".control" for line in lines)
+    assert lines[-1].strip().lower() == ".end"
+
+
+def test_core_runs_set_code_and_phase():
+    print("the code runs set codes 0 to 7 in the amplify phase, the reset and noise runs code 0")
+    assert [ports.RUNS[code].values for code in range(8)] == [{"code": code, "reset": 0} for code in range(8)]
+    assert ports.RUNS["reset"].values == {"code": 0, "reset": 1}
+    assert ports.RUNS["noise"].values == {"code": 0, "reset": 0}
+
+
+def test_port_deck_sets_the_run_values():
+    print("turning the core port bench into the deck of the reset run on code 5")
+    deck = ports.port_deck((ROOT / "benches" / "port_core.sp").read_text(), ROOT,
+                           [".include HEADER", ".include CELLS"], {"code": 5, "reset": 1}).splitlines()
+    assert deck[:3] == ["Core port parameters", ".include HEADER", ".include CELLS"]
+    assert [line for line in deck if re.match(r"\.param\s+(code|reset)\s*=", line)] == [
+        ".param code=5", ".param reset=1"]
+    assert not any("$ROOT" in line or "core.spice" in line for line in deck)
     assert deck[-1] == ".end"
     assert sum(1 for line in deck if line.strip().lower() == ".end") == 1
 
 
-def test_clock_deck_without_control_fails():
-    print("checking that a clock bench without a control section is refused")
-    with pytest.raises(ports.PortError, match="no .control"):
-        ports.clock_deck("* Phase generator timing\nx1 a b clkgen\n.end\n", [])
+def test_port_deck_takes_the_clock_bench():
+    print("turning the clock bench into a deck on the run's header and cells")
+    bench = (ROOT / "benches" / "clktiming.sp").read_text().splitlines()
+    deck = ports.run_deck(ROOT, [".include HEADER", ".include CELLS"], ports.RUNS["clock"]).splitlines()
+    assert deck[:3] == ["* Phase generator timing", ".include HEADER", ".include CELLS"]
+    body = [line.replace("$ROOT", str(ROOT)) for line in bench[1:]]
+    assert deck == bench[:1] + [".include HEADER", ".include CELLS"] + body
+    assert sum(1 for line in deck if line.strip().lower() == ".end") == 1
+
+
+@pytest.mark.parametrize("text, values, message", [
+    ("* Phase generator timing\nx1 a b clkgen\n.end\n", {}, "no .control"),
+    ("Core\n.param code=0\n.control\n.endc\n.end\n", {"code": 1, "reset": 1}, "no .param line for reset$"),
+    ("Core\n.param code=0 reset=0\n.control\n.endc\n", {"code": 1, "reset": 1},
+     "no .param line for code, reset$"),
+    ("Core\n.param code=0\n.param code=1\n.control\n.endc\n", {"code": 2}, "sets .param code twice"),
+    (".param code=0\n.control\n.endc\n", {"code": 2}, "title line"),
+    ("", {}, "title line"),
+])
+def test_port_deck_refuses_a_bad_bench(text, values, message):
+    print(f"checking that a bench fails with {message!r}")
+    with pytest.raises(ports.PortError, match=message):
+        ports.port_deck(text, ROOT, [], values)
+
+
+def test_run_deck_names_the_bench(tmp_path):
+    print("a port bench without its .param reset line fails naming the bench file")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "port_core.sp").write_text(
+        (ROOT / "benches" / "port_core.sp").read_text().replace(".param reset=0\n", ""))
+    with pytest.raises(ports.PortError, match=r"port_core.sp: bench has no .param line for reset"):
+        ports.run_deck(tmp_path, [], ports.RUNS["reset"])
 
 
 def test_command_without_environment_fails(monkeypatch, capsys):

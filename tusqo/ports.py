@@ -7,20 +7,13 @@ import math
 import os
 import re
 import sys
+import typing
 from pathlib import Path
 
 from tusqo.trim import (CODES, SUBCKT_CORE, Runner, TrimError, bench_deck, includes,
                         read_codes, signoff_paths)
 
-VREF = 1.4
-STEP = 1.0
-SLEW_STEP = 0.5
-NOISE_PER_DECADE = 5
-NOISE_START = 100e3
-NOISE_STOP = 1e9
 NOISE_POINTS = 21
-DC_TOLERANCE = 0.05
-AC_POINTS = 5
 PHASE_HZ = 1e6
 DOUBLET_LIMIT_DEG = -math.degrees(math.atan(1 / math.sqrt(8)))
 
@@ -39,10 +32,28 @@ POSITIVE = {"vdd_v", "cc_reset_f", "cf_f", "csens_chip_f", "cl_f", "rexc_ohm", "
             "exc_delay_s"}
 ZERO_ALLOWED = {"bank_r_ohm"}
 CORNER_LINE = re.compile(r"^\*\s*(\S+)\s*$")
+CORE_INCLUDE = ".include $ROOT/spice/core.spice"
+PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class PortError(TrimError):
     pass
+
+
+class PortRun(typing.NamedTuple):
+    name: str
+    bench: str
+    values: dict
+    figures: list
+
+
+# Port runs: the bench in benches/, the .param values that the run sets, the figures it prints
+RUNS = {code: PortRun(f"ports_code{code}", "port_core.sp", {"code": code, "reset": 0}, CORE_NAMES)
+        for code in CODES}
+RUNS["reset"] = PortRun("ports_reset", "port_core.sp", {"code": 0, "reset": 1}, RESET_NAMES)
+RUNS["noise"] = PortRun("ports_noise", "port_noise.sp", {"code": 0, "reset": 0}, NOISE_NAMES)
+RUNS["readout"] = PortRun("ports_readout", "port_readout.sp", {}, READOUT_NAMES)
+RUNS["clock"] = PortRun("ports_clktiming", "clktiming.sp", {}, CLOCK_NAMES)
 
 
 # Parameter set
@@ -163,256 +174,40 @@ def mirror_pole_hz(phase_deg, frequency_hz=PHASE_HZ, index=None):
 
 # Deck text
 
-def pin_lines(code, reset):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = [f"vt{bit} t{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(3)]
-    if reset:
-        return lines + ["vrst rst 0 {vdd}", "vrstb rstb 0 0"]
-    return lines + ["vrst rst 0 0", "vrstb rstb 0 {vdd}"]
-
-
-def core_lines():
-    return [
-        "* supply and bias feed",
-        "vsup vdd 0 {vdd}",
-        "ibias vdd ibias dc 5u",
-        "xbias ibias vbn vbc vdd 0 bias",
-        "",
-        "* temperature of the run",
-        "btemp temp_c 0 v=temper",
-        "",
-        "* DC loop that puts vo one step above inn",
-        f"vloop vo loop {STEP:g}",
-        "lloop loop inn 1g",
-    ]
-
-
-def dc_check_lines():
-    return [
-        "* Stop where the loop did not bring inn to vref",
-        "let dc_error = 1",
-        "op",
-        f"let dc_error = abs(v(inn) - {VREF:g})",
-        f"if dc_error > {DC_TOLERANCE:g}",
-        '  echo "error: no DC operating point, inn is $&dc_error V from vref"',
-        "  quit 1",
-        "end",
-    ]
-
-
-def core_port_deck(head_lines, code, reset=False):
-    """Small-signal and slew figures at the core's ports for one code."""
-    cc_name = "cc_reset_f" if reset else "cc_f"
-    phase = "reset branch in" if reset else f"code {code}"
-    lines = [f"Core port parameters, {phase}"] + head_lines + [""] + core_lines() + [
-        f"vinp inp 0 {VREF:g}",
-        "",
-        "* AC holds and drives of inn, c1 and vo",
-        "vac_inn ac_inn 0 dc 0 ac 0",
-        "cac_inn ac_inn inn 1",
-        "vac_c1 ac_c1 0 dc 0 ac 0",
-        "cac_c1 ac_c1 c1 1",
-        "vac_vo ac_vo 0 dc 0 ac 0",
-        "cac_vo ac_vo vo 1",
-        "",
-        "* DC holds of c1 and vo, open until the operating point is known",
-        "vhold_c1 hold_c1 0 0",
-        "rhold_c1 hold_c1 c1 1e12",
-        "vhold_vo hold_vo 0 0",
-        "rhold_vo hold_vo vo 1e12",
-        "",
-        "* trim and mode pins",
-    ] + pin_lines(code, reset) + [
-        "",
-        "xcore inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core",
-        f".nodeset v(inn)={VREF:g} v(vo)={VREF + STEP:g}",
-        "",
-        "* Give the open reset branch a DC path",
-        ".option rshunt=1e12",
-        "",
-        ".control",
-        "set num_threads=1",
-        "",
-    ] + dc_check_lines() + [
-        "let vdd_v = v(vdd)",
-        "let temp_c = v(temp_c)",
-        'echo "vdd_v = $&vdd_v"',
-        'echo "temp_c = $&temp_c"',
-        "",
-        "* Drive inn with c1 and vo held",
-        "alter @vac_inn[acmag]=1",
-        "ac dec 1 1k 10meg",
-        "",
-        "* Stop where the sweep lacks the points read below",
-        "let points = length(frequency)",
-        f"if points <> {AC_POINTS}",
-        f'  echo "error: $&points AC points, {AC_POINTS} expected"',
-        "  quit 1",
-        "end",
-        "",
-        "* Read gmd, its phase at 1 MHz and Cin",
-        "let omega = 2*pi*frequency[3]",
-        "let gmd_s = real(i(vac_c1)[0])",
-        "let gmd_phase_deg = 180/pi*ph(i(vac_c1)[3])",
-        "let cin_f = -imag(i(vac_inn)[3])/omega",
-        'echo "gmd_s = $&gmd_s"',
-        'echo "gmd_phase_deg = $&gmd_phase_deg"',
-        'echo "cin_f = $&cin_f"',
-        "",
-        "* Drive c1 with inn and vo held",
-        "alter @vac_inn[acmag]=0",
-        "alter @vac_c1[acmag]=1",
-        "ac dec 1 1k 10meg",
-        "let omega = 2*pi*frequency[3]",
-        "let gmo_s = -real(i(vac_vo)[0])",
-        "let g1_s = -real(i(vac_c1)[0])",
-        "let cc = imag(i(vac_vo)[3])/omega",
-        "let c1_f = -imag(i(vac_c1)[3])/omega - cc",
-        "set cc = $&cc",
-        'echo "gmo_s = $&gmo_s"',
-        'echo "g1_s = $&g1_s"',
-        f'echo "{cc_name} = $&cc"',
-        'echo "c1_f = $&c1_f"',
-        "",
-        "* Take the bank's series resistance from the rise of Re Y11",
-        "let omega_high = 2*pi*frequency[4]",
-        "let bank_r_ohm = (real(i(vac_c1)[0]) - real(i(vac_c1)[4]))/(omega_high*omega_high*cc*cc)",
-        'echo "bank_r_ohm = $&bank_r_ohm"',
-        "",
-        "* Drive vo with inn and c1 held",
-        "alter @vac_c1[acmag]=0",
-        "alter @vac_vo[acmag]=1",
-        "ac dec 1 1k 10meg",
-        "let omega = 2*pi*frequency[3]",
-        "let g2_s = -real(i(vac_vo)[0])",
-        "let c2_f = -imag(i(vac_vo)[3])/omega - $cc",
-        'echo "g2_s = $&g2_s"',
-        'echo "c2_f = $&c2_f"',
-        "",
-        "* Hold c1 and vo where they sit",
-        "op",
-        "let c1_op = v(c1)",
-        "let vo_op = v(vo)",
-        "alter vhold_c1 dc = c1_op",
-        "alter vhold_vo dc = vo_op",
-        "alter rhold_c1 = 1",
-        "alter rhold_vo = 1",
-        "",
-        "* Step inn up and down through the loop source",
-        f"alter vloop dc = {STEP - SLEW_STEP:g}",
-        "op",
-        "let islew_up_a = i(vhold_c1)",
-        'echo "islew_up_a = $&islew_up_a"',
-        f"alter vloop dc = {STEP + SLEW_STEP:g}",
-        "op",
-        "let islew_down_a = -i(vhold_c1)",
-        'echo "islew_down_a = $&islew_down_a"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def noise_deck(head_lines):
-    """Input-referred noise density of the core on code 0, open loop at AC."""
-    indices = " ".join(str(k) for k in range(NOISE_POINTS))
-    lines = ["Core input noise"] + head_lines + [""] + core_lines() + [
-        f"vinp inp 0 dc {VREF:g} ac 1",
-        "cac_inn inn 0 1",
-        "cload vo 0 2p",
-        "",
-        "* trim and mode pins",
-    ] + pin_lines(0, False) + [
-        "",
-        "xcore inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core",
-        f".nodeset v(inn)={VREF:g} v(vo)={VREF + STEP:g}",
-        "",
-        "* Use the sparse solver, since KLU refuses .noise",
-        ".option rshunt=1e12 sparse",
-        "",
-        ".control",
-        "set num_threads=1",
-        "",
-    ] + dc_check_lines() + [
-        "",
-        "* Refer the output noise to inp",
-        f"noise v(vo) vinp dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
-        "setplot previous",
-        "let points = length(frequency)",
-        f"if points <> {NOISE_POINTS}",
-        f'  echo "error: $&points noise points, {NOISE_POINTS} expected"',
-        "  quit 1",
-        "end",
-        f"foreach k {indices}",
-        "  let noise_freq = frequency[$k]",
-        "  let noise_density = inoise_spectrum[$k]",
-        '  echo "noise_freq_hz_$k = $&noise_freq"',
-        '  echo "noise_en_v_rthz_$k = $&noise_density"',
-        "end",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def readout_deck(head_lines, root):
-    """Cf, the chip's own loads on sens and on vo, and the driver at exc, from a second readout."""
-    lines = ["Readout loads on sens and vo"] + head_lines + [
-        f".include {root / 'spice' / 'tusqo.spice'}",
-        f".include {root / 'benches' / 'sens_load.inc'}",
-        "",
-        "* Give the bank's open reset branch a DC path",
-        ".option rshunt=1e12",
-        "",
-        ".control",
-        "set num_threads=1",
-        "",
-        "* Stop where the inductor did not tie sens to vo",
-        "let load_error = 1",
-        "op",
-        "let load_error = abs(v(load_vo_amp) - v(load_sens))",
-        "if load_error > 1m",
-        '  echo "error: no DC operating point, vo and sens differ by $&load_error V"',
-        "  quit 1",
-        "end",
-        "",
-        "* Drive vo with sens held",
-        "alter @vload_net_ac[acmag]=1",
-        "ac dec 1 1k 1meg",
-        "let omega = 2*pi*frequency[3]",
-        "let cf_f = imag(i(vload_sens_ac)[3])/omega",
-        "let cl_f = imag(-i(vload_net_ac)[3] - i(vload_core)[3])/omega - cf_f",
-        "set cf_f = $&cf_f",
-        'echo "cf_f = $&cf_f"',
-        'echo "cl_f = $&cl_f"',
-        "",
-        "* Drive sens with vo held",
-        "alter @vload_net_ac[acmag]=0",
-        "alter @vload_sens_ac[acmag]=1",
-        "ac dec 1 1k 1meg",
-        "let omega = 2*pi*frequency[3]",
-        "let csens_chip_f = -imag(i(vload_sens_ac)[3])/omega - $cf_f",
-        'echo "csens_chip_f = $&csens_chip_f"',
-        "",
-        "* Drive exc with sens and vo held",
-        "alter @vload_sens_ac[acmag]=0",
-        "alter @vload_exc_ac[acmag]=1",
-        "ac dec 1 1k 1meg",
-        "let rexc_ohm = -1/real(i(vload_exc_ac)[3])",
-        'echo "rexc_ohm = $&rexc_ohm"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def clock_deck(bench_text, head_lines):
-    """Turn the phase generator bench into a deck on the run's header and cells."""
+def port_deck(bench_text, root, head_lines, values):
+    """Deck of one run from a bench: the run's header and cells for the core, and its .param values."""
     lines = bench_text.splitlines()
-    if not any(line.strip().lower() == ".control" for line in lines):
-        raise PortError("clock bench has no .control section")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0]] + head_lines + body + [".end"]) + "\n"
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise PortError("bench does not begin with a title line")
+    out = [lines[0]] + head_lines
+    found = set()
+    for line in lines[1:]:
+        stripped = line.strip()
+        if stripped.lower() == ".end" or stripped == CORE_INCLUDE:
+            continue
+        match = PARAM_LINE.match(stripped)
+        if match and match.group(1) in values:
+            name = match.group(1)
+            if name in found:
+                raise PortError(f"bench sets .param {name} twice")
+            found.add(name)
+            out.append(f".param {name}={values[name]}")
+            continue
+        out.append(line.replace("$ROOT", str(root)))
+    missing = [name for name in values if name not in found]
+    if missing:
+        raise PortError("bench has no .param line for " + ", ".join(missing))
+    if not any(line.strip().lower() == ".control" for line in out):
+        raise PortError("bench has no .control section")
+    return "\n".join(out + [".end"]) + "\n"
+
+
+def run_deck(root, head_lines, run):
+    path = Path(root) / "benches" / run.bench
+    try:
+        return port_deck(path.read_text(), root, head_lines, run.values)
+    except PortError as error:
+        raise PortError(f"{path}: {error}")
 
 
 # Runs
@@ -457,7 +252,8 @@ def measure(root, jobs, header_path, netlist_path, work):
     benches = root / "benches"
     needed = [header_path, netlist_path, spiceinit, root / "spice" / "core.spice",
               root / "spice" / "tusqo.spice", benches / "sens_load.inc", benches / "bufferloop.sp",
-              benches / "clktiming.sp", benches / "codes.inc", benches / "trim_pins.inc"]
+              benches / "codes.inc", benches / "trim_pins.inc"]
+    needed += [benches / bench for bench in sorted({run.bench for run in RUNS.values()})]
     absent = [str(path) for path in needed if not Path(path).is_file()]
     if absent:
         raise PortError("missing inputs: " + ", ".join(absent))
@@ -466,20 +262,13 @@ def measure(root, jobs, header_path, netlist_path, work):
     head = includes(header_path, netlist_path, has_core, root)
     code_1p = read_codes(benches / "codes.inc")["1p"]
     buffer_text = (benches / "bufferloop.sp").read_text()
-    clock_text = (benches / "clktiming.sp").read_text()
     print(f"== port parameters at {corner} on {netlist_path}, core "
           f"{'from the netlist' if has_core else 'from its schematic levels'}", flush=True)
 
-    # Run the port decks and the two benches
-    tasks = [(code, f"ports_code{code}", core_port_deck(head, code), CORE_NAMES) for code in CODES]
-    tasks += [
-        ("reset", "ports_reset", core_port_deck(head, 0, reset=True), RESET_NAMES),
-        ("noise", "ports_noise", noise_deck(head), NOISE_NAMES),
-        ("readout", "ports_readout", readout_deck(head, root), READOUT_NAMES),
-        ("buffer", "ports_bufferloop",
-         bench_deck(buffer_text, root, head, code_1p, [".param csens=1p"]), BUFFER_NAMES),
-        ("clock", "ports_clktiming", clock_deck(clock_text, head), CLOCK_NAMES),
-    ]
+    # Run the port decks and the buffer bench
+    tasks = [(key, run.name, run_deck(root, head, run), run.figures) for key, run in RUNS.items()]
+    tasks.append(("buffer", "ports_bufferloop",
+                  bench_deck(buffer_text, root, head, code_1p, [".param csens=1p"]), BUFFER_NAMES))
     runner = Runner(root, Path(work), jobs, spiceinit)
     return assemble(corner, runner.run_all(jobs, tasks))
 
