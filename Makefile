@@ -26,9 +26,10 @@ export PYTHON_EXE
 # Drawn blocks, each from its own Magic script
 BLOCKS := $(basename $(notdir $(filter-out layout/readout.tcl layout/paint.tcl,$(wildcard layout/*.tcl))))
 GDS := $(patsubst %,build/layout/%.gds,$(BLOCKS))
+MACRO := build/layout/readout.gds build/layout/tusqo.gds build/layout/tusqo.lef
 NO_RESISTOR := scnet
 
-.PHONY: venv netlist layout rules picture schematics codes model curves confirm plots crossings demo test pytest signoff clean
+.PHONY: venv netlist layout rules picture schematics codes model curves confirm confirm-macro plots crossings demo test pytest signoff clean
 
 venv: $(VENV_READY)
 
@@ -48,7 +49,7 @@ build/netlist/%.spice: xschem/%.sch
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* names a missing symbol"; exit 1; }
 
 # Draw each block, then add the resistor block layer that Magic leaves off
-layout: $(GDS)
+layout: $(GDS) $(MACRO)
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py | $(VENV_READY)
 	@mkdir -p build/layout
@@ -56,9 +57,14 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py | $(VENV_RE
 	@grep -q '^$*: wrote' build/layout/$*.log || { tail -20 build/layout/$*.log; echo "Magic did not write $*"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(if $(filter $*,$(NO_RESISTOR)),--none) $@
 
-# Measure the substrate-tie distance and the wide-line spacing on every drawn block
+# Assemble the macro from the drawn blocks and write its abstract
+$(MACRO) &: layout/readout.tcl layout/paint.tcl $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readout.tcl < /dev/null > build/layout/readout.log 2>&1 || { tail -20 build/layout/readout.log; exit 1; }
+	@grep -q '^readout: wrote .*/tusqo.lef' build/layout/readout.log || { tail -20 build/layout/readout.log; echo "Magic did not write the macro"; exit 1; }
+
+# Measure the substrate-tie distance and the wide-line spacing on every drawn block and on the macro
 rules: layout
-	@status=0; for gds in $(GDS); do $(PYTHON_EXE) layout/rules.py $$gds || status=1; done; exit $$status
+	@status=0; for gds in $(GDS) $(filter %.gds,$(MACRO)); do $(PYTHON_EXE) layout/rules.py $$gds || status=1; done; exit $$status
 
 # Draw the layout pictures for the datasheet
 picture: layout
@@ -98,6 +104,13 @@ curves: | $(VENV_READY)
 confirm: netlist layout | $(VENV_READY)
 	signoff sim signoff/confirm/confirm.toml confirm --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/confirm.log
 	python3 -m tusqo.confirm --record build/signoff/tusqo.sim.confirm/spec/confirm doc/confirm.md --model-runs $(MODEL_DIR)
+
+# Rerun the same sensors on the macro's full extraction at three corners
+MACRO_CORNERS := tt,ss_hot,ff_cold
+confirm-macro: netlist layout | $(VENV_READY)
+	signoff sim signoff/confirm/confirm_macro.toml confirm --corner $(MACRO_CORNERS) -j $(JOBS) 2>&1 | tee build/confirm_macro.log
+	python3 -m tusqo.confirm --record build/signoff/readout.sim.confirm/spec/confirm doc/confirm_macro.md --model-runs $(MODEL_DIR) \
+	  --corners $(MACRO_CORNERS) --run confirm-macro --jobs $(JOBS)
 
 plots: netlist layout | $(VENV_READY)
 	signoff sim signoff/plots/plots.toml plots --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS)
