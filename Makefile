@@ -68,6 +68,7 @@ rules: layout
 
 # Draw the layout pictures for the datasheet
 picture: layout
+	$(PYTHON_EXE) layout/picture.py --top tusqo build/layout/tusqo.gds doc/plots/tusqo_layout.png
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/plots/core_layout.png
 	@for block in $(filter-out core,$(BLOCKS)); do \
 	  $(PYTHON_EXE) layout/picture.py --width 400 build/layout/$$block.gds doc/plots/$${block}_layout.png || exit 1; \

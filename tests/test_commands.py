@@ -1,6 +1,7 @@
 """Tests of the model bench, the code command and the code ranges."""
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -222,3 +223,78 @@ def test_confirmation_record_with_the_model(tmp_path):
     out = tmp_path / "confirm.md"
     confirm.record(runs, out, model_runs=models, jobs=2)
     assert out.read_text().count(f"| {settle:.4f} | -20.0 % |") == 5
+
+
+def test_confirmation_record_of_some_corners(tmp_path):
+    print("writing the macro's record from tt, ss_hot and ff_cold, with no folder at the other corners")
+    for corner, q in (("tt", 0.62), ("ss_hot", 0.45), ("ff_cold", 0.64)):
+        (tmp_path / corner).mkdir()
+        confirm.write_rows(tmp_path / corner / "confirm.csv", [
+            {"cx_pf": 2.6, "pad_pf": 0.5, "code": 2, "pm_deg": 68.7, "q": q, "settle_us": 0.27, "step_v": 0.999}])
+    out = tmp_path / "confirm_macro.md"
+    confirm.record(tmp_path, out, corners=("tt", "ss_hot", "ff_cold"), run="confirm-macro")
+    text = out.read_text()
+    assert text.startswith("# Sensors between the table values on the macro\n")
+    assert "signoff/confirm/confirm_macro.toml confirm` at tt, ss_hot and ff_cold." in text
+    assert [line for line in text.splitlines() if line.startswith("## ")] == ["## tt", "## ss_hot", "## ff_cold"]
+    assert text.count("Misses: 1.") == 1 and text.count("Misses: none.") == 2
+
+
+def test_confirmation_record_of_some_corners_missing_one(tmp_path):
+    print("checking that a named corner without its confirmation stops the record")
+    for corner in ("tt", "ff_cold"):
+        (tmp_path / corner).mkdir()
+        confirm.write_rows(tmp_path / corner / "confirm.csv", [
+            {"cx_pf": 2.6, "pad_pf": 0.5, "code": 2, "pm_deg": 68.7, "q": 0.62, "settle_us": 0.27, "step_v": 0.999}])
+    with pytest.raises(ports.PortError, match="ss_hot"):
+        confirm.record(tmp_path, tmp_path / "confirm_macro.md", corners=("tt", "ss_hot", "ff_cold"))
+    code_returned = confirm.main(["--record", str(tmp_path), str(tmp_path / "confirm_macro.md"),
+                                  "--corners", "tt,ss_hot,ff_cold", "--run", "confirm-macro"])
+    assert code_returned == 1 and not (tmp_path / "confirm_macro.md").exists()
+
+
+def test_confirmation_corners_option():
+    print("checking the corner list: order kept, unknown, empty and repeated names refused")
+    assert confirm.parse_corners("tt,ss_hot,ff_cold") == ("tt", "ss_hot", "ff_cold")
+    assert confirm.parse_corners("ff_cold,tt") == ("ff_cold", "tt")
+    assert confirm.parse_corners(",".join(curves.CORNERS)) == curves.CORNERS
+    for text in ("tt,ss_warm", "", "tt,,ff_cold", "tt,tt"):
+        with pytest.raises(ports.PortError):
+            confirm.parse_corners(text)
+
+
+def run_two_readouts(folder, first, second):
+    """Run a deck that includes two definitions of readout; the current is 1 mA from the 1 kOhm one."""
+    deck = "\n".join(["two readouts", f".include {first}", f".include {second}", "v1 a 0 1", "x1 a 0 readout",
+                      ".control", "set num_threads=1", "op", "print i(v1)", ".endc", ".end", ""])
+    (folder / "two.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "two.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return deck, result.stdout + result.stderr
+
+
+def test_confirmation_extracted_readout_wins(tmp_path):
+    first, second = CASES / "confirm_readout_first.spice", CASES / "confirm_readout_second.spice"
+    print("checking that ngspice keeps the first readout and that the check sees it in the log")
+    deck, log = run_two_readouts(tmp_path, first, second)
+    assert "i(v1) = -1.00000e-03" in log
+    confirm.check_extracted("readout", first, {"two": deck}, {"two": log})
+
+    print("checking that the check stops when the netlist's readout comes second")
+    deck, log = run_two_readouts(tmp_path, second, first)
+    assert "i(v1) = -5.00000e-04" in log
+    with pytest.raises(ports.PortError, match="first from"):
+        confirm.check_extracted("readout", first, {"two": deck}, {"two": log})
+
+
+def test_confirmation_extracted_readout_needs_its_log(tmp_path):
+    first, second = CASES / "confirm_readout_first.spice", CASES / "confirm_readout_second.spice"
+    deck, log = run_two_readouts(tmp_path, first, second)
+    print("checking that a log without the ignored definition, a missing log and a netlist without readout fail")
+    quiet = "\n".join(line for line in log.splitlines() if "redefinition" not in line)
+    with pytest.raises(ports.PortError, match="ignored 0 later"):
+        confirm.check_extracted("readout", first, {"two": deck}, {"two": quiet})
+    with pytest.raises(ports.PortError, match="no ngspice log"):
+        confirm.check_extracted("readout", first, {"two": deck}, {})
+    with pytest.raises(ports.PortError, match="does not define"):
+        confirm.check_extracted("readout", CASES / "ports_tt.json", {"two": deck}, {"two": log})

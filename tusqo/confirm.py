@@ -4,6 +4,7 @@ import argparse
 import csv
 import multiprocessing
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,17 @@ Q_MAX = 0.707
 SETTLE_MAX_US = 1.5
 FIELDS = ["cx_pf", "pad_pf", "code", "pm_deg", "q", "settle_us", "step_v"]
 PAD_PF = round(model.CPAD * 1e12, 3)
+
+# Runs that write a record: title, make target, configuration, what was extracted and a note
+RUNS = {
+    "confirm": ("Sensors between the table values", "make confirm", "signoff/confirm/confirm.toml",
+                "every block extracted", ""),
+    "confirm-macro": ("Sensors between the table values on the macro", "make confirm-macro",
+                      "signoff/confirm/confirm_macro.toml",
+                      "the readout extracted flat as one macro (every block and the top wiring)",
+                      "Every run's log shows that ngspice simulated the extracted readout and ignored the "
+                      "readout of `spice/tusqo.spice`, which the benches include after it."),
+}
 
 
 def sensors_to_run(ranges, ranges_no_pad=None):
@@ -46,6 +58,61 @@ def misses(rows):
             if not Q_MIN <= row["q"] <= Q_MAX or row["settle_us"] > SETTLE_MAX_US]
 
 
+def parse_corners(text):
+    """Corner names from a comma list, each a known corner and none twice."""
+    names = [name.strip() for name in text.split(",")]
+    if not text.strip() or not all(names):
+        raise ports.PortError(f"corner list {text!r} has an empty name")
+    unknown = [name for name in names if name not in curves.CORNERS]
+    if unknown:
+        raise ports.PortError(f"unknown corners {', '.join(unknown)}; known: {', '.join(curves.CORNERS)}")
+    if len(set(names)) != len(names):
+        raise ports.PortError(f"corner list {text!r} names a corner twice")
+    return tuple(names)
+
+
+def corner_phrase(corners):
+    if tuple(corners) == curves.CORNERS:
+        return "the five corners"
+    if len(corners) == 1:
+        return f"{corners[0]} alone"
+    return ", ".join(corners[:-1]) + f" and {corners[-1]}"
+
+
+def check_extracted(cell, netlist, decks, logs):
+    """Stop unless every run simulated the cell of the sign-off netlist and ignored each later copy.
+
+    decks and logs map a run's name to its deck and to its ngspice log.
+    """
+    definition = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    ignored = re.compile(rf"redefinition of \.subckt {re.escape(cell)}, ignored", re.IGNORECASE)
+    if not definition.search(Path(netlist).read_text()):
+        raise ports.PortError(f"the sign-off netlist {netlist} does not define {cell}")
+    for name, deck in decks.items():
+        # Find every included file that defines the cell, in deck order
+        defining = []
+        for line in deck.splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include":
+                path = Path(words[1])
+                if not path.is_file():
+                    raise ports.PortError(f"{name}: included file {path} is missing")
+                if definition.search(path.read_text()):
+                    defining.append(path)
+        if not defining or defining[0] != Path(netlist):
+            raise ports.PortError(f"{name}: the deck defines {cell} first from "
+                                  f"{defining[0] if defining else 'no file'}, not from {netlist}")
+
+        # Check that ngspice ignored each later definition
+        if name not in logs:
+            raise ports.PortError(f"{name}: no ngspice log to check")
+        found = len(ignored.findall(logs[name]))
+        if found != len(defining) - 1:
+            raise ports.PortError(f"{name}: ngspice ignored {found} later definitions of {cell}, not "
+                                  f"{len(defining) - 1}, so the extracted {cell} may not be the one simulated")
+        print(f"{name}: {cell} from {netlist}, {found} later definition ignored", flush=True)
+
+
 def write_rows(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
@@ -59,21 +126,28 @@ def model_settling(task):
     return max(model.hold_start_settling(params, code, cx, pad))
 
 
-def record(runs, out, model_runs=None, jobs=8):
-    """Write the confirmation of every corner as one document, with the model beside it where given."""
-    lines = ["# Sensors between the table values",
+def record(runs, out, model_runs=None, jobs=8, corners=curves.CORNERS, run="confirm"):
+    """Write the confirmation of the corners that ran as one document, with the model beside it where given."""
+    if run not in RUNS:
+        raise ports.PortError(f"unknown run {run!r}; known: {', '.join(RUNS)}")
+    if not corners:
+        raise ports.PortError("no corners to record")
+    title, target, config, extraction, note = RUNS[run]
+    lines = [f"# {title}",
              "",
-             "Written by `make confirm` from the run folders of `signoff sim signoff/confirm/confirm.toml "
-             "confirm` at the five corners. Each sensor runs on the code of its range (chosen by the model at "
-             "tt) in `benches/code_ranges.csv` with 0.5 pF from each plate to ground, or in "
-             "`benches/code_ranges_no_pad.csv` with no pad, on transistors with every block extracted: "
+             f"Written by `{target}` from the run folders of `signoff sim {config} "
+             f"confirm` at {corner_phrase(corners)}. Each sensor runs on the code of its range (chosen by the "
+             "model at tt) in `benches/code_ranges.csv` with 0.5 pF from each plate to ground, or in "
+             f"`benches/code_ranges_no_pad.csv` with no pad, on transistors with {extraction}: "
              "the loop-gain bench for the phase margin and the pole Q, and the conversion bench for the "
              f"settling. A miss is a Q outside {Q_MIN} to {Q_MAX} or a settling above {SETTLE_MAX_US} us.",
              ""]
+    if note:
+        lines += [note, ""]
     if model_runs:
         lines += ["The model's settling of each sensor on the same code comes from the parameters of the "
                   f"model bench's runs in `{model_runs}`, with its error against the transistors.", ""]
-    for corner in curves.CORNERS:
+    for corner in corners:
         path = Path(runs) / corner / "confirm.csv"
         if not path.is_file():
             raise ports.PortError(f"no confirmation at {path}: the run at {corner} failed or is missing")
@@ -118,11 +192,20 @@ def main(argv=None):
     parser.add_argument("--record", nargs=2, metavar=("RUNS", "OUT"),
                         help="write the confirmation of the corners under RUNS to the document OUT")
     parser.add_argument("--model-runs", help="model bench folder with CORNER/params.json, for the record")
+    parser.add_argument("--corners", default=",".join(curves.CORNERS),
+                        help="corners that ran, with commas between them, for the record")
+    parser.add_argument("--run", default="confirm", choices=sorted(RUNS),
+                        help="the run that wrote the folders, which names the record's title and configuration")
+    parser.add_argument("--extracted", metavar="CELL",
+                        help="stop unless every run simulated CELL from the sign-off netlist")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     root = Path.cwd()
     if args.record:
         try:
-            record(*args.record, model_runs=args.model_runs)
+            record(*args.record, model_runs=args.model_runs, jobs=args.jobs, corners=parse_corners(args.corners),
+                   run=args.run)
         except (ports.PortError, ValueError, KeyError) as error:
             print(f"confirmation record failed: {error}", file=sys.stderr, flush=True)
             return 1
@@ -142,6 +225,16 @@ def main(argv=None):
                                             value * 1e-12, code, pad * 1e-12)
         runner = trim.Runner(root, work, args.jobs, spiceinit)
         results = runner.run_all(args.jobs, tasks)
+
+        # Check which readout the runs simulated
+        if args.extracted:
+            decks = {name: deck for _, name, deck, _ in tasks}
+            logs = {}
+            for name in decks:
+                found = sorted(work.glob(f"worker*/{name}.log"))
+                if len(found) == 1:
+                    logs[name] = found[0].read_text()
+            check_extracted(args.extracted, netlist, decks, logs)
     except (ports.PortError, trim.TrimError) as error:
         print(f"confirmation failed: {error}", file=sys.stderr, flush=True)
         return 1
