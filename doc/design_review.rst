@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), two found while the model was built (rows 18 and 19), and a fourth set from runs on the landed design and a reading of the revised plan for the drawn readout, the pad-aware code choice and the modes (rows 20 to 27). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Rows 1 to 19 give results from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout and the other blocks on their schematics, unless a row says otherwise. Rows 20 to 27 give results from the sign-off runs with every block extracted (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores), unless a row says otherwise.
+The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), two found while the model was built (rows 18 and 19), and a fourth set from runs on the landed design and a reading of the revised plan for the drawn readout, the pad-aware code choice and the modes (rows 20 to 27). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Rows 1 to 19 give results from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout and the other blocks on their schematics, unless a row says otherwise. Rows 20 to 27 give results from the sign-off runs with every block extracted (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores), unless a row says otherwise. Row 26 gives the runs of the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The table holds the faults that were found in the plan before any circuit was bu
    * - 26
      - The loop benches instantiate ``readout``, while a configuration of the flat macro joins vo and fb, so no run would put the top-level routing under the loop and phase-gap rows. The phase gap has the least margin, on bench loads of 50 to 300 fF where the drawn gates are 6 to 41 fF.
      - Loop and timing rows never judged on the assembly.
-     - The clktiming bench loads each phase net with the gates that it drives in the drawn blocks and a route estimate of 0.15 fF/um. The configurations of the stubbed ``readout`` and of the macro ``tusqo`` belong to the assembled macro.
-     - clktiming with the drawn loads: least gap 11.1 ns on the schematic and 12.07 ns with clkgen extracted, at ff_cold (``signoff run signoff/clkgen.toml``). The assembled macro is not built, so ``readout.toml`` and ``macro.toml`` do not exist yet and stand in ``signoff/pending``.
+     - The clktiming bench loads each phase net with the gates that it drives in the drawn blocks and a route estimate of 0.15 fF/um. The readout is drawn as one macro (``layout/readout.tcl``). ``signoff/readout.toml`` lists its stubbed ``readout`` cell, flat, so that the loop benches still break vo and fb on the full extraction, and runs the conversion, the zero-input residue, the three loop benches and the phase gaps, which the conversion reads on the macro's own phase nets with ``nul`` high. ``signoff/macro.toml`` lists ``tusqo``, the same layout with the two straps, for DRC, LVS, its LEF, its area and the residue.
+     - ``signoff run signoff/readout.toml`` at commit e3a6bf9, every row at the five corners on the full extraction of the macro: settling at most 0.342 us (ss_hot, 8 pF), residue −0.50 to −1.51 mV, amplify phase margin 67.1 to 70.7° with Q 0.610 to 0.676, reset loop at least 58.8° (ff_hot, 8 pF), buffer at least 63.0° (ff_hot), least phase gap 12.00 ns (ff_cold). ``signoff run signoff/macro.toml`` at the same commit: no DRC error, LVS match, LEF true to the layout, residue −0.50 to −1.51 mV, 35,820 um². The planted shield tied to rst moves the residue to +13.5 to +19.1 mV at every corner. clktiming with the drawn loads: 11.1 ns on the schematic and 12.07 ns with clkgen extracted, at ff_cold (``signoff run signoff/clkgen.toml``).
    * - 27
      - Once scnet is drawn, a planted swap of ref_p and ref_pb that patches only the schematic leaves the extraction unchanged, so LVS breaks and no figure moves, or conversion_nul_tt reads 0.999 V and the fault escapes.
      - A planted fault stops testing its row.

@@ -1,6 +1,10 @@
 # Tusqo
 
-Tusqo is a switched-capacitor charge-amplifier readout for capacitive sensors of 1 to 8 pF, built on IHP SG13G2 with the 3.3 V sg13_hv devices. A two-stage Miller OTA with a 3-bit cap_cmim compensation bank, set by the trim pins `t[2:0]`, keeps the closed-loop pole Q inside 0.5 to 0.707 at each sensor's feedback factor, so that a 1 V output step settles to 0.1 % well within 1.5 us for every sensor. A track-and-hold drives the result onto the 2 pF pin load.
+Tusqo is a switched-capacitor charge-amplifier readout for capacitive sensors of 1 to 8 pF, delivered as one drawn hard macro on IHP SG13G2 with the 3.3 V sg13_hv devices. The macro is 228.9 × 156.5 um (0.0358 mm²), with vss and vdd rings round its outline, every pin on its boundary and a LEF abstract to place it by. A two-stage Miller OTA with a 3-bit cap_cmim compensation bank, set by the trim pins `t[2:0]`, keeps the closed-loop pole Q inside 0.5 to 0.707 at each sensor's feedback factor, so that a 1 V output step settles to 0.1 % well within 1.5 us for every sensor. A track-and-hold drives the result onto the 2 pF pin load.
+
+![Tusqo macro](doc/plots/tusqo_layout.png)
+
+The network (scnet, upper left) sits beside the hard core (OTA and bank, right), with `sens` running up the channel between them over a grounded shield to the core's input and the top pin. The track-and-hold (th) fills the core's empty lower-left corner, and the phase generator (clkgen, lower left) and the bias cell sit under the network, so that every phase net stays below the sens route.
 
 ```
                  t[2:0]                     vref
@@ -20,38 +24,47 @@ Each 200 kHz clock period is one conversion. While `clk` is high the OTA is rese
 
 ## Results
 
-Every block is drawn by its own Magic script in `layout/`, signed off alone and simulated from its extracted layout (capacitance only) inside the readout. The figures below come from the sign-off runs with every block extracted, at the five corners of the specification, with each sensor on the code that the trim bench picks at tt (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores). The last column says which drawn blocks the row's bench simulates as extracted. The readout rows come from `signoff run signoff/tusqo.toml`, each block's own rows from `signoff run signoff/NAME.toml`.
+Every figure comes from a sign-off run at the five corners of the specification, with each sensor on the code that the trim bench picks at tt. The view column says what the bench simulates: the macro is the full extraction (capacitance only) of the drawn macro with its top-level wiring, the blocks are the five blocks' own extractions together without the wiring between them, and a block alone is that block's extraction in its own bench. The run column names the run:
 
-| row | limit | worst figure | where | extracted |
-|---|---|---|---|---|
-| settling to ±1 mV, 1, 4 and 8 pF | at most 1.5 us | 0.341 us | ss_hot, 8 pF | every block |
-| settling (stretch) | at most 1.0 us | 0.341 us | ss_hot, 8 pF | every block |
-| amplify-phase phase margin | 55 to 80° | 67.2 to 70.7° | every corner | every block |
-| pole Q, each sensor on its code | 0.5 to 0.707 | 0.609 to 0.676 | every corner | every block |
-| DC gain of the core alone | at least 68 dB | 86.5 dB | ss_hot | core (bias on its schematic) |
-| DC gain of the core in the readout's deck | at least 68 dB | 86.5 dB | ss_hot | core and bias |
-| code speed-up at 8 pF | at most 0.4 | 0.329 | tt | every block |
-| input offset sigma, 50 samples | at most 4 mV | 1.39 mV | tt | core and bias |
-| zero-input residue at `out`, 4 pF | within ±3 mV | −1.49 mV (−0.62 to −1.49 mV) | ff_cold | every block |
-| readout offset, sigma of the residue over 30 samples | at most 4 mV | 1.83 mV | tt | every block |
-| power | at most 0.6 mW | 0.471 mW | tt | every block |
-| output noise at 8 pF (estimate from .noise, stretch) | at most 2 mV | 1.26 mV | ff_hot | every block |
-| held step, tt | 0.97 to 1.03 V | 0.986 V | tt | every block |
-| held step, every corner | 0.85 to 1.15 V | 0.898 to 1.093 V | ss and ff | every block |
-| reset-phase phase margin | at least 45° | 58.8° | ff_hot, 8 pF | every block |
-| buffer phase margin | at least 55° | 63.0° | ff_hot | every block |
-| phase generator gap | at least 10 ns | 12.07 ns | ff_cold | clkgen, with the drawn gate loads |
-| falling clock to excitation | at most 40 ns | 16.6 ns | tt | clkgen, with the drawn gate loads |
-| held step with `nul` high, 4 pF, tt | 0.97 to 1.03 V | 0.982 V | tt | every block |
-| held step with `nul` high, 4 pF, every corner | 0.85 to 1.15 V | 0.865 to 1.125 V | ss and ff | every block |
-| third conversion after a supply ramp against the steady value | at most 1 mV | 0.002 mV | ff_hot | every block |
-| trim picks against the code table | 0 changed | 0 | tt | every block |
-| model's picks against the code table | 0 changed | 0 | tt | every block |
-| model's 0.1 % settling against the transistors, 1, 4 and 8 pF on their codes and 8 pF on the 1 pF code | at most 15 % | 3.7 % | ss_cold | every block |
-| Cref/Cf of scnet alone | 0.99 to 1.01 | 0.998 | ff_cold | scnet |
-| pedestal of th alone, vo at 1.4, 1.9 and 2.4 V | within ±2 mV | −0.452 mV | ff_cold | th |
-| tail current that vbn sets in a copy of the OTA tail | 18 to 22 uA | 20.07 to 20.37 uA | every corner | bias |
-| sink current that vbn and vbc set in a copy of the OTA sink | 27 to 33 uA | 30.13 to 30.21 uA | every corner | bias |
+| run | command |
+|---|---|
+| macro run | `signoff run signoff/readout.toml` and `signoff run signoff/macro.toml` of 2026-12-25, commit e3a6bf9 |
+| sign-off run | `make signoff` of 2026-12-25, commit 746bdc7, which took 484 s on 8 cores (`signoff run` of `signoff/tusqo.toml` and of each block's configuration) |
+
+| row | limit | worst figure | where | view | run |
+|---|---|---|---|---|---|
+| settling to ±1 mV, 1, 4 and 8 pF | at most 1.5 us | 0.342 us | ss_hot, 8 pF | macro | macro run |
+| settling (stretch) | at most 1.0 us | 0.342 us | ss_hot, 8 pF | macro | macro run |
+| amplify-phase phase margin | 55 to 80° | 67.1 to 70.7° | every corner | macro | macro run |
+| pole Q, each sensor on its code | 0.5 to 0.707 | 0.610 to 0.676 | every corner | macro | macro run |
+| reset-phase phase margin | at least 45° | 58.8° | ff_hot, 8 pF | macro | macro run |
+| buffer phase margin | at least 55° | 63.0° | ff_hot | macro | macro run |
+| zero-input residue at `out`, 4 pF | within ±3 mV | −1.51 mV (−0.50 to −1.51 mV) | ff_cold | macro, and the macro with its straps | macro run |
+| phase generator gap, on the macro's phase nets | at least 10 ns | 12.00 ns | ff_cold | macro | macro run |
+| macro area | at most 0.05 mm² | 0.0358 mm² | | macro | macro run |
+| DC gain of the core alone | at least 68 dB | 86.5 dB | ss_hot | core alone (bias on its schematic) | sign-off run |
+| DC gain of the core in the readout's deck | at least 68 dB | 86.5 dB | ss_hot | core and bias | sign-off run |
+| code speed-up at 8 pF | at most 0.4 | 0.329 | tt | blocks | sign-off run |
+| input offset sigma, 50 samples | at most 4 mV | 1.39 mV | tt | core and bias | sign-off run |
+| readout offset, sigma of the residue over 30 samples | at most 4 mV | 1.83 mV | tt | blocks | sign-off run |
+| power | at most 0.6 mW | 0.471 mW | tt | blocks | sign-off run |
+| output noise at 8 pF (estimate from .noise, stretch) | at most 2 mV | 1.26 mV | ff_hot | blocks | sign-off run |
+| held step, tt | 0.97 to 1.03 V | 0.986 V | tt | blocks | sign-off run |
+| held step, every corner | 0.85 to 1.15 V | 0.898 to 1.093 V | ss and ff | blocks | sign-off run |
+| phase generator gap, on bench loads | at least 10 ns | 12.07 ns | ff_cold | clkgen alone, with the drawn gate loads | sign-off run |
+| falling clock to excitation | at most 40 ns | 16.6 ns | tt | clkgen alone, with the drawn gate loads | sign-off run |
+| held step with `nul` high, 4 pF, tt | 0.97 to 1.03 V | 0.982 V | tt | blocks | sign-off run |
+| held step with `nul` high, 4 pF, every corner | 0.85 to 1.15 V | 0.865 to 1.125 V | ss and ff | blocks | sign-off run |
+| third conversion after a supply ramp against the steady value | at most 1 mV | 0.002 mV | ff_hot | blocks | sign-off run |
+| trim picks against the code table | 0 changed | 0 | tt | blocks | sign-off run |
+| model's picks against the code table | 0 changed | 0 | tt | blocks | sign-off run |
+| model's 0.1 % settling against the transistors, 1, 4 and 8 pF on their codes and 8 pF on the 1 pF code | at most 15 % | 3.7 % | ss_cold | blocks | sign-off run |
+| Cref/Cf of scnet alone | 0.99 to 1.01 | 0.998 | ff_cold | scnet alone | sign-off run |
+| pedestal of th alone, vo at 1.4, 1.9 and 2.4 V | within ±2 mV | −0.452 mV | ff_cold | th alone | sign-off run |
+| tail current that vbn sets in a copy of the OTA tail | 18 to 22 uA | 20.07 to 20.37 uA | every corner | bias alone | sign-off run |
+| sink current that vbn and vbc set in a copy of the OTA sink | 27 to 33 uA | 30.13 to 30.21 uA | every corner | bias alone | sign-off run |
+
+The same rows of `signoff/tusqo.toml` on the blocks view gave 0.341 us, 67.2 to 70.7°, Q 0.609 to 0.676, 58.8°, 63.0°, a residue of −0.62 to −1.49 mV and 12.09 ns (view runs of commit ac45572), and the datasheet gives all three views side by side.
 
 | block | size | drawn area | kit DRC | LVS | own check of LU.b and wide-line spacing |
 |---|---|---|---|---|---|
@@ -60,10 +73,11 @@ Every block is drawn by its own Magic script in `layout/`, signed off alone and 
 | th | 63.5 × 28.6 um | 1,816 um² | no error | 38 devices and 9 ports match | no violation |
 | bias | 51.3 × 47.6 um | 2,442 um² | no error | 19 devices and 5 ports match | no violation |
 | clkgen | 57.6 × 26.4 um | 1,523 um² | no error | 98 devices and 12 ports match | no violation |
+| macro (readout and tusqo) | 228.9 × 156.5 um | 35,820 um² | no error | 242 devices match, with 17 ports (readout) and 14 ports (tusqo) | no violation |
 
-The rows of the readout that moved between the schematics and the extraction are given for both views in the datasheet (`doc/datasheet.md`). The held step reads about 1.4 % low at tt because the extraction adds 11 fF from sens to vo beside the Cf units and the hold node couples to vo through the open switch. It moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The offsets are from fixed-seed mismatch on the extracted devices. The same benches were run once at the crossings of the corner ranges with every block extracted (`doc/crossings.md`).
+The readout's main rows are given for the schematics, the blocks and the macro side by side in the datasheet (`doc/datasheet.md`, section Views). The held step reads about 1.4 % low at tt because the extraction adds 11 fF from sens to vo beside the Cf units and the hold node couples to vo through the open switch. It moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The offsets are from fixed-seed mismatch on the extracted devices. The same benches were run once at the crossings of the corner ranges with every block extracted (`doc/crossings.md`).
 
-The settling and noise model in `tusqo/` takes its parameters from port runs on the extracted readout at each corner, picks the code for any sensor from 1 to 8 pF and the pads measured on its plates, and predicts settling, Q, phase margin and noise. The code ranges, the pins and the trim procedure are in the datasheet. The sensors between the table values, and the edges of the code ranges for no pad, were run on their model codes at the five corners (`make confirm`), and the record is in `doc/confirm.md`. The plots in `doc/plots/` were made by `make plots` (conversion and loop gain over the corners), `make curves` (the model's settling against Cx) and `make picture` (the layouts). The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
+The settling and noise model in `tusqo/` takes its parameters from port runs (plain decks in `benches/`) on the extracted blocks at each corner, picks the code for any sensor from 1 to 8 pF and the pads measured on its plates, and predicts settling, Q, phase margin and noise. The code ranges, the pins and the trim procedure are in the datasheet. The sensors between the table values, and the edges of the code ranges for no pad, were run on their model codes at the five corners (`make confirm`), and the record is in `doc/confirm.md`. The plots in `doc/plots/` were made by `make plots` (conversion and loop gain over the corners), `make curves` (the model's settling against Cx) and `make picture` (the layouts). The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
 ## Getting started
 
@@ -81,13 +95,13 @@ make model                              # the model bench at the five corners, w
 python3 -m tusqo.code 2.6p --pad 0.2p   # code, vexl, settling, Q, phase margin and noise for 2.6 pF with 0.2 pF pads
 ```
 
-Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every script in `layout/` in Magic and writes `build/layout/NAME.gds`, and `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every one of them. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores at commit 746bdc7, `make model` took 140 s, `make curves` 725 s, `make confirm` 659 s, `make crossings` 110 s and `make plots` 70 s.
+Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores at commit 746bdc7, `make model` took 140 s, `make curves` 725 s, `make confirm` 659 s, `make crossings` 110 s and `make plots` 70 s.
 
-pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), and missing, garbled, negative and truncated inputs. The port decks are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
+pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), and missing, garbled, negative and truncated inputs. The model's port decks (`benches/port_core.sp`, `port_noise.sp` and `port_readout.sp`) are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with every block extracted and holds each figure to the locked limits of the specification. `signoff run signoff/NAME.toml` checks one drawn block alone (core, scnet, th, bias, clkgen): the kit's DRC, LVS against its schematic and one row of its own at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Four planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase (in scnet's schematic and layout alike), a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, and an input-pair finger wired with the other side in the layout, which LVS must catch.
+The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with every block extracted and holds each figure to the locked limits of the specification. `signoff run signoff/NAME.toml` checks one drawn block alone (core, scnet, th, bias, clkgen): the kit's DRC, LVS against its schematic and one row of its own at every corner. `signoff run signoff/readout.toml` checks the drawn macro with its loop nodes apart: DRC, LVS and the readout's settling, residue, loop and phase-gap rows on its full extraction at every corner. `signoff run signoff/macro.toml` checks the macro as placed, with the two straps that join the loop nodes: DRC, LVS, its LEF against the layout, its area and the residue. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Five planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase (in scnet's schematic and layout alike), a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, an input-pair finger wired with the other side in the layout, which LVS must catch, and the grounded shield under `sens` in the macro tied to the `rst` line beside it, which throws 13.5 to 19.1 mV onto the residue.
 
 The clean-clone `.ci/run` of 2026-12-25 (commit 32ff521), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 587 s on 8 cores, `make test` included, and every configuration ended in SIGNOFF PASS.
 
@@ -105,7 +119,7 @@ The clean-clone `.ci/run` of 2026-12-25 (commit 32ff521), with PATH=/usr/local/b
 | readout | SPICE, `spice/tusqo.spice` | vdd vss clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo_amp vo_net fb |
 | tusqo | SPICE, `spice/tusqo.spice` | vdd vss clk ibias vref vexh vexl t0 t1 t2 nul sens exc out |
 
-`readout` exposes the loop nodes (`vo_amp` is the OTA and bank output, `vo_net` the network and T/H side, `fb` the buffer's inverting input) so that the loop-gain benches can break each loop. `tusqo` joins them. The five blocks are drawn and signed off one by one; the assembled macro, with its floorplan and top-level wiring, is not drawn yet (`signoff/pending`).
+`readout` exposes the loop nodes (`vo_amp` is the OTA and bank output, `vo_net` the network and T/H side, `fb` the buffer's inverting input) so that the loop-gain benches can break each loop. `tusqo` joins them. The five blocks are drawn and signed off one by one, and `layout/readout.tcl` assembles them into the macro, whose `readout` cell keeps the loop nodes as labelled stubs facing each other and whose `tusqo` cell adds the two straps.
 
 ## Folders
 
@@ -113,8 +127,8 @@ The clean-clone `.ci/run` of 2026-12-25 (commit 32ff521), with PATH=/usr/local/b
 |---|---|
 | xschem/ | leaf schematics, and in gen/ the script that types out the phase generator's sheet |
 | spice/ | core, readout and tusqo |
-| layout/ | one Magic script a drawn block, the resistor block step, the rule check and the layout picture script |
-| benches/ | ngspice decks, the code table codes.inc, the model's code ranges code_ranges.csv and code_ranges_no_pad.csv (written by `make curves`), trim_pins.inc (the code's trim pins), conversion_circuit.inc, the clocked bench circuit that the conversion and speed-up decks share, and sens_load.inc, the second readout on which the noise bench and the model measure the loads on sens and vo |
+| layout/ | one Magic script a drawn block, the macro's assembly script readout.tcl, the painting helpers, the resistor block step, the rule check and the layout picture script |
+| benches/ | ngspice decks, the code table codes.inc, the model's code ranges code_ranges.csv and code_ranges_no_pad.csv (written by `make curves`), trim_pins.inc (the code's trim pins), conversion_circuit.inc, the clocked bench circuit that the conversion and speed-up decks share, sens_load.inc, the second readout on which the noise bench and the model measure the loads on sens and vo, the model's port decks port_*.sp, and phase_gaps.inc, the gap measurement that the clktiming and conversion decks source |
 | tusqo/ | the settling and noise model (`model.py`), its port runs (`ports.py`), its command bench (`agreement.py`), the code command (`code.py`), the code ranges and curves (`curves.py`), the confirmation of sensors between the table values (`confirm.py`), the trim search and the plots (Python) |
 | tests/ | pytest cases, test inputs in cases/, planted faults in faults/ |
 | signoff/ | configurations, locked limits and the pending list |

@@ -2,35 +2,45 @@
 
 Tusqo reads an off-chip capacitive sensor of 1 to 8 pF once every clock period and holds the result on `out`. You connect the sensor between `exc` and `sens`, feed the reference pins and a 5 uA bias current, and tie the compensation code for your sensor on `t[2:0]`. While `clk` is high the amplifier is reset. When `clk` falls, the sensor plate steps from `vexh` to `vexl` and the output rises above `vref` by (vexh − vexl)·Cx/Cf, with Cf = 1 pF. You choose vexl = vexh − 1 pF·1 V/Cx for a 1 V step, which settles to ±1 mV in about 0.3 us for every sensor on its code.
 
-The amplifier is a two-stage Miller OTA. Its compensation capacitor is a 3-bit bank, so that the closed-loop pole Q stays between 0.5 and 0.707 at your sensor's feedback factor: a small sensor takes a large Cc and a large sensor a small one. Every block is drawn: the hard core (OTA and bank), the switched-capacitor network, the track-and-hold, the bias and the phase generator. Every transistor figure below comes from benches that simulate all five extracted layouts (capacitance only) together, unless a table gives a schematic column beside it. The schematic column is the same bench on the blocks' schematics, which carry junction areas and no wire loads. Model figures come from the settling and noise model in `tusqo/`, whose parameters are measured on the same extraction at the same corner. Each figure names the run that made it:
+The amplifier is a two-stage Miller OTA. Its compensation capacitor is a 3-bit bank, so that the closed-loop pole Q stays between 0.5 and 0.707 at your sensor's feedback factor: a small sensor takes a large Cc and a large sensor a small one. Tusqo is delivered as one drawn hard macro of 228.9 × 156.5 um (0.0358 mm²), which holds the hard core (OTA and bank), the switched-capacitor network, the track-and-hold, the bias and the phase generator, wired together with supply rings round the outline and every pin on the boundary. You place it from its LEF abstract.
+
+The figures come from three views of the same benches. The macro view simulates the full extraction (capacitance only) of the drawn macro, top-level wiring included. The block view simulates the five blocks' own extractions together, without the wiring between them, and the schematic view the blocks' schematics, which carry junction areas and no wire loads. The readout's main rows are given in all three views below (section Views). Every other transistor figure is from the block view unless a table says otherwise. Model figures come from the settling and noise model in `tusqo/`, whose parameters are measured on the block view at the same corner. Each figure names the run that made it:
 
 | name | run |
 |---|---|
 | sign-off run | `signoff run` of every configuration in `signoff/` (`make signoff`) of 2026-12-25, commit 746bdc7 |
 | schematic run | `signoff sim signoff/tusqo.toml` of the same benches with `--schematic`, commit 746bdc7 |
+| macro run | `signoff run signoff/readout.toml` and `signoff run signoff/macro.toml`, commit e3a6bf9 |
+| view runs | `signoff sim signoff/tusqo.toml` of conversion, conversion_nul, loopgain, resetloop, bufferloop and residue at the five corners, with and without `--schematic`, commit ac45572 |
 | model run | `make model` (the model bench at the five corners), commit 746bdc7 |
 | curves run | `make curves` on the parameters of the model run, commit 746bdc7 |
 | confirmation run | `make confirm`, commit 746bdc7 |
 | CI | the clean-clone `.ci/run` of 2026-12-25, commit 32ff521, which gave the same figures as the sign-off run |
 
-The assembled macro, with the five blocks placed and wired in one layout, is not drawn yet. Until it is, the figures below carry no top-level wiring.
-
 The corners are tt (3.3 V, 27 °C), ss_cold and ss_hot (3.0 V, −40 and 85 °C, slow devices and worst-case passives) and ff_cold and ff_hot (3.6 V, −40 and 85 °C, fast devices and best-case passives).
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V |
-| clk | input | 200 kHz conversion clock, reset while high, amplify while low |
-| ibias | input | 5 uA bias current into the pin |
-| vref | input | output baseline and OTA common mode, 1.4 V |
-| vexh, vexl | input | sensor excitation levels, vexh = 2.0 V |
-| t0, t1, t2 | input | compensation code, t0 is the least significant bit |
-| nul | input | low: Cref is a fixed load. High: Cref subtracts (vexh − vexl)·Cref |
-| exc | output | sensor drive plate |
-| sens | input | sensor sense plate, the summing node |
-| out | output | held result, up to 2 pF of load |
+The macro is 228.88 × 156.50 um (35,820 um², 0.0358 mm²). Every pin is a labelled metal rectangle that touches the outline, and the position is the centre of that rectangle in um from the macro's lower-left corner. The LEF abstract (`build/layout/tusqo.lef`, written by `make layout`) gives the same pins on the same metals and edges, with the signal pins drawn on along their wires into the macro, and covers the rest of the metal as obstruction.
+
+| pin | direction | function | side | metal | position (um) |
+|---|---|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V, the TopMetal1 ring 2.0 to 3.8 um inside the outline | bottom | TopMetal1 | 3.50, 1.90 |
+| vss | supply | ground, the Metal5 ring on the outline | left, full height | Metal5 | 0.75, 78.25 |
+| clk | input | 200 kHz conversion clock, reset while high, amplify while low | left | Metal4 | 0.50, 65.70 |
+| ibias | input | 5 uA bias current into the pin | bottom | Metal3 | 66.20, 0.50 |
+| vref | input | output baseline and OTA common mode, 1.4 V | top | Metal3 | 85.00, 156.00 |
+| vexh | input | sensor excitation high level, 2.0 V | left | Metal4 | 0.50, 68.50 |
+| vexl | input | sensor excitation low level | left | Metal4 | 0.50, 67.80 |
+| t0 | input | compensation code, least significant bit | bottom | Metal3 | 90.20, 0.50 |
+| t1 | input | compensation code | bottom | Metal3 | 89.40, 0.50 |
+| t2 | input | compensation code, most significant bit | bottom | Metal3 | 88.60, 0.50 |
+| nul | input | low: Cref is a fixed load. High: Cref subtracts (vexh − vexl)·Cref | left | Metal4 | 0.50, 67.10 |
+| sens | input | sensor sense plate, the summing node | top | Metal4 | 78.60, 156.00 |
+| exc | output | sensor drive plate | left | Metal4 | 0.50, 66.40 |
+| out | output | held result, up to 2 pF of load | bottom | Metal3 | 112.90, 0.50 |
+
+Keep your own routes to `sens` short and away from switching nets: 1 fF from a 3.3 V edge onto `sens` moves `out` by about 3.3 mV. Inside the macro, `sens` runs over a grounded shield and no phase net crosses it.
 
 ## Operating conditions
 
@@ -59,6 +69,24 @@ Every switch opens before the next one closes. The result is valid on `out` from
 | third conversion after a 10 us supply ramp against the steady value, 8 pF | within 0.005 mV | within 0.002 mV | powerup bench |
 
 The schematic figures come from the schematic run and the extracted ones from the sign-off run. The clktiming bench loads each phase net with the gates that it drives in the drawn blocks and an estimate of its route (0.15 fF/um over 250 to 450 um). The codes are chosen on the extraction, which loads vo and sens more than the schematics do, so the schematic view settles faster with a lower Q. On the schematics the conversion at ff_cold for 1 pF and the reset loop at ff_cold for 4 pF stopped with "timestep too small" in the operating point. The extracted runs at the same corner converge.
+
+## Views
+
+The readout's main rows in the three views, at the five corners for 1, 4 and 8 pF on their codes unless a row says otherwise. The schematic and block columns come from the view runs, and the macro column from the macro run.
+
+| row | limit | schematic | blocks extracted | macro extracted |
+|---|---|---|---|---|
+| settling to ±1 mV at `out` | at most 1.5 us | 0.157 to 0.274 us, no operating point for 1 pF at ff_cold | 0.217 to 0.341 us | 0.218 to 0.342 us |
+| amplify-phase phase margin | 55 to 80° | 69.6 to 74.2° | 67.2 to 70.7° | 67.1 to 70.7° |
+| pole Q | 0.5 to 0.707 | 0.542 to 0.629 | 0.609 to 0.676 | 0.610 to 0.676 |
+| reset-phase phase margin, least | at least 45° | 59.6° at ff_hot, 8 pF, no operating point for 4 pF at ff_cold | 58.8° at ff_hot, 8 pF | 58.8° at ff_hot, 8 pF |
+| buffer phase margin, least | at least 55° | 64.2° at ff_hot | 63.0° at ff_hot | 63.0° at ff_hot |
+| zero-input residue at `out`, 4 pF | within ±3 mV | −1.00 to −2.33 mV | −0.62 to −1.49 mV | −0.50 to −1.51 mV |
+| least break-before-make gap, 4 pF with `nul` high | at least 10 ns | 11.13 ns at ff_cold | 12.09 ns at ff_cold | 12.00 ns at ff_cold |
+| held step at tt | 0.97 to 1.03 V | 0.9985 to 0.9987 V | 0.9856 to 0.9857 V | 0.9856 to 0.9857 V |
+| power at tt | at most 0.6 mW | 0.470 mW | 0.471 mW | 0.471 mW |
+
+The wiring between the blocks adds about 11 fF to sens, most of it from the grounded shield under its route, and 0.014 fF of phase-edge coupling (`signoff extract` of the macro against scnet and the core alone, commit e3a6bf9). The gaps are read in the conversion deck on the phase nets as the readout sees them. The schematic view's two missing points stopped with "timestep too small" in the operating point, and both extracted views converge there.
 
 ## Trim procedure
 
@@ -101,7 +129,7 @@ With no pad:
 | 7.369 to 7.463 | 0 | 0.317 | window |
 | 7.469 to 8.000 | 0 | 0.317 | trim |
 
-These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code (`benches/code_ranges.csv` and `benches/code_ranges_no_pad.csv`). For pads between 0 and 0.5 pF the edges lie between the two tables, and the model's command gives the code. The confirmation run simulated both edges of every range in both tables and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF with 0.5 pF pads, each on its code, on transistors at the five corners. Every one of the 37 sensors kept its loop-gain Q within 0.521 to 0.693 and settled within 0.390 us at every corner, with no miss, and the edges with no pad gave Q 0.521 to 0.693. The tables are in `doc/confirm.md`.
+These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code (`benches/code_ranges.csv` and `benches/code_ranges_no_pad.csv`). For pads between 0 and 0.5 pF the edges lie between the two tables, and the model's command gives the code. The confirmation run simulated both edges of every range in both tables and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF with 0.5 pF pads, each on its code, on transistors at the five corners. Every one of the 37 sensors kept its loop-gain Q within 0.521 to 0.693 and settled within 0.390 us at every corner, with no miss, and the edges with no pad gave Q 0.521 to 0.693. The tables are in `doc/confirm.md`. The same 37 sensors were run again on the macro's full extraction at tt, ss_hot and ff_cold (`make confirm-macro`, the layout of commit e3a6bf9 with the command of commit 8d7fd34, 902 s on 3 cores). Q stayed within 0.522 to 0.692 and the settling within 0.390 us, with no miss, and each sensor's Q moved by at most 0.001 and its settling by at most 0.9 % from the run with the blocks extracted. The tables are in `doc/confirm_macro.md`.
 
 The three table sensors on their codes at tt, from the model run and the trim bench of `make codes` (commit 746bdc7, which gave the same codes):
 
@@ -183,6 +211,20 @@ The conversion waveform at tt and the third conversion's error around the ±1 mV
 The amplify-phase loop gain at each corner for the three sensors on their codes (`make plots`, commit 746bdc7, every block extracted).
 
 ## Layout
+
+![Tusqo macro layout](plots/tusqo_layout.png)
+
+The macro places the five blocks with the network turned a quarter at the upper left, so that `sens` and `vo` leave it eastward and its phase ports face down. `sens` rises in the 14.9 um channel between the network and the core over a grounded Metal3 plate, branches into the core's input and ends at its pin on the top edge. The core's trim and bias lines turn south between `sens` and the core, so that nothing crosses `sens`. The track-and-hold, also turned, fills the core's empty lower-left corner. The phase generator sits at the lower-left corner, away from `sens`, with the bias cell beside it, and the phase nets run on Metal4 tracks in a 6 um gap under the network, below the whole of the `sens` route. `vo` from the network crosses the channel to the track-and-hold and meets the core's `vo`, brought down on Metal5, where the `tusqo` cell joins them with one strap. A second strap joins `fb` to `out` under the track-and-hold. A vss ring on Metal5 and a vdd ring on TopMetal1 run round the outline, and every block's supplies are tied to them.
+
+| check | macro |
+|---|---|
+| outline | 228.88 × 156.50 um, 35,820 um² (limit 0.05 mm²) |
+| kit DRC | no error (`readout` and `tusqo`) |
+| LVS | 242 devices match, with 17 ports on `readout` and 14 on `tusqo` |
+| LEF against the layout | size, each pin on its own net's metal, all metal under a pin or an obstruction |
+| own check of LU.b and wide-line spacing | no violation (`make rules`) |
+
+These come from the macro run. The picture was made by `make picture`.
 
 ![Hard core layout](plots/core_layout.png)
 

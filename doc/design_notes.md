@@ -122,3 +122,22 @@ With every block extracted, the trim bench at tt found no qualifying code for th
 
 ## Code choice and the sensor's pads
 The code table and the model assumed 0.5 pF from each sensor plate to ground, as the benches have. With 1 fF in place of those pads, sensors at the edges of the code ranges on the model's codes reached Q 0.70 to 0.737 at tt, ss_hot and ff_cold, because a smaller pad on sens raises the feedback factor. The model's command now takes the measured pad (`--pad`) and chooses the code for it, and `make curves` writes a second set of code ranges for no pad. On the present design the no-pad ranges sit about 20 % higher in Cx than the 0.5 pF ranges (code 4 from 1.18 to 1.81 pF against 1.00 to 1.33 pF), and the confirmation ran both edges of each of them on its no-pad code at the five corners with Q 0.521 to 0.693 and no miss (`make confirm`, commit 746bdc7).
+
+## Phase generator and bias beside each other under scnet
+The floorplan put the phase generator at the bottom-left corner and the bias cell beside it, both under scnet. Side by side they need 57.6 + 51.3 = 109 um, while scnet turned a quarter and the channel beside it leave about 87 um. Both cells are now turned a quarter as well. The phase generator's outputs then face east and rise through a 6.8 um column between it and the bias cell into the 6 um gap of phase tracks under scnet, and the bias cell's ports face down, so ibias drops straight to its pin and vbn and vbc run east along the bottom to the core and to th. The left column sets the macro's height, and the core sits 23.3 um above the bottom ring with about 18 um under it that holds only the out, fb, vbn and vbc wiring and supply ties.
+
+## Phase gaps read inside the conversion
+The clktiming bench steps at up to 2 ns, while the conversion deck steps at up to 4 ns. The macro's gaps are read from its own phase nets in the conversion with `nul` high, so the two step limits were compared on the same cells (every block extracted, no top wiring, `signoff sim signoff/tusqo.toml conversion_nul` against `signoff run signoff/clkgen.toml`). The least gap at ff_cold read 12.09 ns in the conversion and 12.07 ns in clktiming. The gap measurement itself lives once, in `benches/phase_gaps.inc`, which both decks source after setting their own node names and edge times.
+
+## Port runs typed in Python
+The model's port runs were decks typed as Python string lists in `tusqo/ports.py`. They are now plain decks in `benches/` (`port_core.sp` with `.param code` and `.param reset`, `port_noise.sp` and `port_readout.sp`), and the model's command bench puts the sign-off header and netlist in place of their core include, sets the parameters and reads what they print. `make model` was run at the five corners once before the move and once after it, the second run on commit ac45572 with the new decks, which also carried the sourced phase-gap script. Both ran on the same cells. Every corner's parameter file came out byte for byte the same, and so did the model bench's figures.
+
+| corner | gmd, code 0 | Cc, code 0 and code 7 | Cc with reset | Cf | model codes, 1, 4 and 8 pF | settle_error_pct, both runs |
+|---|---|---|---|---|---|---|
+| tt | 69.53 uS | 317.3 and 1326.7 fF | 4.910 pF | 1.012 pF | 4, 1, 0 | 1.989 |
+| ss_cold | 74.50 uS | 345.9 and 1455.0 fF | 5.232 pF | 1.111 pF | 4, 1, 0 | 3.739 |
+| ss_hot | 60.78 uS | 345.9 and 1455.5 fF | 5.169 pF | 1.111 pF | 4, 1, 0 | 2.858 |
+| ff_cold | 79.50 uS | 288.9 and 1198.1 fF | 4.586 pF | 0.913 pF | 4, 1, 0 | 2.931 |
+| ff_hot | 65.10 uS | 288.8 and 1198.4 fF | 4.560 pF | 0.913 pF | 4, 1, 0 | 2.221 |
+
+Keep the element order of `port_core.sp`. A trial deck with the same elements but the trim pins and the core ahead of the AC holds read c1_f 0.3 % lower on code 0 at tt (156.698 against 157.143 fF) and c2_f 0.2 % lower on code 5, while every conductance and Cc stayed the same to six digits. The 1 F holds on the driven ports are about twelve decades larger in admittance than the ports, so the port currents keep only a few digits, and the pivot order that follows from the element order decides the last of them.
