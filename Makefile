@@ -29,7 +29,7 @@ GDS := $(patsubst %,build/layout/%.gds,$(BLOCKS))
 MACRO := build/layout/readout.gds build/layout/tusqo.gds build/layout/tusqo.lef
 NO_RESISTOR := scnet
 
-.PHONY: venv netlist layout rules picture schematics codes model curves confirm confirm-macro plots crossings demo test pytest signoff clean
+.PHONY: venv netlist blocks layout rules picture schematics codes model curves confirm confirm-macro plots crossings demo test pytest signoff clean
 
 venv: $(VENV_READY)
 
@@ -49,7 +49,9 @@ build/netlist/%.spice: xschem/%.sch
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* names a missing symbol"; exit 1; }
 
 # Draw each block, then add the resistor block layer that Magic leaves off
-layout: $(GDS) $(MACRO)
+blocks: $(GDS)
+
+layout: blocks $(MACRO)
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py | $(VENV_READY)
 	@mkdir -p build/layout

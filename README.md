@@ -95,7 +95,7 @@ make model                              # the model bench at the five corners, w
 python3 -m tusqo.code 2.6p --pad 0.2p   # code, vexl, settling, Q, phase margin and noise for 2.6 pF with 0.2 pF pads
 ```
 
-Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners. `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores at commit 746bdc7, `make model` took 140 s, `make curves` 725 s, `make confirm` 659 s, `make crossings` 110 s and `make plots` 70 s.
+Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners, and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores at commit 746bdc7, `make model` took 140 s, `make curves` 725 s, `make confirm` 659 s, `make crossings` 110 s and `make plots` 70 s.
 
 pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), and missing, garbled, negative and truncated inputs. The model's port decks (`benches/port_core.sp`, `port_noise.sp` and `port_readout.sp`) are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
