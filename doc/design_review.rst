@@ -111,7 +111,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - A new machine with a stock Debian python3. ``.ci/run`` stopped at ``pip install`` with "externally-managed-environment", and ``make demo`` and ``make test`` installed no Python package, so numpy, control and the klayout module were missing.
      - The two README commands fail on a fresh machine.
      - The Makefile builds its own virtual environment in ``build/venv`` from ``requirements.txt``, puts it first on the PATH it exports, and runs every Python step and command bench from it. ``.ci/run`` installs python3-venv where ``python3 -m venv`` fails.
-     - ``.ci/run`` on a clean clone (commit 32ff521) with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME: the Makefile built ``build/venv`` from the stock /usr/bin/python3, pytest passed (316 cases), every configuration ended in SIGNOFF PASS, and the run took 587 s on 8 cores.
+     - ``.ci/run`` on a clean clone (commit 40e6d2f) with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME: the Makefile built ``build/venv`` from the stock /usr/bin/python3, pytest passed (337 cases), every configuration ended in SIGNOFF PASS, and the run took 698 s on 8 cores.
    * - 21
      - Thirty fixed-seed mismatch samples of the 4 pF conversion at tt spread the held step with σ 7.9 mV, while the OTA's input offset is 1.95 mV. The buffer's 2 um × 1 um pair and 3 um × 1 um mirror add their offset to ``out`` one to one.
      - Untrimmed output offset four times the OTA's.
@@ -141,7 +141,7 @@ The table holds the faults that were found in the plan before any circuit was bu
      - The loop benches instantiate ``readout``, while a configuration of the flat macro joins vo and fb, so no run would put the top-level routing under the loop and phase-gap rows. The phase gap has the least margin, on bench loads of 50 to 300 fF where the drawn gates are 6 to 41 fF.
      - Loop and timing rows never judged on the assembly.
      - The clktiming bench loads each phase net with the gates that it drives in the drawn blocks and a route estimate of 0.15 fF/um. The readout is drawn as one macro (``layout/readout.tcl``). ``signoff/readout.toml`` lists its stubbed ``readout`` cell, flat, so that the loop benches still break vo and fb on the full extraction, and runs the conversion, the zero-input residue, the three loop benches and the phase gaps, which the conversion reads on the macro's own phase nets with ``nul`` high. ``signoff/macro.toml`` lists ``tusqo``, the same layout with the two straps, for DRC, LVS, its LEF, its area and the residue.
-     - ``signoff run signoff/readout.toml`` at commit e3a6bf9, every row at the five corners on the full extraction of the macro: settling at most 0.342 us (ss_hot, 8 pF), residue −0.50 to −1.51 mV, amplify phase margin 67.1 to 70.7° with Q 0.610 to 0.676, reset loop at least 58.8° (ff_hot, 8 pF), buffer at least 63.0° (ff_hot), least phase gap 12.00 ns (ff_cold). ``signoff run signoff/macro.toml`` at the same commit: no DRC error, LVS match, LEF true to the layout, residue −0.50 to −1.51 mV, 35,820 um². The planted shield tied to rst moves the residue to +13.5 to +19.1 mV at every corner. clktiming with the drawn loads: 11.1 ns on the schematic and 12.07 ns with clkgen extracted, at ff_cold (``signoff run signoff/clkgen.toml``).
+     - ``signoff run signoff/readout.toml`` at commit e3a6bf9, every row at the five corners on the full extraction of the macro: settling at most 0.342 us (ss_hot, 8 pF), residue −0.50 to −1.51 mV, amplify phase margin 67.1 to 70.7° with Q 0.610 to 0.676, reset loop at least 58.8° (ff_hot, 8 pF), buffer at least 63.0° (ff_hot), least phase gap 12.00 ns (ff_cold). ``signoff run signoff/macro.toml`` at the same commit: no DRC error, LVS match, LEF true to the layout, residue −0.50 to −1.51 mV, 35,820 um². The planted shield tied to rst moves the residue to +13.5 to +19.1 mV at every corner. The clean-clone CI run at commit 40e6d2f gave the same figures. clktiming with the drawn loads: 11.1 ns on the schematic and 12.07 ns with clkgen extracted, at ff_cold (``signoff run signoff/clkgen.toml``).
    * - 27
      - Once scnet is drawn, a planted swap of ref_p and ref_pb that patches only the schematic leaves the extraction unchanged, so LVS breaks and no figure moves, or conversion_nul_tt reads 0.999 V and the fault escapes.
      - A planted fault stops testing its row.

@@ -30,6 +30,7 @@ Every figure comes from a sign-off run at the five corners of the specification,
 |---|---|
 | macro run | `signoff run signoff/readout.toml` and `signoff run signoff/macro.toml` of 2026-12-25, commit e3a6bf9 |
 | sign-off run | `make signoff` of 2026-12-25, commit 746bdc7, which took 484 s on 8 cores (`signoff run` of `signoff/tusqo.toml` and of each block's configuration) |
+| CI run | the clean-clone `.ci/run` of 2026-12-26, commit 40e6d2f, which ran `signoff run` on every configuration and gave every figure below exactly as the two runs above |
 
 | row | limit | worst figure | where | view | run |
 |---|---|---|---|---|---|
@@ -103,7 +104,7 @@ pytest checks the model, its port runs and its commands, the trim rule, the trim
 
 The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with every block extracted and holds each figure to the locked limits of the specification. `signoff run signoff/NAME.toml` checks one drawn block alone (core, scnet, th, bias, clkgen): the kit's DRC, LVS against its schematic and one row of its own at every corner. `signoff run signoff/readout.toml` checks the drawn macro with its loop nodes apart: DRC, LVS and the readout's settling, residue, loop and phase-gap rows on its full extraction at every corner. `signoff run signoff/macro.toml` checks the macro as placed, with the two straps that join the loop nodes: DRC, LVS, its LEF against the layout, its area and the residue. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench. Five planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase (in scnet's schematic and layout alike), a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, an input-pair finger wired with the other side in the layout, which LVS must catch, and the grounded shield under `sens` in the macro tied to the `rst` line beside it, which throws 13.5 to 19.1 mV onto the residue.
 
-The clean-clone `.ci/run` of 2026-12-25 (commit 32ff521), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 587 s on 8 cores, `make test` included, and every configuration ended in SIGNOFF PASS.
+The clean-clone `.ci/run` of 2026-12-26 (commit 40e6d2f), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 698 s on 8 cores, `make test` included. pytest passed its 337 cases, and every configuration (bias, clkgen, core, macro, readout, scnet, th and tusqo) ended in SIGNOFF PASS, with all five planted faults caught.
 
 ## Blocks
 

@@ -15,7 +15,7 @@ The figures come from three views of the same benches. The macro view simulates 
 | model run | `make model` (the model bench at the five corners), commit 746bdc7 |
 | curves run | `make curves` on the parameters of the model run, commit 746bdc7 |
 | confirmation run | `make confirm`, commit 746bdc7 |
-| CI | the clean-clone `.ci/run` of 2026-12-25, commit 32ff521, which gave the same figures as the sign-off run |
+| CI | the clean-clone `.ci/run` of 2026-12-26, commit 40e6d2f, which gave the same figures as the sign-off run and the macro run |
 
 The corners are tt (3.3 V, 27 °C), ss_cold and ss_hot (3.0 V, −40 and 85 °C, slow devices and worst-case passives) and ff_cold and ff_hot (3.6 V, −40 and 85 °C, fast devices and best-case passives).
 
