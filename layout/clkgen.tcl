@@ -42,24 +42,10 @@ proc clkgen::mos {type name x row w l flip} {
     set s [dict get $side $row]
     if {$type eq "nmos"} {
         set yc [expr {[dict get $edge_n $row] + $s * $w / 2.0}]
-        set dx [expr {$l / 2.0 + 0.34}]
-        set dy [expr {$w / 2.0 + 0.37}]
     } else {
         set yc [expr {[dict get $edge_p $row] - $s * $w / 2.0}]
-        set dx [expr {$l / 2.0 + 0.96}]
-        set dy [expr {$w / 2.0 + 0.62}]
     }
-    box values [expr {$x - $dx}] [expr {$yc - $dy}] [expr {$x - $dx}] [expr {$yc - $dy}]
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf 1 guard 0 topc 1 botc 1 viagate 0
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
-    set f [expr {$flip ? 1 : -1}]
-    anchor $name/D [expr {$x + $f * ($l / 2.0 + 0.19)}] $yc
-    anchor $name/S [expr {$x - $f * ($l / 2.0 + 0.19)}] $yc
-    anchor $name/G $x [expr {$yc + $w / 2.0 + 0.22}]
+    paint::mos $type $name $x $yc $w $l $flip viagate 0
 
     # Grow the gate contact on the rail side to the Metal1 minimum area
     set t [expr {($type eq "nmos" ? -1 : 1) * $s}]

@@ -56,23 +56,19 @@ proc paint::ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# Place a one-finger hv nmos centred on (x, y), drain west
-# With strips 0 its source and drain stay on Metal1.
-proc paint::nmos {name x y w l {strips 100}} {
-    box values [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}] \
-        [expr {$x - $l / 2.0 - 0.34}] [expr {$y - $w / 2.0 - 0.37}]
-    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 guard 0 topc 1 botc 1 \
-        viasrc $strips viadrn $strips
-    anchor $name/D [expr {$x - $l / 2.0 - 0.19}] $y
-    anchor $name/S [expr {$x + $l / 2.0 + 0.19}] $y
-    anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
-}
-
-# Place a one-finger hv pmos centred on (x, y), drain west or flipped east
-proc paint::pmos {name x y w l {flip 0}} {
-    box values [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}] \
-        [expr {$x - $l / 2.0 - 0.96}] [expr {$y - $w / 2.0 - 0.62}]
-    magic::gencell sg13g2::sg13_hv_pmos $name w $w l $l nf 1 guard 0 topc 1 botc 1
+# Place a one-finger hv MOS centred on (x, y), drain west or flipped east
+# Generator options beyond the fixed ones follow as extra arguments.
+proc paint::mos {type name x y w l flip args} {
+    if {$type eq "nmos"} {
+        set dx 0.34
+        set dy 0.37
+    } else {
+        set dx 0.96
+        set dy 0.62
+    }
+    box values [expr {$x - $l / 2.0 - $dx}] [expr {$y - $w / 2.0 - $dy}] \
+        [expr {$x - $l / 2.0 - $dx}] [expr {$y - $w / 2.0 - $dy}]
+    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf 1 guard 0 topc 1 botc 1 {*}$args
     if {$flip} {
         select cell $name
         sideways
@@ -82,6 +78,17 @@ proc paint::pmos {name x y w l {flip 0}} {
     anchor $name/D [expr {$x + $side * ($l / 2.0 + 0.19)}] $y
     anchor $name/S [expr {$x - $side * ($l / 2.0 + 0.19)}] $y
     anchor $name/G $x [expr {$y + $w / 2.0 + 0.22}]
+}
+
+# Place a one-finger hv nmos centred on (x, y), drain west
+# With strips 0 its source and drain stay on Metal1.
+proc paint::nmos {name x y w l {strips 100}} {
+    mos nmos $name $x $y $w $l 0 viasrc $strips viadrn $strips
+}
+
+# Place a one-finger hv pmos centred on (x, y), drain west or flipped east
+proc paint::pmos {name x y w l {flip 0}} {
+    mos pmos $name $x $y $w $l $flip
 }
 
 # Place a cap_cmim of w across and l high, square unless l is given, with its Metal5 plate centred on (x, y)
