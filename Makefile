@@ -29,7 +29,7 @@ GDS := $(patsubst %,build/layout/%.gds,$(BLOCKS))
 MACRO := build/layout/readout.gds build/layout/tusqo.gds build/layout/tusqo.lef
 NO_RESISTOR := scnet
 
-.PHONY: venv netlist blocks layout rules picture schematics codes model curves confirm confirm-macro plots crossings demo test pytest signoff clean
+.PHONY: venv netlist blocks layout rules picture schematics codes codes-lp model model-lp curves confirm confirm-macro plots ripple crossings demo test pytest signoff clean
 
 venv: $(VENV_READY)
 
@@ -87,6 +87,16 @@ codes: netlist layout | $(VENV_READY)
 	cp $(TRIM_DIR)/codes.inc benches/codes.inc
 	cp $(TRIM_DIR)/table.csv build/trim_table.csv
 
+# Rerun the trim bench at tt with lp high and take its picks as the low-power code table
+# The sim's own row compares them with codes.inc and fails where they differ, which is allowed here.
+TRIM_LP_DIR := build/signoff/tusqo.sim.trim_lp/spec/trim/tt_lp_1.0
+codes-lp: netlist layout | $(VENV_READY)
+	-signoff sim signoff/tusqo.toml trim --corner tt --at lp=1 -j 1 --out build/signoff/tusqo.sim.trim_lp 2>&1 | tee build/codes_lp.log
+	@test -f $(TRIM_LP_DIR)/codes.inc || { echo "the trim with lp high wrote no code table, see $(TRIM_LP_DIR)/command.log"; exit 1; }
+	cp $(TRIM_LP_DIR)/codes.inc benches/codes_lp.inc
+	cp $(TRIM_LP_DIR)/table.csv build/trim_table_lp.csv
+	@grep -h '^[148]p: \(picked\|window\)' $(TRIM_LP_DIR)/command.log
+
 # Run every bench once at the crossings of the corner ranges
 CROSSINGS := ff_low_hot,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_best_passives,ff_worst_passives
 crossings: netlist layout | $(VENV_READY)
@@ -98,6 +108,17 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 MODEL_DIR := build/signoff/tusqo.sim.model/spec/model
 model: netlist layout | $(VENV_READY)
 	signoff sim signoff/tusqo.toml model --corner $(CORNERS) -j $(JOBS) 2>&1 | tee build/model.log
+
+# Run the model bench with lp high, which leaves the low-power parameters for python3 -m tusqo.code CX --lp
+MODEL_LP_OUT := build/signoff/tusqo.sim.model_lp
+model-lp: netlist layout | $(VENV_READY)
+	signoff sim signoff/tusqo.toml model --corner $(CORNERS) --at lp=1 -j $(JOBS) --out $(MODEL_LP_OUT) 2>&1 | tee build/model_lp.log
+
+# Run three conversions of the 8 pF sensor with 10 mV of ripple on vdd, in both power modes
+RIPPLE_CORNERS := tt,ss_cold
+ripple: netlist layout | $(VENV_READY)
+	signoff sim signoff/ripple/ripple.toml ripple --corner $(RIPPLE_CORNERS) --at ripple_hz=100k,1meg,10meg --at lp=0,1 \
+	  -j $(JOBS) 2>&1 | tee build/ripple.log
 
 # Draw the model's settling against Cx for every code and corner, and write the code ranges at tt
 curves: | $(VENV_READY)

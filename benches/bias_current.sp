@@ -1,12 +1,14 @@
 Tusqo bias current in copies of the core's tail and sink
+.param lp=0
 
 * supply, and the 5 uA pin current from a reference with 100 Mohm output resistance and its pad
 vsupply vdd 0 {vdd}
 ibias_source vdd ibias 5u
+vlp lp 0 {lp*vdd}
 rsource vdd ibias 100meg
 cpad ibias 0 0.5p
 
-xdut ibias vbn vbc vdd 0 bias
+xdut ibias vbn vbc lp vdd 0 bias
 
 * copy of the OTA tail M7, four vbn units, its drain at the tail node's 0.43 V
 vtail tail 0 0.43

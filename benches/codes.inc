@@ -1,7 +1,7 @@
 * written by make codes
-* 1p: Q 0.656, PM 68.2 deg, settling 0.256 us at tt
-* 4p: Q 0.676, PM 67.2 deg, settling 0.260 us at tt
-* 8p: Q 0.638, PM 69.1 deg, settling 0.290 us at tt
+* 1p: Q 0.647, PM 68.7 deg, settling 0.275 us at tt
+* 4p: Q 0.666, PM 67.7 deg, settling 0.273 us at tt
+* 8p: Q 0.629, PM 69.6 deg, settling 0.304 us at tt
 .param code_1p=4
 .param code_4p=1
 .param code_8p=0

@@ -1,12 +1,12 @@
 * Clocked conversion bench around tusqo, read by conversion.sp and speedup.sp.
-* The deck sets csens, pad, nul and excite and includes codes.inc, core.spice and tusqo.spice first.
+* The deck sets csens, pad, nul, lp, excite and the supply ripple and includes codes.inc, core.spice and tusqo.spice first.
 
 * excitation of the sensor
 .param vexh_v=2.0
 .param vexl_v={nul > 0.5 ? vexh_v - 1p/(csens - 1p) : vexh_v - 1p/csens}
 
-* supply and bias feed, the bias pin with its pad
-vsup vdd 0 {vdd}
+* supply with the ripple that the deck sets, and bias feed, the bias pin with its pad
+vsup vdd 0 dc {vdd} sin({vdd} {ripple_v} {ripple_hz} 0 0 {ripple_deg})
 ibias vdd ibias dc 5u
 cpad_ibias ibias 0 0.5p
 
@@ -31,6 +31,8 @@ rclk clk_src clk 100
 .include $ROOT/benches/trim_pins.inc
 vnul nul_src 0 {nul*vdd}
 rnul nul_src nul 1k
+vlp lp_src 0 {lp*vdd}
+rlp lp_src lp 1k
 
 * sensor with its pads, and the output load
 cx exc sens {csens}
@@ -41,7 +43,7 @@ cout out 0 2p
 * Start the operating point search at vref, where the loops settle
 .nodeset v(sens)=1.4 v(xdut.vo)=1.4
 
-xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out tusqo
+xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul lp sens exc out tusqo
 
 * Give the floating hold node a DC path, since the run starts in hold
 .option rshunt=1e12

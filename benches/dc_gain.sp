@@ -1,4 +1,5 @@
 Tusqo core open-loop DC gain
+.param lp=0
 .include $ROOT/spice/core.spice
 .include $ROOT/build/netlist/bias.spice
 
@@ -9,7 +10,8 @@ rreference ref inp 100
 
 * bias cell from the bench current
 ibias vdd ibias 5u
-xbias ibias vbn vbc vdd 0 bias
+vlp lp 0 {lp*vdd}
+xbias ibias vbn vbc lp vdd 0 bias
 
 * code 0, reset branch open
 vt0 t0 0 0
@@ -19,13 +21,13 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 * core held at vo = vref by a 1 GH servo
-xlow inp inn_lo c1_lo vo_lo t0 t1 t2 rst rstb vbn vbc vdd 0 core
+xlow inp inn_lo c1_lo vo_lo t0 t1 t2 rst rstb lp vbn vbc vdd 0 core
 cload_lo vo_lo 0 2.2p
 lservo_lo vo_lo inn_lo 1g
 cinject_lo inn_lo drive 1
 
 * core held at vo = vref + 1 V by the servo and a 1 V level shift
-xhigh inp inn_hi c1_hi vo_hi t0 t1 t2 rst rstb vbn vbc vdd 0 core
+xhigh inp inn_hi c1_hi vo_hi t0 t1 t2 rst rstb lp vbn vbc vdd 0 core
 cload_hi vo_hi 0 2.2p
 lservo_hi vo_hi servo_hi 1g
 vshift servo_hi inn_hi dc 1

@@ -1,7 +1,9 @@
 Tusqo amplify-phase loop gain
 .param csens=1p
+.param lp=0
 .param pad=0.5p
 .include $ROOT/benches/codes.inc
+.include $ROOT/benches/codes_lp.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 
@@ -31,6 +33,7 @@ rclk clk_src clk 100
 * trim and mode pins
 .include $ROOT/benches/trim_pins.inc
 vnul nul 0 0
+vlp lp 0 {lp*vdd}
 
 * sensor with its pads, and the output load
 cx exc sens {csens}
@@ -49,7 +52,7 @@ iprobe 0 vo_net dc 0 ac 0
 .nodeset v(sens)=1.4 v(vo_amp)=1.4 v(vo_net)=1.4 v(out)=1.4
 .nodeset v(xdut.rst)=0 v(xdut.rstb)={vdd} v(xdut.exc_p)=0 v(xdut.exc_pb)={vdd} v(xdut.ref_p)=0 v(xdut.ref_pb)={vdd} v(xdut.trk)={vdd} v(xdut.trkb)=0
 
-xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo_amp vo_net out readout
+xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul lp sens exc out vo_amp vo_net out readout
 
 * Give the bank's open reset branch a DC path, since it floats on leakage with the clock held low and stalls gmin stepping at cold
 .option rshunt=1e12

@@ -1,6 +1,8 @@
 Tusqo output noise estimate
 .param csens=1p
+.param lp=0
 .include $ROOT/benches/codes.inc
+.include $ROOT/benches/codes_lp.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 
@@ -34,6 +36,7 @@ rclk clk_src clk 100
 * trim and mode pins
 .include $ROOT/benches/trim_pins.inc
 vnul nul 0 0
+vlp lp 0 {lp*vdd}
 
 * sensor with its pads, and the output load
 cx exc sens {csens}
@@ -48,7 +51,7 @@ lfb sens vo 1g
 .nodeset v(sens)=1.4 v(vo)=1.4 v(out)=1.4
 .nodeset v(xdut.rst)=0 v(xdut.rstb)={vdd} v(xdut.exc_p)=0 v(xdut.exc_pb)={vdd} v(xdut.ref_p)=0 v(xdut.ref_pb)={vdd} v(xdut.trk)={vdd} v(xdut.trkb)=0
 
-xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo vo out readout
+xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul lp sens exc out vo vo out readout
 
 * Cf and the chip's own load on sens, measured on a second readout
 .include $ROOT/benches/sens_load.inc

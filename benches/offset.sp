@@ -1,4 +1,5 @@
 Tusqo core offset in unity gain
+.param lp=0
 .include $ROOT/spice/core.spice
 
 * supply and reference
@@ -8,7 +9,8 @@ rreference ref inp 100
 
 * bias cell from the bench current
 ibias vdd ibias 5u
-xbias ibias vbn vbc vdd 0 bias
+vlp lp 0 {lp*vdd}
+xbias ibias vbn vbc lp vdd 0 bias
 
 * code 0, reset branch open
 vt0 t0 0 0
@@ -18,7 +20,7 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 * unity gain, vo tied to inn
-xcore inp vo c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core
+xcore inp vo c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd 0 core
 cload vo 0 2.2p
 
 * Give the bank's open reset branch a DC path, since it floats on leakage with rst low and stalls gmin stepping at cold

@@ -1,11 +1,13 @@
 Tusqo track-and-hold pedestal
+.param lp=0
 .param rsource=5k
 .include $ROOT/build/netlist/bias.spice
 
 * supply and the bias cell from the bench current
 vsup vdd 0 {vdd}
 ibias vdd ibias dc 5u
-xbias ibias vbn vbc vdd 0 bias
+vlp lp 0 {lp*vdd}
+xbias ibias vbn vbc lp vdd 0 bias
 
 * Drive vo at the two range ends and the middle, changing level during each hold
 * The 5 kohm source is near 1/gmo of the OTA at the edge rate, and 1 pF stands for
@@ -21,7 +23,7 @@ vtrkb trkb_src 0 pulse(0 {vdd} 3u 2n 2n 1.5u 4u)
 rtrkb trkb_src trkb 200
 
 * buffer in unity gain on the 2 pF pin load
-xdut vo out out trk trkb vbn vbc vdd 0 th
+xdut vo out out trk trkb lp vbn vbc vdd 0 th
 cout out 0 2p
 
 .nodeset v(vo)=1.4 v(out)=1.4

@@ -1,4 +1,5 @@
 Core port parameters
+.param lp=0
 .param code=0
 .param reset=0
 .include $ROOT/spice/core.spice
@@ -11,7 +12,8 @@ Core port parameters
 * supply and bias feed
 vsup vdd 0 {vdd}
 ibias vdd ibias dc 5u
-xbias ibias vbn vbc vdd 0 bias
+vlp lp 0 {lp*vdd}
+xbias ibias vbn vbc lp vdd 0 bias
 
 * temperature of the run
 btemp temp_c 0 v=temper
@@ -44,7 +46,7 @@ vt2 t2 0 {bit2*vdd}
 vrst rst 0 {reset*vdd}
 vrstb rstb 0 {(1 - reset)*vdd}
 
-xcore inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core
+xcore inp inn c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd 0 core
 .nodeset v(inn)=1.4 v(vo)=2.4
 
 * Give the open reset branch a DC path

@@ -1,4 +1,5 @@
 Readout loads on sens and vo
+.param lp=0
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 

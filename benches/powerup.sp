@@ -1,6 +1,8 @@
 Tusqo power-up
 .param csens=8p
+.param lp=0
 .include $ROOT/benches/codes.inc
+.include $ROOT/benches/codes_lp.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 
@@ -35,6 +37,8 @@ rclk clk_src clk 100
 * trim and mode pins
 .include $ROOT/benches/trim_pins.inc
 rnul nul 0 1k
+blp lp_src 0 v={lp}*v(vdd)
+rlp lp_src lp 1k
 
 * sensor with its pads, and the output load
 cx exc sens {csens}
@@ -42,7 +46,7 @@ cpad_sens sens 0 0.5p
 cpad_exc exc 0 0.5p
 cout out 0 2p
 
-xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out tusqo
+xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul lp sens exc out tusqo
 
 * Give the floating hold node a DC path, since the run starts in hold
 .option rshunt=1e12

@@ -1,6 +1,8 @@
 Tusqo reset-phase loop gain
 .param csens=1p
+.param lp=0
 .include $ROOT/benches/codes.inc
+.include $ROOT/benches/codes_lp.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 
@@ -30,6 +32,7 @@ rclk clk_src clk 100
 * trim and mode pins
 .include $ROOT/benches/trim_pins.inc
 vnul nul 0 0
+vlp lp 0 {lp*vdd}
 
 * sensor with its pads, and the output load
 cx exc sens {csens}
@@ -45,7 +48,7 @@ iprobe 0 vo_net dc 0 ac 0
 .nodeset v(sens)=1.4 v(vo_amp)=1.4 v(vo_net)=1.4 v(out)=1.4
 .nodeset v(xdut.rst)={vdd} v(xdut.rstb)=0 v(xdut.exc_p)={vdd} v(xdut.exc_pb)=0 v(xdut.ref_p)=0 v(xdut.ref_pb)={vdd} v(xdut.trk)=0 v(xdut.trkb)={vdd}
 
-xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo_amp vo_net out readout
+xdut vdd 0 clk ibias vref vexh vexl t0 t1 t2 nul lp sens exc out vo_amp vo_net out readout
 
 * Give the floating hold node a DC path, since the T/H holds during reset
 .option rshunt=1e12

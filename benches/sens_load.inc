@@ -24,6 +24,7 @@ vload_t0 load_t0 0 0
 vload_t1 load_t1 0 0
 vload_t2 load_t2 0 0
 vload_nul load_nul 0 0
+vload_lp load_lp 0 {lp*vdd}
 
 * output load, tracking
 cload_out load_out 0 2p
@@ -49,4 +50,4 @@ lload_fb load_sens load_vo_net 1g
 .nodeset v(load_sens)=1.4 v(load_vo_amp)=1.4 v(load_vo_net)=1.4 v(load_out)=1.4
 .nodeset v(xload.rst)=0 v(xload.rstb)={vdd} v(xload.exc_p)=0 v(xload.exc_pb)={vdd} v(xload.ref_p)=0 v(xload.ref_pb)={vdd} v(xload.trk)={vdd} v(xload.trkb)=0
 
-xload load_vdd 0 load_clk load_ibias load_vref load_vexh load_vexl load_t0 load_t1 load_t2 load_nul load_sens load_exc load_out load_vo_amp load_vo_net load_out readout
+xload load_vdd 0 load_clk load_ibias load_vref load_vexh load_vexl load_t0 load_t1 load_t2 load_nul load_lp load_sens load_exc load_out load_vo_amp load_vo_net load_out readout

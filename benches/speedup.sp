@@ -2,8 +2,13 @@ Tusqo code speed-up at 8 pF
 .param csens=8p
 .param pad=0.5p
 .param nul=0
+.param lp=0
+.param ripple_v=0
+.param ripple_hz=1meg
+.param ripple_deg=0
 .param excite=1
 .include $ROOT/benches/codes.inc
+.include $ROOT/benches/codes_lp.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/tusqo.spice
 

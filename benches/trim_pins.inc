@@ -1,7 +1,9 @@
 * Trim pins of the sensor's code
 
 * code and its bits
-.param code={csens < 2.5p ? code_1p : (csens < 6p ? code_4p : code_8p)}
+.param code_full={csens < 2.5p ? code_1p : (csens < 6p ? code_4p : code_8p)}
+.param code_low={csens < 2.5p ? code_lp_1p : (csens < 6p ? code_lp_4p : code_lp_8p)}
+.param code={lp > 0.5 ? code_low : code_full}
 .param bit2={floor(code/4)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit0={code - 2*floor(code/2)}

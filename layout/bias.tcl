@@ -167,55 +167,107 @@ proc draw_bias {} {
     puts "bias: placing the NMOS"
 
     # Draw the substrate ring around the NMOS
+    # It reaches further east than the resistor ring, to hold the row of
+    # six mirror devices and the switches of the low-power units.
     set ring_n 29.2
     set ring_n_top 38.6
-    paint::ring hvpsubdiff hvpsubdiffcont 30.2 $ring_n 48.5 $ring_n_top
+    set ring_n_east 50.8
+    paint::ring hvpsubdiff hvpsubdiffcont 30.2 $ring_n $ring_n_east $ring_n_top
     paint::vline metal1 30.45 [expr {$ring_r_top - 0.2}] [expr {$ring_n + 0.2}]
 
-    # Set the NMOS rows, the cascodes below and the vbn mirror above
+    # Set the NMOS rows, the cascodes and switches below and the vbn mirror above
     set lower 33.0
     set upper 34.5
     set line(vbc) 30.3
+    set line(lp) 31.0
     set line(vbn) 37.4
     set d1_y 33.75
 
-    # Place the mirror row, M1 and M3 each between dummies of their own width
-    # M1 keeps the 2 um finger of the OTA's tail and sink units that copy it.
-    # The dummies take their gate contact below, where one Metal1 plate ties
-    # gate, drain and source to the vss bar.
-    foreach {name x w} {dn1 32.5 2 m1 35.7 2 dn2 38.9 2 m3 42.1 1 dn3 45.3 1} {
+    # Place the mirror row, M1 centred between M1A and M1B, dummies at the ends
+    # Every unit keeps the 2 um finger of the OTA's tail and sink units that
+    # copy it. M3 takes the row's east end beside MD2. The dummies take their
+    # gate contact below, where one Metal1 plate ties gate, drain and source
+    # to the vss bar.
+    foreach {name x w} {dn1 32.5 2 m1a 35.7 2 m1 38.9 2 m1b 42.1 2 dn2 45.3 2 m3 48.5 1} {
         set contact [expr {[string match dn* $name] ? "bottom" : "top"}]
         set strip($name) [bias::nmos $name $x $upper $w 2 $contact]
+        set mirror_x($name) $x
         if {$contact eq "bottom"} {
             paint::rect metal1 [expr {$x - 1.34}] 33.6 [expr {$x + 1.34}] [expr {$upper + 0.3}]
         }
     }
 
-    # Place the cascodes below, gate contacts on the vbc line
-    set strip(m2) [bias::nmos m2 34.0 [expr {$lower - 2}] 2 1 bottom]
-    set strip(m5) [bias::nmos m5 39.0 [expr {$lower - 1}] 1 1 bottom]
+    # Place the lower row, every device with its top at the row line
+    # Each unit's switch sits under the unit's drain, and M3A's switch
+    # faces M3A's drain. MD3 takes its gate contact above, under a plate
+    # to the vss bar.
+    set low_x(m5) 32.1
+    set low_x(ms1a) [expr {[lindex $strip(m1a) 0] - 0.415}]
+    set low_x(m2) 36.5
+    set low_x(ms1b) [expr {[lindex $strip(m1b) 0] - 0.415}]
+    set low_x(ms3a) 42.145
+    set low_x(m3a) 44.57
+    set low_x(dn3) 47.77
+    foreach {name w l contact} {m5 0.5 1 bottom ms1a 1 0.45 bottom m2 2 1 bottom \
+            ms1b 1 0.45 bottom ms3a 1 0.45 bottom m3a 1 2 bottom dn3 1 2 top} {
+        set strip($name) [bias::nmos $name $low_x($name) [expr {$lower - $w}] $w $l $contact]
+    }
+    paint::rect metal1 [expr {$low_x(dn3) - 1.34}] [expr {$lower - 0.3}] [expr {$low_x(dn3) + 1.34}] 33.9
 
-    # Tie the mirror sources to the vss bar between the rows
-    paint::rect metal1 30.25 33.6 48.45 33.9
-    foreach name {m1 m3} {
+    # Tie the mirror and M3A sources to the vss bar between the rows
+    paint::rect metal1 30.25 33.6 [expr {$ring_n_east - 0.05}] 33.9
+    foreach name {m1a m1 m1b m3} {
         paint::vline metal1 [lindex $strip($name) 1] 33.6 [expr {$upper + 0.3}]
     }
+    paint::vline metal1 [lindex $strip(m3a) 1] [expr {$lower - 0.3}] 33.9
 
-    # Join M1's drain to the cascode's source
+    # Join M1's drain, the cascode's source and the switches' drains on d1
     paint::riser [lindex $strip(m1) 0] $upper $d1_y
     paint::riser [lindex $strip(m2) 1] $lower $d1_y
-    paint::hline metal3 $d1_y [expr {[lindex $strip(m1) 0] - 0.15}] [expr {[lindex $strip(m2) 1] + 0.15}]
+    foreach name {ms1a ms1b} {
+        paint::riser [lindex $strip($name) 0] $lower $d1_y
+    }
+    paint::hline metal3 $d1_y [expr {[lindex $strip(ms1a) 0] - 0.15}] [expr {[lindex $strip(ms1b) 0] + 0.15}]
+
+    # Join each added unit's drain to its switch below, across d1 on Metal2
+    foreach {unit switch} {m1a ms1a m1b ms1b} {
+        set x [lindex $strip($unit) 0]
+        if {abs($x - [lindex $strip($switch) 1]) > 0.003} {
+            error "bias: $switch is not under the drain of $unit"
+        }
+        paint::vline metal2 $x [expr {$lower - 0.5}] [expr {$upper + 0.5}] 0.26
+    }
+
+    # Bridge M3A's drain to its switch on Metal1
+    set y [expr {$lower - 0.5}]
+    paint::hline metal1 $y [expr {[lindex $strip(ms3a) 1] - 0.08}] [expr {[lindex $strip(m3a) 0] + 0.08}] 0.3
 
     # Wire the cascodes to ibias, vbc and vx
     paint::riser [lindex $strip(m2) 0] [expr {$lower - 2}] $track(ibias)
-    paint::riser [lindex $strip(m5) 0] [expr {$lower - 1}] $line(vbc)
-    paint::riser [lindex $strip(m5) 1] [expr {$lower - 1}] $track(vx)
-    paint::gate 34.0 [expr {$lower - 2 - 0.22}] $line(vbc)
-    paint::gate 39.0 [expr {$lower - 1 - 0.22}] $line(vbc)
+    paint::riser [lindex $strip(m5) 0] [expr {$lower - 0.5}] $line(vbc)
+    paint::riser [lindex $strip(m5) 1] [expr {$lower - 0.5}] $track(vx)
+    paint::gate $low_x(m2) [expr {$lower - 2 - 0.22}] $line(vbc)
+    paint::gate $low_x(m5) [expr {$lower - 0.5 - 0.22}] $line(vbc)
+
+    # Wire the switch gates to lp
+    foreach name {ms1a ms1b ms3a} {
+        paint::gate $low_x($name) [expr {$lower - 1 - 0.22}] $line(lp)
+    }
 
     # Wire the mirror gates to vbn
-    paint::gate 35.7 [expr {$upper + 2 + 0.22}] $line(vbn)
-    paint::gate 42.1 [expr {$upper + 1 + 0.22}] $line(vbn)
+    foreach name {m1a m1 m1b} {
+        paint::gate $mirror_x($name) [expr {$upper + 2 + 0.22}] $line(vbn)
+    }
+    paint::gate $mirror_x(m3) [expr {$upper + 1 + 0.22}] $line(vbn)
+
+    # Take M3A's gate down to the vbn track along R2's riser
+    set x_m3a_gate [expr {$sx(15) + 0.25}]
+    if {abs($x_m3a_gate - $low_x(m3a)) > 0.9} {
+        error "bias: R2's riser at $x_m3a_gate misses the gate of M3A"
+    }
+    paint::vline metal1 $x_m3a_gate [expr {$lower - 1.8}] [expr {$lower - 1 - 0.22 + 0.08}]
+    paint::via via1 $x_m3a_gate [expr {$lower - 1.65}]
+    paint::vline metal2 $x_m3a_gate $track(vbn) [expr {$lower - 1.5}] 0.3
 
     puts "bias: placing the PMOS"
 
@@ -250,8 +302,18 @@ proc draw_bias {} {
     foreach k {1 2} {
         paint::gate $gx($k) [expr {$pmos_y - 0.22}] $track(pg)
     }
-    paint::hline metal3 $track(pg) [expr {$px(1) - 0.15}] [expr {$gx(2) + 0.15}]
+    paint::hline metal3 $track(pg) [expr {$px(1) - 0.15}] [expr {[lindex $strip(m3) 0] + 0.15}]
     paint::riser [lindex $strip(m3) 0] [expr {$upper + 1}] $track(pg)
+
+    # Lift the drain of M3A's switch to pg on Metal4 over the mirror row
+    set x [lindex $strip(ms3a) 0]
+    set y [expr {$lower - 0.5}]
+    paint::vline metal2 $x [expr {$y - 0.15}] [expr {$y + 0.15}] 0.26
+    paint::via via2 $x $y
+    paint::via metal3 $x $y 0.4
+    paint::via via3 $x $y
+    paint::vline metal4 $x [expr {$y - 0.15}] [expr {$track(pg) + 0.15}]
+    paint::via via3 $x $track(pg)
 
     # Tie the sources and the dummy gates to the ring and the vdd track
     foreach k {0 2 4} {
@@ -274,7 +336,7 @@ proc draw_bias {} {
     paint::hline metal3 $track(ibias) [expr {[lindex $strip(m2) 0] - 0.15}] $width
     paint::hline metal3 $track(vbn) [expr {[lindex $stack(vbn) 0] - 0.15}] [expr {$x_vbn + 0.15}]
     paint::hline metal3 $track(vx) [expr {[lindex $strip(m5) 1] - 0.15}] [expr {$sx(12) + 0.4}]
-    paint::hline metal3 $line(vbc) 33.85 [expr {$x_vbc + 0.15}]
+    paint::hline metal3 $line(vbc) [expr {[lindex $strip(m5) 0] - 0.15}] [expr {$x_vbc + 0.15}]
     paint::hline metal3 $line(vbn) 35.55 $width
     paint::hline metal3 $track(vbc) [expr {[lindex $stack(vbc) 0] - 0.15}] $width
 
@@ -294,6 +356,15 @@ proc draw_bias {} {
     paint::vline metal4 $x $y [expr {$track(vbc) + 0.15}] 0.6
     paint::via via3 $x $track(vbc)
 
+    # Bring lp from its port up the east edge to the switch gates
+    set x_lp 50.6
+    set track(lp) 24.0
+    paint::hline metal3 $line(lp) [expr {$low_x(ms1a) - 0.15}] [expr {$x_lp + 0.15}]
+    paint::hline metal3 $track(lp) [expr {$width - 1.0}] $width
+    paint::vline metal4 $x_lp [expr {$track(lp) - 0.15}] [expr {$line(lp) + 0.15}]
+    paint::via via3 $x_lp $track(lp)
+    paint::via via3 $x_lp $line(lp)
+
     puts "bias: wiring the supplies"
 
     # Draw the vss strap and tie the rings to it
@@ -311,6 +382,7 @@ proc draw_bias {} {
         ibias [expr {$width - 1.0}] [expr {$track(ibias) - 0.15}] $width [expr {$track(ibias) + 0.15}] \
         vbn [expr {$width - 1.0}] [expr {$line(vbn) - 0.15}] $width [expr {$line(vbn) + 0.15}] \
         vbc [expr {$width - 1.0}] [expr {$track(vbc) - 0.15}] $width [expr {$track(vbc) + 0.15}] \
+        lp [expr {$width - 1.0}] [expr {$track(lp) - 0.15}] $width [expr {$track(lp) + 0.15}] \
         vdd [expr {$width - 1.0}] [expr {$track(vdd) - 0.3}] $width [expr {$track(vdd) + 0.3}] \
         vss 0 0 $width 1.2]
     paint::label_ports bias $ports metal3

@@ -287,6 +287,27 @@ proc ccbank::spine {x ys} {
     }
 }
 
+# Place an rppd of the kit's generator with its ring's lower-left corner at (x - 1.06, y)
+# Return the centres of its two end contacts, bottom first.
+proc ccbank::resistor {name x y l} {
+    box values [expr {$x - 1.06}] $y [expr {$x - 1.06}] $y
+    magic::gencell sg13g2::rppd $name w 1 l $l bar 0
+    set bottom [expr {$y + 0.71}]
+    set top [expr {$y + $l + 1.27}]
+    anchor $name/R2 $x $bottom
+    anchor $name/R1 $x $top
+    anchor $name/B $x $y
+    return [list $bottom $top]
+}
+
+# Raise a resistor end to Metal4
+proc ccbank::stack {x y} {
+    via via2 $x $y
+    via metal3 $x $y 0.5
+    via via3 $x $y
+    via metal4 $x $y 0.5
+}
+
 proc draw_ccbank {} {
     set units_before [units]
     units microns
@@ -326,6 +347,8 @@ proc draw_ccbank {} {
     set x_mp 12.44
     set x_mk 14.52
     set x_rz 15.0
+    set x_rzl 7.4
+    set x_lp 5.0
 
     puts "ccbank: placing the unit array"
 
@@ -457,21 +480,15 @@ proc draw_ccbank {} {
             [expr {$cx($c) + 1.1}] [expr {$crst_y + 1.2}]
     }
 
-    # Place the nulling resistor west of the reset capacitor
-    set rz_y 42.0
-    box [expr {$x_rz - 1.06}] [expr {$rz_y - 15.99}] [expr {$x_rz - 1.06}] [expr {$rz_y - 15.99}]
-    magic::gencell sg13g2::rppd rz w 1 l 30 bar 0
-    set rsw_end [expr {$rz_y + 15.28}]
-    set rz_end [expr {$rz_y - 15.28}]
-    paint::anchor rz/R1 $x_rz $rsw_end
-    paint::anchor rz/R2 $x_rz $rz_end
-    paint::anchor rz/B $x_rz [expr {$rz_y - 15.99}]
+    # Place the nulling resistor's two sections west of the reset capacitor
+    # Both stay 1.6 um clear of the NWell of the switch column above them.
+    set rz_ring 15.0
+    set rzl_ring 9.5
+    lassign [ccbank::resistor rz $x_rz $rz_ring 27.8] rz_end rsw_end
+    lassign [ccbank::resistor rzl $x_rzl $rzl_ring 33.2] rzl_vo rzl_rvo
 
     # Join the resistor's rz end to the bottom plates by a short stack
-    paint::via via2 $x_rz $rz_end
-    paint::via metal3 $x_rz $rz_end 0.5
-    paint::via via3 $x_rz $rz_end
-    paint::via metal4 $x_rz $rz_end 0.5
+    ccbank::stack $x_rz $rz_end
     paint::via via4 $x_rz $rz_end 0.3
     paint::rect metal5 [expr {$x_rz - 0.5}] [expr {$rz_end - 0.5}] \
         [expr {$cx(0) - 14.8}] [expr {$rz_end + 0.5}]
@@ -487,7 +504,13 @@ proc draw_ccbank {} {
             set track($band,$k) [expr {$base + 5.3 + 0.6 * $k}]
         }
     }
-    set ring_y1 [expr {$yd(reset) - 3.3}]
+
+    # Set the low-power band below the reset band, with room for the 8 um PMOS
+    set yd(lp) [expr {$yd(reset) - 11.3}]
+    for {set k 1} {$k <= 4} {incr k} {
+        set track(lp,$k) [expr {$yd(lp) + 4.5 + 0.6 * $k}]
+    }
+    set ring_y1 [expr {$yd(lp) - 5.3}]
     set ring_y2 [expr {$track(2,5) + 1.0}]
 
     # Draw the substrate ring and the NWell with its tie ring
@@ -531,17 +554,68 @@ proc draw_ccbank {} {
         paint::hline metal3 $t 0 [expr {$x_mk + 0.15}]
     }
 
+    # Place the low-power switch and the lp inverter
+    set y $yd(lp)
+    ccbank::mos nmos milpn $x_min $y 1 0.45
+    ccbank::mos nmos mnl $x_mn $y 4 0.45
+    ccbank::mos pmos milpp $x_mip $y 2 0.4
+    ccbank::mos pmos mpl $x_mp $y 8 0.4
+    paint::hline metal1 $y 1.4 [expr {$x_min - 0.4}] 0.4
+    paint::hline metal1 $y 8.9 [expr {$x_mip - 0.35}] 0.4
+
+    # Raise drains, sources and gates to the band's tracks
+    set lp_rvo $track(lp,1)
+    set lp_vo $track(lp,2)
+    set lpb $track(lp,3)
+    set lp $track(lp,4)
+    ccbank::riser [expr {$x_mn - 0.415}] $y $lp_rvo
+    ccbank::riser [expr {$x_mn + 0.415}] $y $lp_vo
+    ccbank::riser [expr {$x_mp - 0.39}] $y $lp_vo
+    ccbank::riser [expr {$x_mp + 0.39}] $y $lp_rvo
+    ccbank::riser [expr {$x_min + 0.415}] $y $lpb
+    ccbank::riser [expr {$x_mip + 0.39}] $y $lpb
+    ccbank::gate $x_mn [expr {$y + 2.22}] $lpb
+    ccbank::gate $x_mp [expr {$y + 4.22}] $lp
+    ccbank::gate $x_min [expr {$y + 0.72}] $lp
+    ccbank::gate $x_mip [expr {$y + 1.22}] $lp
+    paint::hline metal3 $lp_rvo [expr {$x_mn - 0.565}] [expr {$x_mp + 0.54}]
+    paint::hline metal3 $lp_vo [expr {$x_mn + 0.265}] [expr {$x_mp - 0.24}]
+    paint::hline metal3 $lpb [expr {$x_min + 0.265}] [expr {$x_mip + 0.54}]
+    paint::hline metal3 $lp [expr {$x_min - 0.15}] [expr {$x_mp + 0.15}]
+
+    # Join the reset switch, the low-power switch and the section's rvo end
+    # rvo and vo run on Metal4 in the west half of the column, away from
+    # the rsw riser, since coupling into the floating reset branch adds to Cc.
+    ccbank::stack $x_rzl $rzl_rvo
+    paint::vline metal4 $x_rzl [expr {$rzl_rvo - 0.3}] [expr {$track(reset,3) + 0.3}] 0.6
+    paint::via via3 $x_rzl $lp_rvo
+    paint::via via3 $x_rzl $track(reset,3)
+
+    # Join the section's vo end and the switch to vo on band 0
+    set x_vo_drop 9.6
+    ccbank::stack $x_rzl $rzl_vo
+    paint::hline metal3 $rzl_vo $x_rzl [expr {$x_vo_drop + 0.15}]
+    paint::vline metal4 $x_vo_drop [expr {$rzl_vo - 0.3}] [expr {$track(0,3) + 0.3}] 0.6
+    paint::via via3 $x_vo_drop $rzl_vo
+    paint::via via3 $x_vo_drop $lp_vo
+    paint::via via3 $x_vo_drop $track(0,3)
+
+    # Bring lp up from its pin on the bottom edge
+    paint::vline metal4 $x_lp 0.4 [expr {$lp + 0.2}] 0.4
+    paint::via via3 $x_lp 0.6
+    paint::via via3 $x_lp $lp
+
     # Place and wire the reset switch
     set y $yd(reset)
     ccbank::mos nmos mnr $x_mn $y 2 0.45
     ccbank::mos pmos mpr $x_mp $y 4 0.4
     set rsw $track(reset,2)
-    set vo $track(reset,3)
+    set rvo $track(reset,3)
     set rst $track(reset,4)
     set rstb $track(reset,5)
-    ccbank::tgate $x_mn $x_mp $y $rsw $vo $rst $rstb
+    ccbank::tgate $x_mn $x_mp $y $rsw $rvo $rst $rstb
     paint::hline metal3 $rsw [expr {$x_mn - 0.565}] [expr {$x_rz + 0.15}]
-    paint::hline metal3 $vo [expr {$x_mn + 0.265}] [expr {$x_vo + 0.15}]
+    paint::hline metal3 $rvo [expr {$x_mn + 0.265}] [expr {$x_mp - 0.24}]
     paint::hline metal3 $rst 0 [expr {$x_mn + 0.15}]
     paint::hline metal3 $rstb 0 [expr {$x_mp + 0.15}]
 
@@ -559,8 +633,7 @@ proc draw_ccbank {} {
     set c1_pin [expr {$ring_y2 + 2.6}]
 
     # Run vo and the bit nets on Metal4 spines in the gap
-    ccbank::spine $x_vo [list $track(reset,3) $track(0,3) $track(1,3) $track(2,3) \
-        $row_track(2,vo) $vo_pin]
+    ccbank::spine $x_vo [list $track(0,3) $track(1,3) $track(2,3) $row_track(2,vo) $vo_pin]
     ccbank::spine $x_sw(0) [list $track(0,2) $row_track(2,sw0)]
     foreach n {1 2} {
         ccbank::spine $x_sw($n) [list $track($n,2) $row_track(1,sw$n) $row_track(3,sw$n)]
@@ -586,16 +659,23 @@ proc draw_ccbank {} {
 
     puts "ccbank: wiring the supplies"
 
-    # Draw the supply straps
-    paint::rect metal3 0 0 $width 1.2
+    # Draw the supply straps, the lower one open around the lp pin
+    # Metal2 carries vss under the gap, so the strap stays one net in the block.
+    paint::rect metal3 0 0 [expr {$x_lp - 0.45}] 1.2
+    paint::rect metal3 [expr {$x_lp + 0.45}] 0 $width 1.2
+    paint::rect metal3 [expr {$x_lp - 0.15}] 0 [expr {$x_lp + 0.15}] 1.0
+    paint::hline metal2 0.6 3.2 [expr {$x_lp + 1.1}] 0.6
+    paint::via via2 [expr {$x_lp + 0.85}] 0.6
     paint::rect metal3 0 [expr {$height - 1.2}] $width $height
 
-    # Tie the substrate ring and the resistor's ring to vss
+    # Tie the substrate ring and the resistors' rings to vss
+    set y_ring_tie 30.0
     paint::vline metal2 3.5 0.1 [expr {$ring_y1 + 0.4}] 0.6
     paint::via via1 3.5 [expr {$ring_y1 + 0.25}]
     paint::via via2 3.5 0.6
-    paint::hline metal1 $rz_y 3.2 [expr {$x_rz - 1.0}] 0.4
-    paint::via via1 3.5 $rz_y
+    paint::hline metal1 $y_ring_tie 3.2 [expr {$x_rzl - 0.98}] 0.4
+    paint::hline metal1 $y_ring_tie [expr {$x_rzl + 1.0}] [expr {$x_rz - 1.0}] 0.4
+    paint::via via1 3.5 $y_ring_tie
 
     # Tie the dummy ring to vss
     paint::via via3 83.8 0.6
@@ -622,8 +702,9 @@ proc draw_ccbank {} {
         t2 metal3 0 [expr {$track(2,5) - 0.15}] 1.0 [expr {$track(2,5) + 0.15}] \
         rst metal3 0 [expr {$rst - 0.15}] 1.0 [expr {$rst + 0.15}] \
         rstb metal3 0 [expr {$rstb - 0.15}] 1.0 [expr {$rstb + 0.15}] \
+        lp metal3 [expr {$x_lp - 0.15}] 0 [expr {$x_lp + 0.15}] 1.0 \
         vdd metal3 0 [expr {$height - 1.2}] $width $height \
-        vss metal3 0 0 $width 1.2]
+        vss metal3 0 0 [expr {$x_lp - 0.45}] 1.2]
     paint::label_ports ccbank $ports
 
     units {*}$units_before
@@ -686,7 +767,8 @@ proc draw_core {} {
     core::pin_box xbank/t2 $bank_x 106.29 [expr {$bank_x + 1.0}] 106.59
     core::pin_box xbank/rst $bank_x 68.55 [expr {$bank_x + 1.0}] 68.85
     core::pin_box xbank/rstb $bank_x 69.15 [expr {$bank_x + 1.0}] 69.45
-    core::pin_box xbank/vss $bank_x 0 [expr {$bank_x + 85.0}] 1.2
+    core::pin_box xbank/lp [expr {$bank_x + 4.85}] 0 [expr {$bank_x + 5.15}] 1.0
+    core::pin_box xbank/vss $bank_x 0 [expr {$bank_x + 4.55}] 1.2
     core::pin_box xbank/vdd $bank_x 126.5 [expr {$bank_x + 85.0}] 127.7
 
     # Join vo and c1 across the gap, each on its own Metal4 riser
@@ -727,6 +809,7 @@ proc draw_core {} {
         t2 0 97.35 1.0 97.65 \
         rst 0 68.55 1.0 68.85 \
         rstb 0 69.15 1.0 69.45 \
+        lp [expr {$bank_x + 4.85}] 0 [expr {$bank_x + 5.15}] 1.0 \
         vbn 0 [expr {$ota_y + 3.99}] 1.0 [expr {$ota_y + 4.29}] \
         vbc 0 [expr {$ota_y + 1.55}] 1.0 [expr {$ota_y + 1.85}] \
         vdd 38.0 [expr {$ota_y + 27.6}] 47.38 127.7 \

@@ -156,6 +156,7 @@ proc readout::draw {} {
         xbias vbn 50.3 37.25 51.3 37.55
         xbias vbc 50.3 41.05 51.3 41.35
         xbias vdd 50.3 45.55 51.3 46.15
+        xbias lp 50.3 23.85 51.3 24.15
         xbias vss 0 0 51.3 1.2
         xcore inp 0 110.64 1 110.94
         xcore inn 0 104.2 1 104.5
@@ -169,6 +170,7 @@ proc readout::draw {} {
         xcore vbc 0 100.46 1 100.76
         xcore vdd 38.0 126.51 47.38 127.7
         xcore vss 44.1 0 47.38 1.2
+        xcore lp 51.23 0 51.53 1.0
         xth vo 0 4.25 1 4.55
         xth out 62.5 8.25 63.5 8.55
         xth fb 62.5 26.15 63.5 26.45
@@ -176,6 +178,7 @@ proc readout::draw {} {
         xth trkb 0 1.35 1 1.65
         xth vbn 62.5 5.7 63.5 6.0
         xth vbc 62.5 12.14 63.5 12.44
+        xth lp 62.5 13.85 63.5 14.15
         xth vdd 0 27.6 63.5 28.6
         xth vss 0 0 63.5 1.0
     } {
@@ -322,6 +325,15 @@ proc readout::draw {} {
     # Take ibias to its pin
     vline metal3 $px(xbias/ibias) 0 [expr {$bias_y + 0.5}]
 
+    # Run lp from its pin under the core to th and the bias cell
+    set y_lp [expr {$bias_y - 3.4}]
+    set x_lp $px(xcore/lp)
+    vline metal3 $x_lp 0 [expr {$core_y + 0.5}]
+    via3 $x_lp $y_lp
+    hline metal4 $y_lp $px(xbias/lp) $x_lp
+    drop $px(xbias/lp) [expr {$bias_y + 0.5}] $y_lp
+    drop $px(xth/lp) [expr {$th_y + 0.5}] $y_lp
+
     puts "readout: wiring vo, out and fb"
 
     # Run vo_net to th and its stub
@@ -421,6 +433,7 @@ proc readout::draw {} {
         t1 metal3 [expr {$column(t1) - 0.15}] 0 [expr {$column(t1) + 0.15}] 1.0 \
         t2 metal3 [expr {$column(t2) - 0.15}] 0 [expr {$column(t2) + 0.15}] 1.0 \
         nul metal4 0 [expr {$track(3) - 0.15}] 1.0 [expr {$track(3) + 0.15}] \
+        lp metal3 [expr {$x_lp - 0.15}] 0 [expr {$x_lp + 0.15}] 1.0 \
         sens metal4 [expr {$x_sens - 0.2}] [expr {$height - 1.0}] [expr {$x_sens + 0.2}] $height \
         exc metal4 0 [expr {$track(4) - 0.15}] 1.0 [expr {$track(4) + 0.15}] \
         out metal3 [expr {$x_out - 0.15}] 0 [expr {$x_out + 0.15}] 1.0]

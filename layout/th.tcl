@@ -15,7 +15,7 @@ proc th::track {y x1 x2} {
 # Place a multi-finger hv MOS on one diffusion with its left edge at x and centre at y
 # Strip k (0 to nf) sits at x_strip + k pitch, and gate k at x_gate + k pitch.
 # With strips 0 the sources and drains stay on Metal1.
-proc th::row {type name x y w l nf {strips 100}} {
+proc th::row {type name x y w l nf {strips 100} args} {
     if {$type eq "nmos"} {
         set margin 0.37
         set x_strip 0.15
@@ -27,7 +27,7 @@ proc th::row {type name x y w l nf {strips 100}} {
     }
     box values $x [expr {$y - $w / 2.0 - $margin}] $x [expr {$y - $w / 2.0 - $margin}]
     magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 0 topc 1 botc 1 conn_gates 0 \
-        viasrc $strips viadrn $strips
+        viasrc $strips viadrn $strips {*}$args
     set pitch [expr {$l + 0.38}]
     set gate [expr {$y + $w / 2.0 + 0.22}]
     for {set k 0} {$k < $nf} {incr k} {
@@ -37,11 +37,6 @@ proc th::row {type name x y w l nf {strips 100}} {
     }
 }
 
-# Grow a short-gate top pad upward to the Metal2 area minimum
-proc th::pad {x y} {
-    rect metal2 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.55}]
-}
-
 # Drop a short-gate pad on Metal2 to a Metal3 track below it
 proc th::drop {x y track} {
     rect metal2 [expr {$x - 0.115}] [expr {$track - 0.15}] [expr {$x + 0.115}] [expr {$y + 0.145}]
@@ -49,8 +44,6 @@ proc th::drop {x y track} {
 }
 
 # Join a Metal1 source or drain strip to a Metal3 track
-# The switches keep their strips on Metal1 alone, which halves the side
-# coupling between vo and the hold node.
 proc th::strip {x y} {
     via via1 $x $y
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
@@ -86,6 +79,39 @@ proc th::plate {x y w l} {
         [expr {$x + $l / 2.0 + 0.29}] [expr {$y + $w / 2.0 + 0.365}]
 }
 
+# Drop a Via1 with a Metal1 landing that meets the enclosure and area rules
+proc th::contact {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+    via via1 $x $y
+}
+
+# Grow a gate contact's Metal1 away from its device to the area minimum
+proc th::cap {x y side} {
+    set far [expr {$y + $side * 0.25}]
+    rect metal1 [expr {$x - 0.205}] [expr {min($far, $y - $side * 0.08)}] [expr {$x + 0.205}] [expr {max($far, $y - $side * 0.08)}]
+}
+
+# Drop a Via1 on a gate contact, on Metal1 grown away from the device
+proc th::gate {x y side} {
+    cap $x $y $side
+    via via1 $x [expr {$y + $side * 0.1}]
+}
+
+# Paint a horizontal rppd leg 0.5 um wide, centred on y
+proc th::leg {x1 x2 y} {
+    rect ppolyres $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Paint a contact head beyond a leg's end at x, east (side 1) or west (side -1)
+# The head has the generator's geometry, turned on its side.
+proc th::head {x y side} {
+    foreach {layer near far across} {poly 0 0.43 0.25 polycont 0.2 0.36 0.18 metal1 0.095 0.385 0.23} {
+        set a [expr {$x + $side * $near}]
+        set b [expr {$x + $side * $far}]
+        rect $layer [expr {min($a, $b)}] [expr {$y - $across}] [expr {max($a, $b)}] [expr {$y + $across}]
+    }
+}
+
 # Draw cell th with its lower-left corner at the origin
 proc draw_th {} {
     units microns
@@ -104,65 +130,56 @@ proc draw_th {} {
     puts "th: placing the switches"
 
     # Set the switch row and its tracks
-    # The phase tracks run below the switches and the hold track above them,
-    # so that no phase net crosses the hold node.
-    set ys 5.6
+    # vo reaches the switches from below and the hold node leaves above them,
+    # so that the two nets face each other only across each switch's own gate.
+    # The phase tracks run below vo, and no phase net crosses the hold node.
+    set ys 6.4
     set y_trkb 1.5
     set y_trk 2.1
     set y_vo 4.4
-    set y_h 6.9
-    set gate_low [expr {$ys - 2.22}]
-    set gate_high [expr {$ys + 2.22}]
+    set y_h 8.6
+    set y_jog 3.8
 
     # Place the NMOS switch and its dummy in a substrate ring
-    paint::ring hvpsubdiff hvpsubdiffcont 0.3 0.3 6.6 [expr {$ys + 3.67}]
-    th::row nmos ms1 1.6 $ys 4 0.45 2 0
-    paint::nmos md1 4.645 $ys 4 0.45 0
+    paint::ring hvpsubdiff hvpsubdiffcont 0.3 0.3 5.8 9.6
+    paint::mos nmos ms1 2.165 $ys 0.8 0.45 0 viasrc 0 viadrn 0 viagate 0
+    paint::mos nmos md1 3.815 $ys 0.4 0.45 0 viasrc 0 viadrn 0 viagate 0
 
     # Place the PMOS switch and its dummy in an NWell
-    set nwell_top [expr {$ys + 5.29}]
-    paint::rect nwell 7.6 0.3 19.7 $nwell_top
-    paint::ring hvnsubdiff hvnsubdiffcont 8.22 0.92 19.08 [expr {$nwell_top - 0.62}]
-    th::row pmos ms2 9.0 $ys 4 0.45 4 0
-    th::row pmos md2 14.5 $ys 4 0.45 2 0
+    set nwell_top 10.6
+    paint::rect nwell 6.8 0.3 15.58 $nwell_top
+    paint::ring hvnsubdiff hvnsubdiffcont 7.42 0.92 14.96 [expr {$nwell_top - 0.62}]
+    paint::mos pmos ms2 9.385 $ys 1.6 0.45 0 viasrc 0 viadrn 0 viagate 0
+    paint::mos pmos md2 12.395 $ys 0.8 0.45 0 viasrc 0 viadrn 0 viagate 0
 
-    # Set the strip and gate columns of the switches
-    set pitch 0.83
-    for {set k 0} {$k <= 2} {incr k} {set n1($k) [expr {1.75 + $k * $pitch}]}
-    set d1_west 4.23
-    set d1_east 5.06
-    set d1_gate 4.645
-    for {set k 0} {$k <= 4} {incr k} {set p2($k) [expr {9.77 + $k * $pitch}]}
-    for {set k 0} {$k <= 2} {incr k} {set pd($k) [expr {15.27 + $k * $pitch}]}
-    set g1 [list [expr {1.6 + 0.565}] [expr {1.6 + 0.565 + $pitch}]]
-    set g2 {}
-    for {set k 0} {$k < 4} {incr k} {lappend g2 [expr {9.0 + 1.185 + $k * $pitch}]}
-    set gd [list [expr {14.5 + 1.185}] [expr {14.5 + 1.185 + $pitch}]]
-
-    # Join vo on its track
-    foreach x [list $n1(0) $n1(2) $p2(0) $p2(2) $p2(4)] {
-        th::strip $x $y_vo
+    # Drop vo from each switch to its track
+    foreach x {1.75 8.97} {
+        th::contact $x $ys
+        paint::riser $x $ys $y_vo
     }
-    th::track $y_vo 0 $p2(4)
+    th::track $y_vo 0 8.97
 
-    # Join the hold node on its track
-    foreach x [list $n1(1) $d1_west $d1_east $p2(1) $p2(3) $pd(0) $pd(1) $pd(2)] {
-        th::strip $x $y_h
+    # Raise the hold node from each switch and dummy to its track
+    foreach x {2.58 3.40 4.23 9.80 11.98 12.81} {
+        th::contact $x $ys
+        paint::riser $x $ys $y_h
     }
 
-    # Bring each gate down to its phase track, and grow the top pads
-    foreach x $g1 {th::drop $x $gate_low $y_trk}
-    th::drop $d1_gate $gate_low $y_trkb
-    foreach x $g2 {th::drop $x $gate_low $y_trkb}
-    foreach x $gd {th::drop $x $gate_low $y_trk}
-    foreach x [concat $g1 [list $d1_gate] $g2 $gd] {th::pad $x $gate_high}
-    th::track $y_trk 0 [lindex $gd 1]
-    th::track $y_trkb 0 [lindex $g2 3]
+    # Bring each gate down to its phase track, on Metal1 past vo and on Metal2 below it
+    foreach {x w track} [list 2.165 0.8 $y_trk 3.815 0.4 $y_trkb 9.385 1.6 $y_trkb 12.395 0.8 $y_trk] {
+        set y_gate [expr {$ys - $w / 2.0 - 0.22}]
+        paint::vline metal1 $x [expr {$y_jog - 0.15}] [expr {$y_gate + 0.08}] 0.2
+        th::contact $x $y_jog
+        th::drop $x $y_jog $track
+        th::cap $x [expr {$ys + $w / 2.0 + 0.22}] 1
+    }
+    th::track $y_trk 0 12.395
+    th::track $y_trkb 0 9.385
 
     puts "th: placing the buffer pair"
 
     # Place the pair as dummy, M1, M2, M2, M1, dummy
-    set ring_bottom [expr {$nwell_top + 0.88}]
+    set ring_bottom 11.77
     set yp [expr {$ring_bottom + 7.67}]
     paint::ring hvpsubdiff hvpsubdiffcont 0.3 $ring_bottom 27.58 [expr {$ring_bottom + 15.34}]
     set pair {dn0 m1a m2a m2b m1b dn1}
@@ -191,19 +208,7 @@ proc draw_th {} {
     }
     th::row pmos m5 51.9 $ym 5 1 4
 
-    puts "th: placing the resistor and capacitors"
-
-    # Place the nulling resistor along the bottom, turned on its side
-    box values 29.5 1.76 29.5 1.76
-    magic::gencell sg13g2::rppd rz w 0.5 l 31 bar 0
-    select clear
-    select cell rz
-    rotate 90
-    select clear
-    set y_rz 2.57
-    paint::anchor rz/R1 61.77 $y_rz
-    paint::anchor rz/R2 30.21 $y_rz
-    paint::anchor rz/B 29.5 $y_rz
+    puts "th: placing the capacitors"
 
     # Place the hold capacitor over the switches and the pair, its bottom plate on vss
     # Its east and north edges stay where the hold strap and the vss tie reach them.
@@ -222,12 +227,12 @@ proc draw_th {} {
 
     # Run the hold track east past the switches to its capacitor stack
     set x_hold 28.42
-    th::track $y_h $n1(1) $x_hold
+    th::track $y_h 2.58 $x_hold
 
     # Shield the open stretch of the hold track from below
-    paint::rect metal2 17.5 5.7 28.0 7.5
-    paint::via via2 24.0 5.95
-    th::via3 24.0 5.95
+    paint::rect metal2 15.8 7.8 28.0 9.4
+    paint::via via2 24.0 8.0
+    th::via3 24.0 8.0
 
     # Climb to the hold capacitor's top plate beside its bottom plate
     th::via3 $x_hold $y_h
@@ -342,23 +347,123 @@ proc draw_th {} {
     paint::via via4 $x_out 5.5 0.4
     paint::rect metal5 59.0 5.0 60.0 6.6
 
-    puts "th: wiring the nulling resistor"
+    puts "th: placing the nulling resistor and its section switch"
+
+    # Paint the two sections along the bottom
+    # The first runs from x in the west to m in the east, and the second folds
+    # back beneath it, so that its heads m and z both face the switch.
+    # Magic takes a section's length as its area over its width: 28.95 um for
+    # the first, and for the second two legs of 13.425 um and the 0.4 um gap
+    # that the fold spans, 27.25 um.
+    set y_r1 3.3
+    set y_r2 2.4
+    set y_r3 1.5
+    set x_r1 30.45
+    set x_east 59.4
+    set x_fold 45.975
+    th::leg $x_r1 $x_east $y_r1
+    th::head $x_r1 $y_r1 -1
+    th::head $x_east $y_r1 1
+    foreach y [list $y_r2 $y_r3] {
+        th::leg $x_fold $x_east $y
+        th::head $x_east $y 1
+    }
+    paint::rect ppolyres $x_fold [expr {$y_r3 - 0.25}] [expr {$x_fold + 0.5}] [expr {$y_r2 + 0.25}]
+    set x_head [expr {$x_east + 0.24}]
+
+    # Place the section switch's NMOS and the inverter's NMOS east of the output stage
+    set y_sn 5.9
+    paint::mos nmos mzn 56.085 $y_sn 2 0.45 0 viasrc 0 viadrn 0 viagate 0
+    paint::mos nmos min 58.3 $y_sn 0.5 0.45 1 viasrc 0 viadrn 0 viagate 0
+
+    # Place the section switch's PMOS and the inverter's PMOS in a well joined to the mirror's
+    set y_sp 11.0
+    paint::rect nwell 54.3 8.2 61.7 14.62
+    th::row pmos mzp 54.9 $y_sp 4 0.45 2 0 viagate 0
+    paint::mos pmos mip 59.9 $y_sp 0.5 0.45 0 viasrc 0 viadrn 0 viagate 0
+
+    # Grow the gate contacts that no wire reaches
+    foreach {x y} {56.085 4.68 58.3 5.43 56.085 8.78 56.915 8.78 59.9 10.53} {th::cap $x $y -1}
+
+    # Set the columns and tracks of m and z
+    set x_m 55.3
+    set x_z 56.85
+    set y_m 4.9
+    set y_z 4.1
+    set y_jumper 11.6
+
+    # Join m: both sections' heads, the NMOS drain and the PMOS outer strips
+    paint::rect metal1 [expr {$x_head - 0.145}] [expr {$y_r2 - 0.23}] [expr {$x_head + 0.145}] [expr {$y_r1 + 0.23}]
+    th::contact $x_head 2.85
+    paint::riser $x_head 2.85 $y_m
+    th::track $y_m $x_m $x_head
+    paint::riser $x_m $y_jumper $y_m
+    foreach y [list $y_sn $y_sp] {
+        paint::hline metal1 $y $x_m 55.67 0.32
+        th::contact $x_m $y
+    }
+    paint::via via2 $x_m $y_jumper
+    th::strip 57.33 $y_jumper
+    th::track $y_jumper $x_m 57.33
+
+    # Join z: the second section's far head, the NMOS source and the PMOS middle strip
+    set x_climb 61.77
+    paint::hline metal1 $y_r3 $x_head [expr {$x_climb + 0.2}]
+    th::contact $x_climb $y_r3
+    paint::via metal2 $x_climb $y_r3 0.4
+    paint::via via2 $x_climb $y_r3
+    paint::vline metal3 $x_climb [expr {$y_r3 - 0.2}] [expr {$y_z + 0.15}]
+    th::track $y_z $x_z $x_climb
+    paint::riser $x_z $y_sp $y_z
+    foreach y [list $y_sn $y_sp] {
+        paint::hline metal1 $y 56.5 $x_z 0.32
+        th::contact $x_z $y
+    }
+
+    # Climb from z to the Miller capacitor's top plate
+    th::via3 $x_climb $y_r3
+    paint::via via4 $x_climb $y_r3 0.4
+    paint::rect metal5 61.18 [expr {$y_r3 - 0.82}] 62.82 [expr {$y_r3 + 0.82}]
+    paint::via via5 62.0 $y_r3 0.62
+    paint::rect metal6 59.0 [expr {$y_r3 - 0.82}] 62.82 9.2
 
     # Join the resistor's x end to the x track
-    set x_rz_x 30.21
-    paint::via metal2 $x_rz_x $y_rz 0.4
-    paint::via via2 $x_rz_x $y_rz
-    th::riser $x_rz_x $y_rz $y_x
+    set x_rz_x [expr {$x_r1 - 0.24}]
+    th::contact $x_rz_x $y_r1
+    paint::via metal2 $x_rz_x $y_r1 0.4
+    paint::via via2 $x_rz_x $y_r1
+    th::riser $x_rz_x $y_r1 $y_x
 
-    # Climb from the resistor's z end to the Miller capacitor's top plate
-    set x_rz_z 61.77
-    paint::via metal2 $x_rz_z $y_rz 0.4
-    paint::via via2 $x_rz_z $y_rz
-    th::via3 $x_rz_z $y_rz
-    paint::via via4 $x_rz_z $y_rz 0.4
-    paint::rect metal5 61.18 [expr {$y_rz - 0.82}] 62.82 [expr {$y_rz + 0.82}]
-    paint::via via5 62.0 $y_rz 0.62
-    paint::rect metal6 59.0 [expr {$y_rz - 0.82}] 62.82 9.2
+    # Run lp from its port to the PMOS gates and the inverter's gates
+    # The inverter's NMOS gate turns west on Metal1 to its own column, clear of its drain.
+    set y_lp 14.0
+    th::track $y_lp 56.085 $width
+    foreach {x y_gate} [list 56.085 13.22 56.915 13.22 59.9 11.47] {
+        th::gate $x $y_gate 1
+        paint::vline metal2 $x [expr {$y_gate - 0.045}] [expr {$y_lp + 0.15}] 0.23
+        paint::via via2 $x $y_lp
+    }
+    paint::vline metal1 58.3 6.37 7.0 0.2
+    paint::hline metal1 6.9 57.9 58.3 0.32
+    th::contact 57.9 6.9
+    paint::riser 57.9 6.9 $y_lp
+
+    # Run lpb from the inverter's drains to the NMOS gate
+    set y_lpb 7.4
+    th::contact 58.715 $y_sn
+    paint::riser 58.715 $y_sn $y_lpb
+    th::contact 59.485 $y_sp
+    paint::riser 59.485 $y_sp $y_lpb
+    th::gate 56.085 7.12 1
+    paint::riser 56.085 7.22 $y_lpb 0.3
+    th::track $y_lpb 56.085 59.485
+
+    # Tie the inverter's sources to the rails
+    th::contact 57.885 $y_sn
+    paint::riser 57.885 $y_sn $vss_y
+    paint::hline metal1 $y_sp 60.315 60.8 0.2
+    paint::vline metal1 60.8 [expr {$y_sp - 0.1}] 15.59 0.2
+    paint::hline metal1 15.49 59.9 60.8 0.2
 
     puts "th: wiring the supplies"
 
@@ -382,15 +487,10 @@ proc draw_th {} {
     th::tie 53.09 $y_vss
     th::riser 53.09 $vss_y $y_vss
 
-    # Tie the resistor's ring to vss
-    paint::via metal1 29.5 $y_rz 0.4
-    th::tie 29.5 $y_rz
-    paint::rect metal3 29.3 $vss_y 29.7 $y_rz
-
     # Tie the switch NWell to vdd
     set y_well_tie [expr {$nwell_top - 0.87}]
-    th::tie 18.14 $y_well_tie
-    th::riser 18.14 $y_well_tie $vdd_y
+    th::tie 10.5 $y_well_tie
+    th::riser 10.5 $y_well_tie $vdd_y
 
     # Tie the mirror NWell and the sources to vdd
     th::tie 50.9 25.33
@@ -406,6 +506,7 @@ proc draw_th {} {
         fb [expr {$width - 1.0}] [expr {$y_fb - 0.15}] $width [expr {$y_fb + 0.15}] \
         trk 0 [expr {$y_trk - 0.15}] 1.0 [expr {$y_trk + 0.15}] \
         trkb 0 [expr {$y_trkb - 0.15}] 1.0 [expr {$y_trkb + 0.15}] \
+        lp [expr {$width - 1.0}] [expr {$y_lp - 0.15}] $width [expr {$y_lp + 0.15}] \
         vbn [expr {$width - 1.0}] [expr {$y_vbn - 0.15}] $width [expr {$y_vbn + 0.15}] \
         vbc [expr {$width - 1.0}] [expr {$y_vbc - 0.15}] $width [expr {$y_vbc + 0.15}] \
         vdd 0 [expr {$height - 1.0}] $width $height \

@@ -1,6 +1,6 @@
 * Tusqo hard core
 
-.subckt core inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd vss
+.subckt core inp inn c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd vss
 xota inp inn c1 vo vbn vbc vdd vss ota
-xbank c1 vo t0 t1 t2 rst rstb vdd vss ccbank
+xbank c1 vo t0 t1 t2 rst rstb lp vdd vss ccbank
 .ends core

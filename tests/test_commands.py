@@ -78,6 +78,29 @@ def test_code_command_without_parameters_names_the_run(tmp_path, monkeypatch, ca
     assert "make model" in error and "--corner tt" in error
 
 
+def test_code_command_low_power_without_its_run_names_it(tmp_path, monkeypatch, capsys):
+    print("checking that the code command with --lp and only a full-power model run names the lp run")
+    monkeypatch.chdir(tmp_path)
+    full_power = tmp_path / "build/signoff/tusqo.sim.model/spec/model/tt"
+    full_power.mkdir(parents=True)
+    shutil.copy(CASES / "ports_tt.json", full_power / "params.json")
+    assert code.main(["2.6p", "--lp"]) == 1
+    error = capsys.readouterr().err
+    assert "make model-lp" in error and "--at lp=1" in error
+
+
+def test_code_command_low_power_reads_its_own_run(tmp_path, monkeypatch, capsys):
+    print("checking that the code command with --lp reads the lp run and says so")
+    monkeypatch.chdir(tmp_path)
+    low_power = tmp_path / "build/signoff/tusqo.sim.model_lp/spec/model/tt_lp_1.0"
+    low_power.mkdir(parents=True)
+    shutil.copy(CASES / "ports_tt.json", low_power / "params.json")
+    assert code.main(["4p", "--lp"]) == 0
+    report = capsys.readouterr().out
+    assert "lp high" in report and str(low_power / "params.json") in report
+    assert code.main(["4p"]) == 1
+
+
 def test_code_command_without_the_corner_run_names_it(tmp_path, monkeypatch, capsys):
     print("checking that the code command with tt parameters but no ss_hot run names the ss_hot run")
     monkeypatch.chdir(tmp_path)
@@ -298,3 +321,14 @@ def test_confirmation_extracted_readout_needs_its_log(tmp_path):
         confirm.check_extracted("readout", first, {"two": deck}, {})
     with pytest.raises(ports.PortError, match="does not define"):
         confirm.check_extracted("readout", CASES / "ports_tt.json", {"two": deck}, {"two": log})
+
+
+def test_code_file_of_each_mode(tmp_path):
+    print("the model bench reads codes_lp.inc with lp high where it exists, and codes.inc otherwise")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "codes.inc").write_text(".param code_1p=4\n")
+    assert agreement.code_file(tmp_path, 0) == tmp_path / "benches" / "codes.inc"
+    assert agreement.code_file(tmp_path, 1) == tmp_path / "benches" / "codes.inc"
+    (tmp_path / "benches" / "codes_lp.inc").write_text(".param code_1p=5\n")
+    assert agreement.code_file(tmp_path, 0) == tmp_path / "benches" / "codes.inc"
+    assert agreement.code_file(tmp_path, 1) == tmp_path / "benches" / "codes_lp.inc"

@@ -36,12 +36,12 @@ RSW = 2e3
 # Half of inn reaches the stage through an RC pole, so gmd from inn is the doublet with its pole at
 # MIRROR_POLE; inp stays direct, which keeps the input noise of the noise test flat
 FAKE_CORE = f""".param vdd=3.3
-.subckt bias ibias vbn vbc vdd vss
+.subckt bias ibias vbn vbc lp vdd vss
 rbias ibias vss 100k
 rbn vbn vss 1meg
 rbc vbc vss 1meg
 .ends bias
-.subckt core inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd vss
+.subckt core inp inn c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd vss
 einn inn_copy vss inn vss 1
 rmirror inn_copy inn_late {1 / (2 * math.pi * MIRROR_POLE * MIRROR_C)} noisy=0
 cmirror inn_late vss {MIRROR_C}
@@ -75,7 +75,7 @@ NET_GROUND = 2.3e-12
 REXC = 470.0
 
 FAKE_READOUT = f"""* Known readout loads
-.subckt readout vdd vss clk ibias vref vexh vexl t0 t1 t2 nul sens exc out vo_amp vo_net fb
+.subckt readout vdd vss clk ibias vref vexh vexl t0 t1 t2 nul lp sens exc out vo_amp vo_net fb
 gamp vss vo_amp vref sens 100u
 ramp vo_amp vref 1meg
 ccore vo_amp vss 0.6p
@@ -353,6 +353,26 @@ def test_core_runs_set_code_and_phase():
     assert [ports.RUNS[code].values for code in range(8)] == [{"code": code, "reset": 0} for code in range(8)]
     assert ports.RUNS["reset"].values == {"code": 0, "reset": 1}
     assert ports.RUNS["noise"].values == {"code": 0, "reset": 0}
+
+
+@pytest.mark.parametrize("lp", [0, 1])
+def test_mode_runs_set_lp_on_every_deck_but_the_clock(lp):
+    print(f"port runs with lp {lp}: every deck with the lp pin gets it, the clock bench does not")
+    runs = ports.mode_runs(lp)
+    assert set(runs) == set(ports.RUNS)
+    for key, run in runs.items():
+        if run.bench == "clktiming.sp":
+            assert "lp" not in run.values
+        else:
+            assert run.values == {**ports.RUNS[key].values, "lp": lp}
+
+
+@pytest.mark.parametrize("bench", sorted({run.bench for run in ports.RUNS.values()} - {"clktiming.sp"}))
+def test_port_deck_takes_lp_high(bench):
+    print(f"turning {bench} into a deck with lp high")
+    run = next(run for run in ports.mode_runs(1).values() if run.bench == bench)
+    deck = ports.run_deck(ROOT, [], run).splitlines()
+    assert [line for line in deck if re.match(r"\.param\s+lp\s*=", line)] == [".param lp=1"]
 
 
 def test_port_deck_sets_the_run_values():

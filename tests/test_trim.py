@@ -283,3 +283,76 @@ def test_port_deck_reads_a_known_capacitor(tmp_path, farads, expected_ff):
                             text=True, timeout=60)
     figures = trim.parse_figures(result.stdout + result.stderr, ["cc_ff"])
     assert figures["cc_ff"] == pytest.approx(expected_ff, rel=1e-3)
+
+
+# Power mode of a command bench run
+
+@pytest.mark.parametrize("text, level", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_lp_from_environment(monkeypatch, text, level):
+    print(f"power mode from SIGNOFF_LP={text}")
+    monkeypatch.setenv("SIGNOFF_LP", text)
+    assert trim.lp_from_environment() == level
+
+
+def test_lp_unset_is_full_power(monkeypatch):
+    print("power mode with SIGNOFF_LP unset")
+    monkeypatch.delenv("SIGNOFF_LP", raising=False)
+    assert trim.lp_from_environment() == 0
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "high", ""])
+def test_lp_garbled_fails(monkeypatch, text):
+    print(f"power mode from a garbled SIGNOFF_LP={text!r} must fail")
+    monkeypatch.setenv("SIGNOFF_LP", text)
+    with pytest.raises(trim.TrimError, match="SIGNOFF_LP"):
+        trim.lp_from_environment()
+
+
+def test_port_cc_deck_sets_the_mode():
+    print("Cc deck drives lp low or high")
+    assert "vlp lp 0 {0*vdd}" in trim.port_cc_deck([], 3)
+    assert "vlp lp 0 {1*vdd}" in trim.port_cc_deck([], 3, lp=1)
+
+
+# Low-power code table
+
+def table_row(sensor, code, q, settle_us=None):
+    return {"sensor": sensor, "code": code, "q": q, "pm_deg": 68.0, "settle_us": settle_us}
+
+
+def test_window_codes_fill_only_the_sensors_without_a_pick():
+    print("a sensor with no qualifying code takes the window rule, the others keep their picks")
+    table = [table_row("1p", 4, 0.650, 0.40), table_row("1p", 5, 0.610, 0.52), table_row("1p", 6, 0.579),
+             table_row("4p", 1, 0.671, 0.50), table_row("8p", 0, 0.645, 0.55)]
+    picked = {"4p": table[3], "8p": table[4]}
+    chosen = trim.with_window_codes(table, picked)
+    assert list(chosen) == ["1p", "4p", "8p"]
+    assert chosen["1p"]["code"] == 5 and chosen["1p"]["rule"] == "window"
+    assert chosen["4p"] is picked["4p"] and "rule" not in chosen["4p"]
+
+
+def test_window_codes_leave_out_a_sensor_with_no_code_in_the_window():
+    print("a sensor with no code inside the Q window gets no code at all")
+    table = [table_row("1p", 0, 1.2), table_row("1p", 7, 0.45)]
+    assert "1p" not in trim.with_window_codes(table, {})
+
+
+def test_low_power_code_file_round_trip(tmp_path):
+    print("the low-power code file names its parameters code_lp_ and reads back as the same codes")
+    picked = {"1p": dict(table_row("1p", 5, 0.610), rule="window"), "4p": table_row("4p", 1, 0.671, 0.495),
+              "8p": table_row("8p", 0, 0.645, 0.547)}
+    path = tmp_path / "codes_lp.inc"
+    trim.write_codes(path, "make codes-lp", picked, lp=1)
+    text = path.read_text()
+    assert ".param code_lp_1p=5" in text and ".param code_1p" not in text
+    assert "window rule" in text and "settling not run" in text
+    assert trim.read_codes(path) == {"1p": 5, "4p": 1, "8p": 0}
+
+
+def test_bench_deck_replaces_both_code_tables():
+    print("a trim deck sets one code for both code tables")
+    bench = "Title\n.include $ROOT/benches/codes.inc\n.include $ROOT/benches/codes_lp.inc\n.control\n.endc\n.end\n"
+    deck = trim.bench_deck(bench, Path("/root"), [], 3, []).splitlines()
+    assert ".param code_1p=3 code_4p=3 code_8p=3" in deck
+    assert ".param code_lp_1p=3 code_lp_4p=3 code_lp_8p=3" in deck
+    assert not any("codes" in line for line in deck)

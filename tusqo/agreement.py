@@ -50,9 +50,9 @@ def model_codes(params, committed):
     return picks, trim.codes_changed(picks, committed)
 
 
-def sensor_tasks(root, head, key, label, farads, code, pad=model.CPAD):
+def sensor_tasks(root, head, key, label, farads, code, pad=model.CPAD, lp=0):
     """Conversion and loop-gain runs of one sensor and pad on one code, for trim.Runner."""
-    sensor_line = [f".param csens={farads:g}", f".param pad={pad:g}"]
+    sensor_line = [f".param csens={farads:g}", f".param pad={pad:g}", f".param lp={lp}"]
     conversion_text = (root / "benches" / "conversion.sp").read_text()
     loopgain_text = (root / "benches" / "loopgain.sp").read_text()
     return [((key, "conversion"), f"conversion_{label}",
@@ -61,24 +61,34 @@ def sensor_tasks(root, head, key, label, farads, code, pad=model.CPAD):
              trim.bench_deck(loopgain_text, root, head, code, sensor_line), ["pm_deg", "q"])]
 
 
-def transistor_runs(root, runner, jobs, head, committed):
+def transistor_runs(root, runner, jobs, head, committed, lp=0):
     """Conversion and loop gain of every case on the sign-off netlist."""
     tasks = []
     for name, farads, code_of in CASES:
-        tasks += sensor_tasks(root, head, name, name, farads, committed[code_of])
+        tasks += sensor_tasks(root, head, name, name, farads, committed[code_of], lp=lp)
     return runner.run_all(jobs, tasks)
 
 
-def compare(root, jobs, header_path, netlist_path, work):
+def code_file(root, lp):
+    """Code table of the mode: the low-power table where the trim with lp high wrote one."""
+    low_power = root / "benches" / "codes_lp.inc"
+    if lp and low_power.is_file():
+        return low_power
+    return root / "benches" / "codes.inc"
+
+
+def compare(root, jobs, header_path, netlist_path, work, lp=0):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise AgreementError("PDK_ROOT is not set")
     spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    committed = trim.read_codes(root / "benches" / "codes.inc")
+    codes = code_file(root, lp)
+    committed = trim.read_codes(codes)
+    print(f"== code table {codes.relative_to(root)}{', lp high' if lp else ''}", flush=True)
 
     # Measure the parameters at the core's ports and on the readout
     print("== model parameters from the port runs", flush=True)
-    params = ports.measure(root, jobs, header_path, netlist_path, work / "ports")
+    params = ports.measure(root, jobs, header_path, netlist_path, work / "ports", lp)
     params.save(work / "params.json")
     print(f"wrote {work / 'params.json'}", flush=True)
 
@@ -93,7 +103,7 @@ def compare(root, jobs, header_path, netlist_path, work):
     has_core = bool(trim.SUBCKT_CORE.search(Path(netlist_path).read_text()))
     head = trim.includes(header_path, netlist_path, has_core, root)
     runner = trim.Runner(root, work / "runs", jobs, spiceinit)
-    simulated = transistor_runs(root, runner, jobs, head, committed)
+    simulated = transistor_runs(root, runner, jobs, head, committed, lp)
 
     # Compare settling and phase margin
     print("case            code  settle model/us  transistor/us  error/%  "
@@ -135,7 +145,7 @@ def main(argv=None):
         header, netlist, work = trim.signoff_paths(
             AgreementError, "the model bench through signoff (make model, or signoff sim "
                             "signoff/tusqo.toml model --corner tt)")
-        compare(Path.cwd(), args.jobs, header, netlist, work)
+        compare(Path.cwd(), args.jobs, header, netlist, work, trim.lp_from_environment())
     except (AgreementError, trim.TrimError, ports.PortError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -9,6 +9,7 @@ from tusqo import model, ports, trim
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RUN_FOLDERS = ("build/signoff/tusqo.sim.model/spec/model/{corner}",
                "build/signoff/tusqo/spec/model/{corner}")
+RUN_FOLDERS_LP = ("build/signoff/tusqo.sim.model_lp/spec/model/{corner}_lp_1.0",)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 
@@ -28,23 +29,27 @@ def parse_capacitance(text):
     return farads
 
 
-def find_params(root, corner):
-    """Newest parameter file of a model run at the corner."""
-    found = [root / pattern.format(corner=corner) / "params.json" for pattern in RUN_FOLDERS]
+def find_params(root, corner, lp=False):
+    """Newest parameter file of a model run at the corner, in the power mode asked for."""
+    folders = RUN_FOLDERS_LP if lp else RUN_FOLDERS
+    found = [root / pattern.format(corner=corner) / "params.json" for pattern in folders]
     found = [path for path in found if path.is_file()]
     if not found:
+        target = "make model-lp" if lp else "make model"
+        command = f"signoff sim signoff/tusqo.toml model --corner {corner}{' --at lp=1' if lp else ''}"
         raise ports.PortError(
-            f"no model parameters for corner {corner}: run the model bench there first "
-            f"(make model, or signoff sim signoff/tusqo.toml model --corner {corner})")
+            f"no model parameters{' with lp high' if lp else ''} for corner {corner}: "
+            f"run the model bench there first ({target}, or {command})")
     return max(found, key=lambda path: path.stat().st_mtime)
 
 
-def report(chooser, params, cx, sources, pad=model.CPAD):
+def report(chooser, params, cx, sources, pad=model.CPAD, lp=False):
     """Print the code chosen at tt and the predictions at the corner of the parameters."""
     pick, rows, rule = model.choose(chooser, cx, pad)
     code = pick["code"]
     prediction = model.predict(params, code, cx, pad)
-    print(f"sensor {cx * 1e12:.3f} pF, code chosen at {chooser.corner} from {sources[0]}")
+    mode = "lp high (tails and sinks at a third)" if lp else "lp low (full power)"
+    print(f"sensor {cx * 1e12:.3f} pF, {mode}, code chosen at {chooser.corner} from {sources[0]}")
     print(f"pads assumed: {pad * 1e12:.3f} pF from sens to ground and {pad * 1e12:.3f} pF from exc to ground")
     print("code  Cc/pF  PM/deg  Q_pm  Q_pair  settle/us  move/%")
     for row in rows:
@@ -81,6 +86,8 @@ def main(argv=None):
                         help="corner of the predictions; the code is always chosen at tt")
     parser.add_argument("--params", help="tt parameter file of a model run, in place of the newest one")
     parser.add_argument("--corner-params", help="parameter file of the corner, in place of the newest one")
+    parser.add_argument("--lp", action="store_true",
+                        help="low-power mode: parameters measured with lp high (make model-lp)")
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
@@ -90,16 +97,16 @@ def main(argv=None):
                              "that the bank covers")
         pad = parse_capacitance(args.pad)
         model.check_pad(pad)
-        chooser_path = Path(args.params) if args.params else find_params(root, "tt")
+        chooser_path = Path(args.params) if args.params else find_params(root, "tt", args.lp)
         chooser = ports.Params.load(chooser_path)
         if args.corner_params:
             path = Path(args.corner_params)
         elif args.corner == "tt":
             path = chooser_path
         else:
-            path = find_params(root, args.corner)
+            path = find_params(root, args.corner, args.lp)
         params = ports.Params.load(path)
-        report(chooser, params, cx, (chooser_path, path), pad)
+        report(chooser, params, cx, (chooser_path, path), pad, args.lp)
     except (ValueError, ports.PortError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

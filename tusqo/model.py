@@ -9,7 +9,7 @@ from scipy.constants import Boltzmann, zero_Celsius
 from scipy.integrate import simpson, solve_ivp
 from scipy.optimize import brentq
 
-from tusqo.trim import CC_STEP, CODES, TrimError, choose_code, q_from_pm, sensitivity
+from tusqo.trim import CC_STEP, CODES, Q_WINDOW, TrimError, choose_code, q_from_pm, sensitivity, window_code
 
 CPAD = 0.5e-12
 PAD_MAX = 0.5e-12
@@ -28,7 +28,6 @@ NOISE_LOW = 1e5
 NOISE_HIGH = 1e9
 NOISE_POINTS = 801
 FAST_TAU = 0.2e-9
-Q_WINDOW = (0.5, 0.707)
 
 
 @dataclass(frozen=True)
@@ -499,15 +498,6 @@ def code_rows(params, cx, pad=CPAD):
                      "sensitivity": sensitivity(nominal, plus, minus), "pm_deg": margin,
                      "q_pair": q_pair, "wn": wn})
     return rows
-
-
-def window_code(rows):
-    """The code whose Q lies nearest the middle of the pole Q window, for a sensor the trim's rule leaves out."""
-    inside = [row for row in rows if row["q"] is not None and Q_WINDOW[0] <= row["q"] <= Q_WINDOW[1]]
-    if not inside:
-        raise TrimError(f"no code has Q in {Q_WINDOW[0]} to {Q_WINDOW[1]}")
-    middle = sum(Q_WINDOW) / 2
-    return min(inside, key=lambda row: (abs(row["q"] - middle), row["code"]))
 
 
 def choose(params, cx, pad=CPAD):

@@ -18,6 +18,9 @@ SENSORS = ("1p", "4p", "8p")
 BENCHES = {"conversion": ["v(out)", "v(clk)"], "loopgain": ["loop_mag", "loop_phase"]}
 SOURCE = "signoff sim signoff/plots/plots.toml plots"
 
+BLOCKS = ("bias", "clkgen", "core", "scnet", "th")
+EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by Magic\s*$", re.MULTILINE)
+
 # Read the settled value where the conversion bench reads it
 FINAL_TIME = 14.98e-6
 WINDOW_NS = (-50, 1000)
@@ -40,6 +43,16 @@ def plot_deck(bench_text, root, head_lines, csens, saves):
             out.append(f"wrdata plot.dat {' '.join(saves)}")
         out.append(line.replace("$ROOT", str(root)))
     return "\n".join(out) + "\n"
+
+
+def view_name(netlist_text):
+    """Name of the view that a sign-off netlist holds: which blocks are extracted."""
+    extracted = sorted(set(EXTRACTED.findall(netlist_text)) & set(BLOCKS))
+    if len(extracted) == len(BLOCKS):
+        return "every block extracted"
+    if extracted:
+        return "extracted " + ", ".join(extracted)
+    return "schematic"
 
 
 def run(deck, folder, saves):
@@ -71,10 +84,11 @@ def simulate(data_root):
     corner = os.environ["SIGNOFF_CORNER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     work = Path(os.environ["SIGNOFF_DIR"])
-    has_core = bool(SUBCKT_CORE.search(netlist.read_text()))
+    netlist_text = netlist.read_text()
+    has_core = bool(SUBCKT_CORE.search(netlist_text))
     head = includes(os.environ["SIGNOFF_HEADER"], netlist, has_core, root)
     label = {"corner": corner, "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
-             "view": "extracted core" if has_core else "schematic"}
+             "view": view_name(netlist_text)}
 
     # Clear the corner's data, so a failed run leaves none
     folder = Path(data_root) / corner

@@ -11,7 +11,7 @@ import typing
 from pathlib import Path
 
 from tusqo.trim import (CODES, SUBCKT_CORE, Runner, TrimError, bench_deck, includes,
-                        read_codes, signoff_paths)
+                        lp_from_environment, read_codes, signoff_paths)
 
 NOISE_POINTS = 21
 PHASE_HZ = 1e6
@@ -242,7 +242,13 @@ def assemble(corner, results):
     return Params(**values).validate()
 
 
-def measure(root, jobs, header_path, netlist_path, work):
+def mode_runs(lp):
+    """Port runs with the power mode set on every deck that has the lp pin."""
+    return {key: run if run.bench == "clktiming.sp" else run._replace(values={**run.values, "lp": lp})
+            for key, run in RUNS.items()}
+
+
+def measure(root, jobs, header_path, netlist_path, work, lp=0):
     """Run every port deck and the buffer and clock benches, and return the parameters."""
     root = Path(root)
     pdk_root = os.environ.get("PDK_ROOT")
@@ -262,13 +268,14 @@ def measure(root, jobs, header_path, netlist_path, work):
     head = includes(header_path, netlist_path, has_core, root)
     code_1p = read_codes(benches / "codes.inc")["1p"]
     buffer_text = (benches / "bufferloop.sp").read_text()
-    print(f"== port parameters at {corner} on {netlist_path}, core "
+    print(f"== port parameters at {corner}{' with lp high' if lp else ''} on {netlist_path}, core "
           f"{'from the netlist' if has_core else 'from its schematic levels'}", flush=True)
 
     # Run the port decks and the buffer bench
-    tasks = [(key, run.name, run_deck(root, head, run), run.figures) for key, run in RUNS.items()]
+    tasks = [(key, run.name, run_deck(root, head, run), run.figures) for key, run in mode_runs(lp).items()]
     tasks.append(("buffer", "ports_bufferloop",
-                  bench_deck(buffer_text, root, head, code_1p, [".param csens=1p"]), BUFFER_NAMES))
+                  bench_deck(buffer_text, root, head, code_1p, [".param csens=1p", f".param lp={lp}"]),
+                  BUFFER_NAMES))
     runner = Runner(root, Path(work), jobs, spiceinit)
     return assemble(corner, runner.run_all(jobs, tasks))
 
@@ -303,7 +310,7 @@ def main(argv=None):
         header, netlist, work = signoff_paths(
             PortError, "the port measurement through signoff, as the model bench does "
                        "(make model, or signoff sim signoff/tusqo.toml model --corner tt)")
-        params = measure(Path.cwd(), args.jobs, header, netlist, work)
+        params = measure(Path.cwd(), args.jobs, header, netlist, work, lp_from_environment())
         params.save(work / "params.json")
     except TrimError as error:
         print(f"port measurement failed: {error}", file=sys.stderr, flush=True)

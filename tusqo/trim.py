@@ -15,6 +15,7 @@ from pathlib import Path
 
 SENSORS = {"1p": 1e-12, "4p": 4e-12, "8p": 8e-12}
 CODES = range(8)
+Q_WINDOW = (0.5, 0.707)
 Q_LOW = 0.515
 Q_HIGH = 0.686
 SENSITIVITY_LIMIT = 0.05
@@ -23,7 +24,7 @@ CC_FREQUENCY = 100e3
 TIMEOUT_S = 900
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-CODE_LINE = re.compile(r"^\.param\s+code_(\w+)\s*=\s*(\S+)\s*$")
+CODE_LINE = re.compile(r"^\.param\s+code_(?:lp_)?(\w+)\s*=\s*(\S+)\s*$")
 SUBCKT_CORE = re.compile(r"^\.subckt\s+core\s", re.IGNORECASE | re.MULTILINE)
 
 
@@ -83,6 +84,15 @@ def choose_code(rows):
     return min(candidates, key=lambda row: (row["settle_us"], row["code"]))
 
 
+def window_code(rows):
+    """The code whose Q lies nearest the middle of the pole Q window, for a sensor the trim's rule leaves out."""
+    inside = [row for row in rows if row["q"] is not None and Q_WINDOW[0] <= row["q"] <= Q_WINDOW[1]]
+    if not inside:
+        raise TrimError(f"no code has Q in {Q_WINDOW[0]} to {Q_WINDOW[1]}")
+    middle = sum(Q_WINDOW) / 2
+    return min(inside, key=lambda row: (abs(row["q"] - middle), row["code"]))
+
+
 def read_codes(path):
     """Codes of the three sensors from a code file."""
     path = Path(path)
@@ -138,6 +148,9 @@ def bench_deck(bench_text, root, head_lines, code, extra_lines):
             out.append(f".param code_1p={code} code_4p={code} code_8p={code}")
             replaced = True
             continue
+        if stripped == ".include $ROOT/benches/codes_lp.inc":
+            out.append(f".param code_lp_1p={code} code_lp_4p={code} code_lp_8p={code}")
+            continue
         out.append(line.replace("$ROOT", str(root)))
     if not replaced:
         raise TrimError("bench does not include $ROOT/benches/codes.inc")
@@ -150,13 +163,14 @@ def bench_deck(bench_text, root, head_lines, code, extra_lines):
     return "\n".join(out) + "\n"
 
 
-def port_cc_deck(head_lines, code):
+def port_cc_deck(head_lines, code, lp=0):
     """Cc at the core's ports: AC drive on c1 with vo held, from the imaginary current into vo."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     return "\n".join(["Compensation capacitance at the core ports"] + head_lines + [
         "vsup vdd 0 {vdd}",
         "ibias vdd ibias dc 5u",
-        "xbias ibias vbn vbc vdd 0 bias",
+        f"vlp lp 0 {{{lp}*vdd}}",
+        "xbias ibias vbn vbc lp vdd 0 bias",
         "vinp inp 0 1.4",
         "vinn inn 0 1.4",
         "vc1 c1 0 dc 2.3 ac 1",
@@ -166,7 +180,7 @@ def port_cc_deck(head_lines, code):
         f"vt2 t2 0 {{{bits[2]}*vdd}}",
         "vrst rst 0 0",
         "vrstb rstb 0 {vdd}",
-        "xcore inp inn c1 vo t0 t1 t2 rst rstb vbn vbc vdd 0 core",
+        "xcore inp inn c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd 0 core",
         ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
@@ -196,6 +210,20 @@ def minus_step_lines(cc_farads):
 
 
 # Runs
+
+def lp_from_environment():
+    """Power mode of a command bench run: signoff sets SIGNOFF_LP from --at lp=0 or lp=1."""
+    text = os.environ.get("SIGNOFF_LP")
+    if text is None:
+        return 0
+    try:
+        level = float(text)
+    except ValueError:
+        raise TrimError(f"SIGNOFF_LP = {text!r} is not 0 or 1")
+    if level not in (0.0, 1.0):
+        raise TrimError(f"SIGNOFF_LP = {text!r} is not 0 or 1")
+    return int(level)
+
 
 def signoff_paths(error, run):
     """Header, netlist and run folder that signoff gives a command bench, or an error naming the run."""
@@ -267,7 +295,7 @@ class Runner:
         return results
 
 
-def search(root, jobs, header_path, netlist_path, work):
+def search(root, jobs, header_path, netlist_path, work, lp=0):
     """Measure every code on the netlist given, and pick each sensor's code."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -283,12 +311,13 @@ def search(root, jobs, header_path, netlist_path, work):
     loopgain_text = (root / "benches" / "loopgain.sp").read_text()
     conversion_text = (root / "benches" / "conversion.sp").read_text()
     runner = Runner(root, work, jobs, spiceinit)
-    print(f"== trim search on {netlist_path}, core {'from the netlist' if has_core else 'from its schematic levels'}",
-          flush=True)
+    mode = [f".param lp={lp}"]
+    print(f"== trim search{' with lp high' if lp else ''} on {netlist_path}, core "
+          f"{'from the netlist' if has_core else 'from its schematic levels'}", flush=True)
 
     # Measure Cc of every code at the core's ports
     print("== compensation capacitance of each code", flush=True)
-    tasks = [(code, f"cc_code{code}", port_cc_deck(head, code), ["cc_ff"]) for code in CODES]
+    tasks = [(code, f"cc_code{code}", port_cc_deck(head, code, lp), ["cc_ff"]) for code in CODES]
     bank = {code: figures["cc_ff"] * 1e-15 for code, figures in runner.run_all(jobs, tasks).items()}
     for code in CODES:
         if bank[code] <= 0.0:
@@ -302,7 +331,7 @@ def search(root, jobs, header_path, netlist_path, work):
     for sensor in SENSORS:
         for code in CODES:
             tasks.append(((sensor, code), f"loopgain_{sensor}_code{code}",
-                          bench_deck(loopgain_text, root, head, code, [f".param csens={sensor}"]),
+                          bench_deck(loopgain_text, root, head, code, [f".param csens={sensor}"] + mode),
                           ["pm_deg", "ugf_mhz"]))
     loops = runner.run_all(jobs, tasks)
 
@@ -331,7 +360,7 @@ def search(root, jobs, header_path, netlist_path, work):
                  "minus": minus_step_lines(bank[code])}
         for step, lines in steps.items():
             tasks.append(((sensor, code, step), f"conversion_{sensor}_code{code}_{step}",
-                          bench_deck(conversion_text, root, head, code, [sensor_line] + lines),
+                          bench_deck(conversion_text, root, head, code, [sensor_line] + mode + lines),
                           ["settle_us", "step_v"]))
     conversions = runner.run_all(jobs, tasks)
     for row in table:
@@ -389,14 +418,34 @@ def print_summary(table):
               f" {q} {settle} {move}{mark}", flush=True)
 
 
-def write_codes(path, command, picked):
+def write_codes(path, command, picked, lp=0):
+    """Code file of the picks; with lp high its parameters are the low-power table's."""
+    prefix = "code_lp_" if lp else "code_"
     lines = [f"* written by {command}"]
     for sensor, row in picked.items():
+        settling = "not run" if row["settle_us"] is None else f"{row['settle_us']:.3f} us"
+        rule = ", window rule" if row.get("rule") == "window" else ""
         lines.append(f"* {sensor}: Q {row['q']:.3f}, PM {row['pm_deg']:.1f} deg, "
-                     f"settling {row['settle_us']:.3f} us at tt")
+                     f"settling {settling} at tt{' with lp high' if lp else ''}{rule}")
     for sensor, row in picked.items():
-        lines.append(f".param code_{sensor}={row['code']}")
+        lines.append(f".param {prefix}{sensor}={row['code']}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def with_window_codes(table, picked):
+    """The trim's picks, and for a sensor that no code qualifies for, the code of the window rule."""
+    chosen = dict(picked)
+    for sensor in SENSORS:
+        if sensor in picked:
+            continue
+        try:
+            row = window_code([row for row in table if row["sensor"] == sensor])
+        except TrimError as error:
+            print(f"{sensor}: {error}", flush=True)
+            continue
+        chosen[sensor] = dict(row, rule="window")
+        print(f"{sensor}: window rule, code {row['code']} with Q {row['q']:.3f}", flush=True)
+    return {sensor: chosen[sensor] for sensor in SENSORS if sensor in chosen}
 
 
 def main(argv=None):
@@ -411,8 +460,9 @@ def main(argv=None):
     try:
         header, netlist, work = signoff_paths(
             TrimError, "the trim through signoff (make codes, or signoff sim signoff/tusqo.toml trim --corner tt)")
+        lp = lp_from_environment()
         committed = read_codes(root / args.codes)
-        table, picked = search(root, args.jobs, header, netlist, work)
+        table, picked = search(root, args.jobs, header, netlist, work, lp)
     except TrimError as error:
         print(f"trim search failed: {error}", file=sys.stderr, flush=True)
         return 1
@@ -420,8 +470,9 @@ def main(argv=None):
     # Report the picks against the committed codes
     write_table(work / "table.csv", table)
     print_summary(table)
-    if len(picked) == len(SENSORS):
-        write_codes(work / "codes.inc", "make codes", picked)
+    chosen = with_window_codes(table, picked)
+    if len(chosen) == len(SENSORS):
+        write_codes(work / "codes.inc", "make codes-lp" if lp else "make codes", chosen, lp)
         print(f"wrote {work / 'codes.inc'}", flush=True)
     for sensor in SENSORS:
         pick = picked[sensor]["code"] if sensor in picked else "none"

@@ -10,7 +10,7 @@ T {Unit cap_cmim 9.76u x 9.76u = 0.145 pF. C0 = 2 units = 0.29 pF, code 0 to 7 a
 Every plate on c1 is a top plate and every switch sits on the vo side. c1 is the high-impedance node and stays
 at 2.0 to 2.4 V, so the junctions of closed switches load the low-impedance vo instead, and the reset capacitor
 keeps its c1 plate still when its branch reconnects. An open unit is parked on c1 and holds no charge.
-Trim pins sit at 0 or vdd. The reset branch joins while rst is high.} -580 -710 0 0 0.25 0.25 {}
+Trim pins and lp sit at 0 or vdd. The reset branch joins while rst is high, with its low-power section shorted while lp is low.} -580 -710 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -540 -560 0 0 {name=p1 lab=c1}
 C {devices/iopin.sym} -540 -530 0 0 {name=p2 lab=vo}
 C {devices/ipin.sym} -540 -500 0 0 {name=p3 lab=t0}
@@ -18,6 +18,7 @@ C {devices/ipin.sym} -540 -470 0 0 {name=p4 lab=t1}
 C {devices/ipin.sym} -540 -440 0 0 {name=p5 lab=t2}
 C {devices/ipin.sym} -540 -410 0 0 {name=p6 lab=rst}
 C {devices/ipin.sym} -540 -380 0 0 {name=p7 lab=rstb}
+C {devices/ipin.sym} -540 -365 0 0 {name=p10 lab=lp}
 C {devices/iopin.sym} -540 -350 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -540 -320 0 0 {name=p9 lab=vss}
 
@@ -201,28 +202,80 @@ crossover, so a capacitor alone cannot reach 45 deg with
 Four units, since a cap_cmim is at most 30 um on a side.
 c1 = 2.40 V, rz = vo = 1.4 V in reset, floats in amplify} 1840 -520 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1500 -350 0 0 {name=RZ w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -350 0 0 {name=RZ w=1u l=27.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -380 0 0 {name=l71 lab=rz}
 C {devices/lab_pin.sym} 1500 -320 0 0 {name=l72 lab=rsw}
-T {RZ nulling resistor, rppd 1u x 30u = 7.9 kohm
-With the switch (about 1 kohm) near 2/gmo = 11 kohm less
-the margin that the third pole on c1 takes, which moves
-the zero into the left half-plane below p2.
-Reset current only, no DC} 1540 -370 0 0 0.2 0.2 {}
+T {RZ nulling resistor, first section, rppd 1u x 27.8u = 7.21 kohm
+Trimmed for the 0.57 kohm that MNL, MPL leave across RZL at
+full power, so that the two give the 7.78 kohm of the single 30u
+section before, and with the reset switch 9.0 kohm = 1.66/gmo
+at tt: near 2/gmo less the margin that the third pole on c1
+takes, which moves the zero into the left half-plane below p2.
+rz = rsw = 1.4 V in reset, no DC current with lp low or high} 1540 -370 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l75 lab=rst}
 C {devices/lab_pin.sym} 1520 -230 0 1 {name=l76 lab=rsw}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l78 lab=vo}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l78 lab=rvo}
 C {sg13g2_pr/annotate_fet_params.sym} 1560 -260 0 0 {name=annotnr ref=MNR}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -50 0 0 {name=MPR l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -50 0 0 {name=l79 lab=rstb}
-C {devices/lab_pin.sym} 1520 -80 0 1 {name=l80 lab=vo}
+C {devices/lab_pin.sym} 1520 -80 0 1 {name=l80 lab=rvo}
 C {devices/lab_pin.sym} 1520 -50 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1520 -20 0 1 {name=l82 lab=rsw}
 C {sg13g2_pr/annotate_fet_params.sym} 1560 -110 0 0 {name=annotpr ref=MPR}
 T {MNR, MPR reset branch switch, closed while rst is high
 On the vo side: Crst keeps its c1 plate at 2.40 V, so the branch
-rejoins without a charge step on c1. Its resistance adds to RZ.
-vo = 1.4 V in reset, up to 2.4 V when open, no DC current} 1560 0 0 0 0.2 0.2 {}
+rejoins without a charge step on c1. Its resistance (1.2 kohm at
+tt, 2.2 kohm at ss_hot) adds to RZ.
+rsw = rvo = vo = 1.4 V in reset, up to 2.4 V when open, no DC current} 1560 0 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 2400 -560 0 0 {name=RZL w=1u l=33.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 -590 0 0 {name=l110 lab=rvo}
+C {devices/lab_pin.sym} 2400 -530 0 0 {name=l111 lab=vo}
+T {RZL nulling resistor, low-power section, rppd 1u x 33.2u = 8.60 kohm
+Shorted while lp is low. With lp high the tails and sinks run at a
+third, and gmo falls to 0.528 of its full-power value at tt (0.522
+to 0.538 over the corners, from port runs in both modes), so the
+branch grows from 9.0 to 17.0 kohm and Rz*gmo stays 1.66.
+Same width as RZ, so that both sections follow the same corner.
+Between the reset switch and vo, not beside Crst: in amplify the
+branch floats on Crst, and any capacitance there loads c1, while
+here the switch and the section load only vo.
+rvo = vo = 1.4 V in reset, no DC current with lp low or high} 2440 -580 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -380 0 0 {name=MNL l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -380 0 0 {name=l112 lab=lpb}
+C {devices/lab_pin.sym} 2420 -410 0 1 {name=l113 lab=rvo}
+C {devices/lab_pin.sym} 2420 -380 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 2420 -350 0 1 {name=l115 lab=vo}
+C {sg13g2_pr/annotate_fet_params.sym} 2460 -440 0 0 {name=annotnl ref=MNL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -230 0 0 {name=MPL l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -230 0 0 {name=l116 lab=lp}
+C {devices/lab_pin.sym} 2420 -260 0 1 {name=l117 lab=vo}
+C {devices/lab_pin.sym} 2420 -230 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 2420 -200 0 1 {name=l119 lab=rvo}
+C {sg13g2_pr/annotate_fet_params.sym} 2460 -290 0 0 {name=annotpl ref=MPL}
+T {MNL, MPL low-power switch, 4u/0.45u and 8u/0.4u, closed while lp is low
+A transmission gate, since rvo sits at vo (1.4 to 2.4 V). Twice the
+reset switch: 0.61 kohm at tt and 0.36 to 1.10 kohm over the corners
+at 1.4 V, in parallel with RZL 0.34 to 0.99 kohm, so its spread moves
+full-power Rz by under 0.5 kohm, about 1 deg at 8 pF.
+rvo = vo, no DC current with lp low or high} 2460 -180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 50 0 0 {name=MILN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 50 0 0 {name=l120 lab=lp}
+C {devices/lab_pin.sym} 2420 20 0 1 {name=l121 lab=lpb}
+C {devices/lab_pin.sym} 2420 50 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 2420 80 0 1 {name=l123 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 2460 -10 0 0 {name=annotiln ref=MILN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MILP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l124 lab=lp}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l127 lab=lpb}
+C {sg13g2_pr/annotate_fet_params.sym} 2460 140 0 0 {name=annotilp ref=MILP}
+T {MILN, MILP lp inverter, as the bit inverters
+lp is a static pin, so a minimum gate serves.
+lpb = vdd - lp, no DC current with lp low or high} 2460 250 0 0 0.2 0.2 {}

@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 380 -150 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 380 -120 0 1 {name=l16 lab=tail}
 C {sg13g2_pr/annotate_fet_params.sym} 420 -210 0 0 {name=annot1 ref=M1}
 T {M1 input pair, non-inverting side, 12u/4u, matched to M2
-inp = vref = 1.4 V, c1 = 2.40 V, 10 uA} 420 -100 0 0 0.2 0.2 {}
+inp = vref = 1.4 V, c1 = 2.39 V, 10 uA (lp high: c1 = 2.53 V, 3.3 uA)} 420 -100 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 80 0 0 {name=M7 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 160 80 0 0 {name=l17 lab=vbn}
@@ -66,9 +66,10 @@ C {devices/lab_pin.sym} 200 50 0 1 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 200 80 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 200 110 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/annotate_fet_params.sym} 240 20 0 0 {name=annot7 ref=M7}
-T {M7 tail, four vbn units (8u/2u), 20 uA
+T {M7 tail, four vbn units (8u/2u), 20 uA (lp high: 6.7 uA)
 No cascode: tail = 0.43 V at tt and 0.37 V at ss, 3.0 V, -40 C,
-both above VDSAT (0.27 and 0.25 V) plus 0.1 V.} 240 130 0 0 0.2 0.2 {}
+both above VDSAT (0.27 and 0.25 V) plus 0.1 V.
+lp high: tail = 0.53 V at tt.} 240 130 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -380 0 0 {name=M5 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -380 0 0 {name=l21 lab=c1}
@@ -80,7 +81,8 @@ T {M5 second stage, 10u/0.5u
 gmo = 182 uS at 29 uA puts p2 = gmo/2.2 pF at 8.3e7 rad/s.
 Short L keeps its gate load on c1 at 15 fF.
 VDSAT 0.23 V: vo = 2.4 V keeps 0.37 V to spare at 3.0 V.
-c1 = 2.40 V, vo = 1.4 to 2.4 V, 29 uA} 820 -330 0 0 0.2 0.2 {}
+c1 = 2.39 V, vo = 1.4 to 2.4 V, 29 uA
+lp high: 10 uA, gmo = 97 uS, about 0.53 of full power} 820 -330 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -150 0 0 {name=M6C l=1u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -150 0 0 {name=l25 lab=vbc}
@@ -91,7 +93,8 @@ C {sg13g2_pr/annotate_fet_params.sym} 820 -210 0 0 {name=annot6 ref=M6C}
 T {M6C sink cascode, six vbc units (12u/1u)
 Lifts the sink impedance so that M5 alone sets the
 second-stage gain at both ends of the output range.
-vo = 1.4 to 2.4 V, sink = 0.40 V, 29 uA} 820 -100 0 0 0.2 0.2 {}
+vo = 1.4 to 2.4 V, sink = 0.47 V, 29 uA
+lp high: sink = 0.39 V, 10 uA} 820 -100 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 80 0 0 {name=M6 l=2u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 80 0 0 {name=l29 lab=vbn}
@@ -100,4 +103,4 @@ C {devices/lab_pin.sym} 780 80 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 780 110 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/annotate_fet_params.sym} 820 20 0 0 {name=annot8 ref=M6}
 T {M6 sink, six vbn units (12u/2u), 30 uA nominal
-sink = 0.40 V} 820 130 0 0 0.2 0.2 {}
+(lp high: 10 uA), sink = 0.47 V (lp high: 0.39 V)} 820 130 0 0 0.2 0.2 {}

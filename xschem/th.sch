@@ -9,6 +9,7 @@ C {devices/opin.sym} -3400 -680 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -3400 -660 0 0 {name=p3 lab=fb}
 C {devices/ipin.sym} -3400 -640 0 0 {name=p4 lab=trk}
 C {devices/ipin.sym} -3400 -620 0 0 {name=p5 lab=trkb}
+C {devices/ipin.sym} -3400 -610 0 0 {name=p10 lab=lp}
 C {devices/ipin.sym} -3400 -600 0 0 {name=p6 lab=vbn}
 C {devices/ipin.sym} -3400 -580 0 0 {name=p7 lab=vbc}
 C {devices/iopin.sym} -3400 -560 0 0 {name=p8 lab=vdd}
@@ -17,66 +18,44 @@ T {Track-and-hold with unity-gain buffer} -3400 -900 0 0 0.4 0.4 {}
 T {trk high: the transmission gate tracks vo onto the hold node's 1 pF. trk low: hold.
 Half-size dummies on the hold node h, driven by the opposite phase, take back the channel charge.
 Buffer: NMOS pair, PMOS mirror, PMOS common-source output, Miller Cc with nulling Rz, 20 + 60 uA.
+With lp high the bias lines set a third of each current, and a second Rz section joins the first.
 Pair 24u/3u and mirror 6u/2u give a buffer offset sigma of 1.3 mV (30 samples, tt), under the OTA's.
-Each drawn finger is its own instance, as in the extraction. With MS1 as one ng = 2 instance the
-simulated pedestal read 1.5 mV higher than the extracted layout's.
+Each drawn finger is its own instance, as in the extraction: a two-finger switch drawn as one ng = 2
+instance once simulated a pedestal 1.5 mV higher than the extracted layout's.
 Values at tt, 3.3 V, 27 C, vo = 1.9 V. Brackets give the tail at vo = 1.4 V and 2.4 V.} -3400 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -3000 -300 0 0 {name=MS1A l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -3000 -300 0 0 {name=MS1 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -2980 -330 0 0 {name=l1 lab=vo}
 C {devices/lab_pin.sym} -2980 -270 0 0 {name=l2 lab=h}
 C {devices/lab_pin.sym} -3020 -300 0 0 {name=l3 lab=trk}
 C {devices/lab_pin.sym} -2980 -300 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -2840 -300 0 0 {name=MS1B l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -2820 -330 0 0 {name=l5 lab=vo}
-C {devices/lab_pin.sym} -2820 -270 0 0 {name=l6 lab=h}
-C {devices/lab_pin.sym} -2860 -300 0 0 {name=l7 lab=trk}
-C {devices/lab_pin.sym} -2820 -300 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/annotate_fet_params.sym} -2940 -360 0 0 {name=annot_MS1 ref=MS1A}
-T {sampling switch NMOS, two fingers of 4u/0.45u, carries the lower half of the range
-Ron 330 ohm at 1.4 V, Ron*Ch under 1 ns over 1.4 to 2.4 V
+C {sg13g2_pr/annotate_fet_params.sym} -2940 -360 0 0 {name=annot_MS1 ref=MS1}
+T {sampling switch NMOS, one finger of 0.8u/0.45u, carries the lower half of the range
 vo, h 1.4 to 2.4 V, no DC current} -2650 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -3000 0 0 0 {name=MS2A l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -3000 0 0 0 {name=MS2 l=0.45u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -2980 -30 0 0 {name=l9 lab=h}
 C {devices/lab_pin.sym} -2980 30 0 0 {name=l10 lab=vo}
 C {devices/lab_pin.sym} -3020 0 0 0 {name=l11 lab=trkb}
 C {devices/lab_pin.sym} -2980 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2840 0 0 0 {name=MS2B l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -2820 -30 0 0 {name=l13 lab=h}
-C {devices/lab_pin.sym} -2820 30 0 0 {name=l14 lab=vo}
-C {devices/lab_pin.sym} -2860 0 0 0 {name=l15 lab=trkb}
-C {devices/lab_pin.sym} -2820 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2680 0 0 0 {name=MS2C l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -2660 -30 0 0 {name=l17 lab=h}
-C {devices/lab_pin.sym} -2660 30 0 0 {name=l18 lab=vo}
-C {devices/lab_pin.sym} -2700 0 0 0 {name=l19 lab=trkb}
-C {devices/lab_pin.sym} -2660 0 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2520 0 0 0 {name=MS2D l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -2500 -30 0 0 {name=l21 lab=h}
-C {devices/lab_pin.sym} -2500 30 0 0 {name=l22 lab=vo}
-C {devices/lab_pin.sym} -2540 0 0 0 {name=l23 lab=trkb}
-C {devices/lab_pin.sym} -2500 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/annotate_fet_params.sym} -2940 -60 0 0 {name=annot_MS2 ref=MS2A}
-T {sampling switch PMOS, four fingers of 4u/0.45u, carries the upper half of the range
-Ron 530 ohm at 2.4 V, no DC current} -2330 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1800 -300 0 0 {name=MD1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/annotate_fet_params.sym} -2940 -60 0 0 {name=annot_MS2 ref=MS2}
+T {sampling switch PMOS, one finger of 1.6u/0.45u, carries the upper half of the range
+The gate is sized to the 10 ns R*C rule and no larger, since every extra micron adds
+channel charge and coupling from vo onto h. On the extracted layout the whole hold node
+settles a 10 mV step with a time constant of at most 9.0 ns over vo 1.4 to 2.4 V
+(ss_hot, vo 2.0 V, where Ron is 8.2 kohm), 7.5 ns at ss_cold and 5.1 ns at tt.} -2650 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1800 -300 0 0 {name=MD1 l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1780 -330 0 0 {name=l25 lab=h}
 C {devices/lab_pin.sym} -1780 -270 0 0 {name=l26 lab=h}
 C {devices/lab_pin.sym} -1820 -300 0 0 {name=l27 lab=trkb}
 C {devices/lab_pin.sym} -1780 -300 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/annotate_fet_params.sym} -1740 -360 0 0 {name=annot_MD1 ref=MD1}
 T {dummy, half of MS1, takes back the NMOS channel charge} -1610 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1800 0 0 0 {name=MD2A l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1800 0 0 0 {name=MD2 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1780 -30 0 0 {name=l29 lab=h}
 C {devices/lab_pin.sym} -1780 30 0 0 {name=l30 lab=h}
 C {devices/lab_pin.sym} -1820 0 0 0 {name=l31 lab=trk}
 C {devices/lab_pin.sym} -1780 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1640 0 0 0 {name=MD2B l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -1620 -30 0 0 {name=l33 lab=h}
-C {devices/lab_pin.sym} -1620 30 0 0 {name=l34 lab=h}
-C {devices/lab_pin.sym} -1660 0 0 0 {name=l35 lab=trk}
-C {devices/lab_pin.sym} -1620 0 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/annotate_fet_params.sym} -1740 -60 0 0 {name=annot_MD2 ref=MD2A}
-T {dummy, half of MS2, takes back the PMOS channel charge} -1450 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/annotate_fet_params.sym} -1740 -60 0 0 {name=annot_MD2 ref=MD2}
+T {dummy, half of MS2, takes back the PMOS channel charge} -1610 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -2500 400 0 0 {name=CH model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -2500 370 0 0 {name=l37 lab=h}
 C {devices/lab_pin.sym} -2500 430 0 0 {name=l38 lab=vss}
@@ -244,11 +223,51 @@ C {devices/lab_pin.sym} 3100 350 0 0 {name=l142 lab=vss}
 C {sg13g2_pr/annotate_fet_params.sym} 2660 290 0 0 {name=annot_M6 ref=M6A}
 T {sink, 12 units on vbn, sets the falling slew on 2 pF
 n7 0.39 V, 59.7 uA} 3270 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4200 -150 0 0 {name=RZ w=0.5u l=31u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4200 -180 0 0 {name=l143 lab=x}
-C {devices/lab_pin.sym} 4200 -120 0 0 {name=l144 lab=z}
-T {15.9 kohm nulling resistor, puts the Miller zero
-in the left half-plane near p2} 4310 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4200 -350 0 0 {name=RZ1 w=0.5u l=28.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4200 -380 0 0 {name=l143 lab=x}
+C {devices/lab_pin.sym} 4200 -320 0 0 {name=l144 lab=m}
+T {nulling resistor, first section, 14.8 kohm at tt
+With the section switch across the second section (1.0 kohm together at tt), Rz is
+the full-power 15.9 kohm that puts the Miller zero in the left half-plane near p2} 4310 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4200 -150 0 0 {name=RZ2 w=0.5u l=27.25u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4200 -180 0 0 {name=l147 lab=m}
+C {devices/lab_pin.sym} 4200 -120 0 0 {name=l148 lab=z}
+T {second section, 14.0 kohm at tt, shorted while lp is low
+With lp high every gm falls to about 0.55 of its full-power value (gm5 261 to 144 uS
+at tt), and the two sections, 28.8 kohm, keep Rz*gm5 at its full-power 4.15} 4310 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -150 0 0 {name=MZPA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -180 0 0 {name=l149 lab=m}
+C {devices/lab_pin.sym} 5420 -120 0 0 {name=l150 lab=z}
+C {devices/lab_pin.sym} 5380 -150 0 0 {name=l151 lab=lp}
+C {devices/lab_pin.sym} 5420 -150 0 0 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5560 -150 0 0 {name=MZPB l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5580 -180 0 0 {name=l153 lab=m}
+C {devices/lab_pin.sym} 5580 -120 0 0 {name=l154 lab=z}
+C {devices/lab_pin.sym} 5540 -150 0 0 {name=l155 lab=lp}
+C {devices/lab_pin.sym} 5580 -150 0 0 {name=l156 lab=vdd}
+C {sg13g2_pr/annotate_fet_params.sym} 5460 -210 0 0 {name=annot_MZP ref=MZPA}
+T {section switch PMOS, two fingers of 4u/0.45u, on while lp is low
+It carries x's operating point of 1.8 to 2.6 V, where the NMOS is nearly off:
+1.1 kohm at tt, 0.7 to 1.8 kohm over the corners, under a tenth of Rz} 5750 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 -450 0 0 {name=MZN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -480 0 0 {name=l157 lab=m}
+C {devices/lab_pin.sym} 5420 -420 0 0 {name=l158 lab=z}
+C {devices/lab_pin.sym} 5380 -450 0 0 {name=l159 lab=lpb}
+C {devices/lab_pin.sym} 5420 -450 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 5460 -510 0 0 {name=annot_MZN ref=MZN}
+T {section switch NMOS, 2u/0.45u, keeps the section shorted while x slews low} 5750 -510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -800 0 0 {name=MIP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -830 0 0 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 5420 -770 0 0 {name=l162 lab=lpb}
+C {devices/lab_pin.sym} 5380 -800 0 0 {name=l163 lab=lp}
+C {devices/lab_pin.sym} 5420 -800 0 0 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5560 -800 0 0 {name=MIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5580 -830 0 0 {name=l165 lab=lpb}
+C {devices/lab_pin.sym} 5580 -770 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 5540 -800 0 0 {name=l167 lab=lp}
+C {devices/lab_pin.sym} 5580 -800 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/annotate_fet_params.sym} 5460 -860 0 0 {name=annot_MIP ref=MIP}
+T {lp inverter for the NMOS gate, smallest contacted devices, since lp is static} 5750 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 150 0 0 {name=CC model=cap_cmim w=30u l=19.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 120 0 0 {name=l145 lab=z}
 C {devices/lab_pin.sym} 4200 180 0 0 {name=l146 lab=out}
