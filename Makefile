@@ -115,7 +115,7 @@ model-lp: netlist layout | $(VENV_READY)
 	signoff sim signoff/tusqo.toml model --corner $(CORNERS) --at lp=1 -j $(JOBS) --out $(MODEL_LP_OUT) 2>&1 | tee build/model_lp.log
 
 # Run three conversions of the 8 pF sensor with 10 mV of ripple on vdd, in both power modes
-RIPPLE_CORNERS := tt,ss_cold
+RIPPLE_CORNERS := tt,ff_hot
 ripple: netlist layout | $(VENV_READY)
 	signoff sim signoff/ripple/ripple.toml ripple --corner $(RIPPLE_CORNERS) --at ripple_hz=100k,1meg,10meg --at lp=0,1 \
 	  -j $(JOBS) 2>&1 | tee build/ripple.log

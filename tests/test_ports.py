@@ -333,6 +333,19 @@ def test_corner_name_from_header(tmp_path):
         ports.corner_name(header)
 
 
+def test_corner_name_from_header_of_a_run_with_parameters(tmp_path):
+    print("reading the corner from a title line that also names the run's parameters")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt lp=1.0\n.param vdd=3.3\n")
+    assert ports.corner_name(header) == "tt"
+    header.write_text("* ff_hot lp=1.0 csens=8p\n")
+    assert ports.corner_name(header) == "ff_hot"
+    for title in ("* tt lp", "* tt, lp=1.0", "*"):
+        header.write_text(title + "\n")
+        with pytest.raises(ports.PortError, match="header.spice"):
+            ports.corner_name(header)
+
+
 # Port benches and their decks
 
 @pytest.mark.parametrize("bench", sorted({run.bench for run in ports.RUNS.values()}))

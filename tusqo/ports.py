@@ -31,7 +31,7 @@ CLOCK_NAMES = ["exc_delay_ns"]
 POSITIVE = {"vdd_v", "cc_reset_f", "cf_f", "csens_chip_f", "cl_f", "rexc_ohm", "buffer_ugf_hz",
             "exc_delay_s"}
 ZERO_ALLOWED = {"bank_r_ohm"}
-CORNER_LINE = re.compile(r"^\*\s*(\S+)\s*$")
+CORNER_LINE = re.compile(r"^\*\s*([A-Za-z]\w*)((?:\s+[A-Za-z_]\w*=\S+)*)\s*$")
 CORE_INCLUDE = ".include $ROOT/spice/core.spice"
 PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
