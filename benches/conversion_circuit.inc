@@ -5,10 +5,14 @@
 .param vexh_v=2.0
 .param vexl_v={nul > 0.5 ? vexh_v - 1p/(csens - 1p) : vexh_v - 1p/csens}
 
-* supply with the ripple that the deck sets, and bias feed, the bias pin with its pad
+* supply with the ripple that the deck sets, and bias feed
 vsup vdd 0 dc {vdd} sin({vdd} {ripple_v} {ripple_hz} 0 0 {ripple_deg})
 ibias vdd ibias dc 5u
+
+* Give the bias pin its pad and the pad's leakage, since a node that only the ideal feed and a
+* cascode drain drive stalled the transient at clock edges at ff_cold
 cpad_ibias ibias 0 0.5p
+rleak_ibias ibias 0 1g
 
 * reference pins
 vvref vref_src 0 1.4

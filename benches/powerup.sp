@@ -17,6 +17,7 @@ rsup vdd_src vdd 1
 * Feed the bias as a current source with 0.2 V compliance, so it follows the ramp and never lifts ibias above vdd
 bbias vdd ibias i=5u*tanh(max(v(vdd,ibias), 0)/0.2)
 cpad_ibias ibias 0 0.5p
+rleak_ibias ibias 0 1g
 
 * Clamp the reference pins at the supply while it ramps
 bvref vref_src 0 v=min(1.4, v(vdd_src))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), two found while the model was built (rows 18 and 19), and a fourth set from runs on the landed design and a reading of the revised plan for the drawn readout, the pad-aware code choice and the modes (rows 20 to 27). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Rows 1 to 19 give results from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout and the other blocks on their schematics, unless a row says otherwise. Rows 20 to 27 give results from the sign-off runs with every block extracted (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores), unless a row says otherwise. Row 26 gives the runs of the drawn macro.
+The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), two found while the model was built (rows 18 and 19), a fourth set from runs on the landed design and a reading of the revised plan for the drawn readout, the pad-aware code choice and the modes (rows 20 to 27), and a fifth set from using the signed-off blocks: the sign-off typed by hand, the drawn hold switch and ripple on the supply (rows 28 to 30). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Rows 1 to 19 give results from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout and the other blocks on their schematics, unless a row says otherwise. Rows 20 to 27 give results from the sign-off runs with every block extracted (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores), unless a row says otherwise. Row 26 gives the runs of the drawn macro. Row 24 and rows 28 to 30 give results from ``make signoff`` of 2026-12-26 at commit 49e4b85, which added the low-power mode, with every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The table holds the faults that were found in the plan before any circuit was bu
    * - 24
      - Low-power mode at ff_hot. With the tails and sinks at a third, every gm falls by about 0.53 while the nulling resistors stay, so the buffer lands near 50° and the reset loop at 8 pF near 49°.
      - The buffer and reset margins fail in the low-power mode.
-     - Each nulling resistor becomes two rppd sections, the second shorted at full power, and the loops and the conversion get rows with ``lp`` high.
-     - Not built: the low-power mode does not exist yet, so no run covers this row.
+     - Each nulling resistor becomes two rppd sections, the second shorted by a transmission gate while ``lp`` is low: 7.21 and 8.60 kΩ in the reset branch, 15.9 kΩ growing to 28.8 kΩ in the buffer, so that Rz·gm holds within 3 % between the modes. The bias cell's cascode line was reworked so that every sink stays in saturation with ``lp`` high.
+     - Sign-off run of commit 49e4b85 with ``lp`` high, every corner, every block extracted: reset_pm_lp at least 59.1° (ff_hot, 8 pF), buffer_pm_lp at least 65.7° (ff_hot), phase_margin_lp 67.4 to 70.9° with pole_q_lp 0.605 to 0.671, settling_lp at most 0.644 us (ss_hot, 8 pF), conversion_lp_tt 0.9867 to 0.9868 V, power_lp 0.179 mW at tt. ``signoff/readout.toml``: macro_settling_lp at most 0.645 us. With the resistors left single, the schematics gave 47.9° (reset, 8 pF) and 51.1° (buffer) at ff_hot. The planted switch on the wrong polarity of ``lp`` drops buffer_pm_lp to 49.8° at ff_hot.
    * - 25
      - A programmable Cref with an 8 pF sensor and 7 pF of Cref puts about 16.7 pF on the summing node, where code 0 gives Q about 0.50 at tt and 0.48 at ss_cold and the reset loop falls to about 47°. An unselected Cref unit would still load sens.
      - No code qualifies above about 14 pF on sens.
@@ -147,3 +147,18 @@ The table holds the faults that were found in the plan before any circuit was bu
      - A planted fault stops testing its row.
      - The patch changes ``layout/scnet.tcl`` and ``xschem/scnet.sch`` alike, and its entry builds both with ``make netlist layout``.
      - [[fault]] in ``signoff/tusqo.toml``: caught by conversion_nul_tt, 1.649 V at tt with the fault (limit 0.97 to 1.03 V), 0.982 V without it.
+   * - 28
+     - ``signoff run signoff/tusqo.toml`` typed in a shell whose python3 has no numpy or control, after ``make venv``: the trim and model command benches call ``python3`` from the PATH, fail on the import, and the verdict is SIGNOFF FAIL, although ``make test`` passes.
+     - The sign-off that the README names fails for a user who runs it directly.
+     - Every command bench runs through ``benches/run-python``, which executes ``build/venv/bin/python3`` whatever the PATH and stops with an error naming ``make venv`` when that environment is missing. The README's sign-off section says how to run it by hand.
+     - pytest of the launcher with a decoy python3 first on PATH, with no environment and with an unfinished one. ``signoff run signoff/tusqo.toml`` with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and the stock python3, which lacks control: SIGNOFF PASS at commit 70e58dd, after 478 s on 8 cores.
+   * - 29
+     - The drawn hold switches couple vo into the hold node by 2.0 fF, so the held output moves about 1.75 mV per volt of vo as vo returns to vref in the hold, a gain error near 0.2 % against the track-and-hold budget of 0.05 %.
+     - Output gain error four times its budget.
+     - The hold gate is sized to the 10 ns R·C rule and no larger (one 0.8 um NMOS and one 1.6 um PMOS finger with half-size dummies, 8.98 ns at ss_hot), and vo and the hold node reach it from opposite sides.
+     - feedthrough bench in ``signoff/th.toml``, row hold_feedthrough (at most 0.5 mV/V, every corner): 0.259 to 0.311 mV/V, against 1.845 to 2.193 mV/V on the old gate. Extracted coupling 0.272 fF against 1.999 fF. Held step at tt 0.9869 V against 0.9856 V. pedestal −0.118 to −0.194 mV.
+   * - 30
+     - A sine of 10 mV peak on vdd during three conversions of the 8 pF sensor: near 1 MHz the reset-phase follower has little loop gain, the ripple it leaves on the summing node is frozen when reset opens and multiplied by 1 + Ctot/Cf, and the results move by tens of millivolts.
+     - A readout beside a switching supply reads its ripple.
+     - The single-ended macro measures and states its supply rejection in both power modes. No limit is set on it here.
+     - ``make ripple`` at tt and ff_hot, and the same bench at the five corners (commit 49e4b85): at 1 MHz the held results move by up to 50.7 mV at tt and 55.9 mV at ff_hot at full power, and by up to 84.1 and 99.3 mV with ``lp`` high. At the same two corners 5.0 to 10.0 mV at 100 kHz and 10.9 to 17.0 mV at 10 MHz, and over the five corners up to 10.8 mV at 100 kHz and 23.6 mV at 10 MHz. The datasheet gives the table, the design notes the cause and the remedies.

@@ -80,6 +80,7 @@ The noise bench took 1 pF for Cref and 0.3 pF for the OTA input and wiring on se
 ## Timestep failure at the bias pin
 The first confirmation run stopped at ff_cold for 5.425 pF on code 1: the transient failed at the first falling clock edge with "timestep too small", naming the node `ibias`. The clocked benches fed the bias pin from an ideal current source with nothing else on the node. The pin now carries 0.5 pF of pad capacitance in the conversion and power-up benches, as the sensor pins do, and the same deck then ran through with a settling of 0.200 us.
 
+The confirmation run after the low-power mode stopped again at ff_cold, for 3.825 pF on code 1, at the same node 12 ns after the falling clock edge. The bias cell's own loop is well damped: a 10 % step of the feed current on the bias cell alone at ff_cold overshoots by 2.6 % with no pad and 2.2 % with 0.5 pF, and by 5.6 % with `lp` high. In the same deck run with gmin lowered to 1e-13, `ibias` moved by 0.5 mV at the edge and the conversion settled in 0.221 us. The failure is therefore the simulator's step control at a node that only an ideal source and a cascode drain drive. A 1 pF pad moved the failure to 1.6 pF at the rising edge, and a current tolerance of 0.1 pA in place of 1 pA moved it to 7.35 pF with no pad, both at ff_cold. At that node only the ideal feed and the cascode's drain carry DC current, so nothing but the drain's output conductance defines its voltage. The pin now carries the pad's leakage as 1 GΩ to ground beside its 0.5 pF, in the conversion and power-up benches, which takes 0.9 nA (0.02 %) from the 5 uA feed. The three failing decks then ran through with settling of 0.220 to 0.224 us.
 ## The model near the range edges
 `make confirm` also puts the model's settling beside the transistors' for each of the 21 sensors at every corner (`doc/confirm.md`). Inside the ranges, and for the table sensors, the two agree within a few percent. At the range edges and in the bands of the window rule, 30 of the 105 runs differ by more than 15 %, up to 25.4 % (3.125 pF on code 2 at tt: 0.281 us from the model against 0.224 us). These are the sensors where a ring of the step lies close to the ±1 mV band, which is why the trim's 5 % test switches codes there, and a difference of a few percent in the ring's height moves the last exit by a whole ring. Both figures stay far below 1.5 us. The model bench holds the agreement on the table sensors and on 8 pF with the 1 pF code, as the specification's row asks, and does not run these edge sensors.
 
@@ -141,3 +142,46 @@ The model's port runs were decks typed as Python string lists in `tusqo/ports.py
 | ff_hot | 65.10 uS | 288.8 and 1198.4 fF | 4.560 pF | 0.913 pF | 4, 1, 0 | 2.221 |
 
 Keep the element order of `port_core.sp`. A trial deck with the same elements but the trim pins and the core ahead of the AC holds read c1_f 0.3 % lower on code 0 at tt (156.698 against 157.143 fF) and c2_f 0.2 % lower on code 5, while every conductance and Cc stayed the same to six digits. The 1 F holds on the driven ports are about twelve decades larger in admittance than the ports, so the port currents keep only a few digits, and the pivot order that follows from the element order decides the last of them.
+
+## Low-power bias and the cascode line
+With `lp` high, M1A and M1B (each 2 um × 2 um like M1) join the reference device through their own drain switches, so the 5 uA feed splits three ways. With the vbc generator left as it was, its M3 branch fell to a third as well and vbc dropped to about 0.96 V at tt. The reference device's drain fell to about 0.03 V and left saturation, the tail copy drew 8.0 to 9.4 uA in place of 6.7 uA, and the sinks sat within 0.05 V of VDSAT. Full power already had only 0.061 V of margin at ff_hot. A half unit M3A now joins M3 with `lp` high, so that the vbc branch keeps 2.0 uA, and the replica M5 went from 1 um × 1 um to 0.5 um × 1 um. Every sink's drain now stands at least 0.14 V above VDSAT in both modes (`signoff run signoff/bias.toml`, a copy of the OTA sink under its cascode at the five corners). The bias cell draws 8.9 to 9.5 uA with `lp` high, above the plan's 8 uA, because of that branch.
+
+## Nulling resistors with lp high
+At a third of the current gmo falls to 0.52 to 0.54 of its full-power value and the buffer's gm5 to 0.55 to 0.56 (port runs of the core and of th with the bias cell's own `lp` units at the five corners). With the resistors left at their full-power values the reset loop at 8 pF gave 52.7° at tt and 47.9° at ff_hot, and the buffer 59.5° at tt and 51.1° at ff_hot, on the schematics. Each resistor is now two rppd sections, the second shorted by a transmission gate while `lp` is low. The reset branch keeps 7.21 kΩ (1 um × 27.8 um) beside Crst and puts the 8.60 kΩ section (1 um × 33.2 um) and its switch between the reset switch and vo, so that the switch's junctions load vo and not c1 through Crst. The extracted c1 stayed at 72.7 fF. The buffer's sections are 0.5 um × 28.95 um and 0.5 um × 27.25 um, 15.9 kΩ at full power and 28.8 kΩ with `lp` high. Rz·gm then holds within 3 % between the modes at every corner, and with every block extracted the reset loop keeps at least 59.1° and the buffer at least 65.7° with `lp` high (sign-off run of commit 49e4b85).
+
+## Low-power code for the 1 pF sensor
+The trim search at tt with `lp` high (`make codes-lp`, commit 49e4b85) kept code 1 for 4 pF and code 0 for 8 pF, but found no code for 1 pF that passes its rule. Code 4 has Q 0.650 and settles in 0.403 us, but its settling moves by 20.5 % for ±5 % of Cc, because a ring of the slower step now lies on the edge of the ±1 mV band. Codes 5, 6 and 7 move by 8.3, 7.5 and 6.7 %. The search now falls back on the window rule of the model for a sensor that no code serves, and writes code 5 (Q 0.610, 0.516 us) into `benches/codes_lp.inc`, which every bench reads with `lp` high. The model's command with `--lp` picks code 4 for the same sensor. Both codes were run on transistors at the five corners with `lp` high (`signoff sim signoff/tusqo.toml conversion loopgain --at csens=1p --at lp=1 --at code=4,5`): code 4 gave Q 0.644 to 0.650 and 0.352 to 0.559 us, and code 5 gave Q 0.605 to 0.610 and 0.451 to 0.599 us. Each meets every low-power row.
+
+## Hold switches at the R·C rule
+The hold transmission gate was two 4 um NMOS and four 4 um PMOS fingers, with an R·C of about 1 ns on the hold node, and its drain and source metal gave 2.0 fF from vo to the hold node. As vo returned to vref in the hold, the held output followed by 1.85 to 2.19 mV per volt over the corners (the feedthrough bench on the drawn th before the change). The gate is now one 0.8 um NMOS and one 1.6 um PMOS finger (L 0.45 um) with half-size dummies. vo enters from below and the hold node leaves above, so the two nets face each other only across each switch's own gate.
+
+| figure | before | after |
+|---|---|---|
+| extracted vo to hold-node coupling | 1.999 fF | 0.272 fF |
+| feedthrough, tt / ss_cold / ss_hot / ff_cold / ff_hot | 2.011 / 1.850 / 1.845 / 2.193 / 2.189 mV/V | 0.283 / 0.260 / 0.259 / 0.311 / 0.311 mV/V |
+| pedestal, same corners | −0.254 / −0.127 / −0.092 / −0.452 / −0.444 mV | −0.148 / −0.118 / −0.122 / −0.194 / −0.187 mV |
+| worst R·C of the hold node over vo 1.4 to 2.4 V | 0.98 ns (ss_hot) | 8.98 ns (ss_hot, vo at 2.0 V) |
+| held step at tt, 1, 4 and 8 pF | 0.98569, 0.98561, 0.98557 V | 0.98693, 0.98691, 0.98687 V |
+| held output minus its settled value during track, tt | −1.7 mV | −0.5 mV |
+
+The held steps before come from the conversion bench on commit ffd9759 and after from the sign-off run of commit 49e4b85, which also carries the bias cell's new cascode line. The smaller gate adds about 15 to 20 ns to the settling at full power (0.275 us against 0.256 us for 1 pF at tt).
+
+## Model without the hold switch
+The model passes vo to the buffer without the hold switch's R·C, which was 1 ns and is now up to 9 ns. Its settling now reads 3 to 9 % below the transistors at full power (worst 8.7 % at ss_cold, 1 pF, against 3.7 % before), within the 15 % of model_agreement. With `lp` high (`make model-lp`, commit 49e4b85) it agrees within 1.2 to 5.5 % for 4 and 8 pF and for 8 pF on the 1 pF sensor's code, and reads 18 to 20 % low for 1 pF on code 5, whose settling lies near a ring crossing of the band.
+
+## Command benches and the caller's python3
+The trim and model benches ran `python3 -m ...`, which finds the caller's python3. From a shell whose python3 lacks the control package, `signoff run signoff/tusqo.toml` ended in SIGNOFF FAIL although `make test` passed. Every command bench now runs through `benches/run-python`, which executes `build/venv/bin/python3` whatever the PATH, and stops with an error naming `make venv` when that environment is missing or its install did not finish.
+
+## Supply ripple
+The ripple bench (`make ripple`) runs three conversions of the 8 pF sensor, a zero step and two full steps, with 10 mV peak on vdd in phase and in quadrature with the clock and once without ripple, and prints the largest move of a held result at the worst phase. The clock period is a multiple of each ripple period, so every conversion sees the same phase, and the quadrature pair gives the move at any phase. Run on every block extracted at the five corners (`signoff sim signoff/ripple/ripple.toml ripple` at commit 49e4b85), the worst corner was ff_hot:
+
+| ripple | full power, tt | full power, ff_hot | lp high, tt | lp high, ff_hot |
+|---|---|---|---|---|
+| 100 kHz | 5.0 mV | 5.3 mV | 9.4 mV | 10.0 mV |
+| 1 MHz | 50.7 mV | 55.9 mV | 84.1 mV | 99.3 mV |
+| 10 MHz | 16.2 mV | 17.0 mV | 10.9 mV | 12.3 mV |
+
+The zero step moves as much as the full steps, so the error is an offset taken at the reset, not a gain error. In the reset phase the OTA is a follower whose loop crosses at about 1.8 MHz, and at about 0.95 MHz with `lp` high (resetloop at tt and ff_hot). Its PMOS mirror load and PMOS second stage tie c1 and vo to vdd, so near the crossover the follower leaves a few millivolts of the ripple on sens. Reset opens on that value, and the amplify phase multiplies it by 1 + Ctot/Cf, about 11 at 8 pF. With `lp` high the loop has half the bandwidth and passes more. At 10 MHz the buffer's own supply rejection adds a direct part at `out`. A 100 kHz ripple is followed by the loop and moves the result by about 5 mV, mostly in quadrature with the clock. A supply filter helps at once: 100 Ω and 10 nF, with about 14 mV of drop at full power, put 1 MHz about 16 dB down. In the circuit the fixes are a fully differential readout, which takes the ripple as common mode, or a reset that samples the OTA's offset (correlated double sampling), which removes the frozen error.
+
+## Plots named by their view
+The datasheet's conversion and loop-gain plots were titled "extracted core" whenever the netlist held the core's extraction, although every block was extracted. The plot script now names the view from the netlist's own markings of each extracted block: "every block extracted", the extracted blocks by name, or "schematic".
