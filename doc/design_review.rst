@@ -161,4 +161,4 @@ The table holds the faults that were found in the plan before any circuit was bu
      - A sine of 10 mV peak on vdd during three conversions of the 8 pF sensor: near 1 MHz the reset-phase follower has little loop gain, the ripple it leaves on the summing node is frozen when reset opens and multiplied by 1 + Ctot/Cf, and the results move by tens of millivolts.
      - A readout beside a switching supply reads its ripple.
      - The single-ended macro measures and states its supply rejection in both power modes. No limit is set on it here.
-     - ``make ripple`` at tt and ff_hot, and the same bench at the five corners (commit 49e4b85): at 1 MHz the held results move by up to 50.7 mV at tt and 55.9 mV at ff_hot at full power, and by up to 84.1 and 99.3 mV with ``lp`` high. At the same two corners 5.0 to 10.0 mV at 100 kHz and 10.9 to 17.0 mV at 10 MHz, and over the five corners up to 10.8 mV at 100 kHz and 23.6 mV at 10 MHz. The datasheet gives the table, the design notes the cause and the remedies.
+     - The ripple bench at the five corners in both power modes (commit 49e4b85): at 1 MHz the held results move by up to 50.7 mV at tt and 55.9 mV at ff_hot at full power, and by up to 84.1 and 99.3 mV with ``lp`` high. At the same two corners 5.0 to 10.0 mV at 100 kHz and 10.9 to 17.0 mV at 10 MHz, and over the five corners up to 10.8 mV at 100 kHz and 23.6 mV at 10 MHz. ``make ripple`` (tt and ff_hot, commit 6b08cac) gave the same figures within 0.1 mV. The datasheet gives the table, the design notes the cause and the remedies.

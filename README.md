@@ -30,7 +30,7 @@ Every figure comes from a sign-off run at the five corners of the specification,
 | run | command |
 |---|---|
 | sign-off run | `make signoff` of 2026-12-26, commit 49e4b85, which took 675 s on 8 cores (`signoff run` of every configuration in `signoff/`) |
-| CI run | the clean-clone `.ci/run` named under Sign-off, which ran `signoff run` on every configuration and gave every figure below as the sign-off run did |
+| CI run | the clean-clone `.ci/run` of commit 6b08cac named under Sign-off, which ran `signoff run` on every configuration and gave every figure below to the digits shown; its clocked benches give the bias pin the pad's leakage, which moved single settling points by up to 0.8 % (where a ring crosses the ±1 mV band) and no worst figure of the table |
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ The same full-power rows of `signoff/tusqo.toml` on the blocks view gave 0.365 u
 
 The held step reads about 1.3 % low at tt, mostly because the extraction adds 11 fF from sens to vo beside the Cf units. It moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The offsets are from fixed-seed mismatch on the extracted devices. The same benches were run once at the crossings of the corner ranges with every block extracted, before the low-power mode (`doc/crossings.md`).
 
-The settling and noise model in `tusqo/` takes its parameters from port runs (plain decks in `benches/`) on the extracted blocks at each corner, picks the code for any sensor from 1 to 8 pF and the pads measured on its plates, in either power mode, and predicts settling, Q, phase margin and noise. The code ranges, the pins and the trim procedure are in the datasheet. The sensors between the table values, and the edges of the code ranges for no pad, were run on their model codes at the five corners before the low-power mode (`make confirm`), and the record is in `doc/confirm.md`. The plots in `doc/plots/` were made by `make plots` (conversion and loop gain over the corners), `make curves` (the model's settling against Cx) and `make picture` (the layouts). The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
+The settling and noise model in `tusqo/` takes its parameters from port runs (plain decks in `benches/`) on the extracted blocks at each corner, picks the code for any sensor from 1 to 8 pF and the pads measured on its plates, in either power mode, and predicts settling, Q, phase margin and noise. The code ranges, the pins and the trim procedure are in the datasheet. The sensors between the table values, and the edges of the code ranges for no pad, were run on their model codes at the five corners at full power (`make confirm`, commit 6b08cac: 39 sensors, Q 0.518 to 0.690, settling at most 0.379 us, no miss), and the record is in `doc/confirm.md`. The plots in `doc/plots/` were made by `make plots` (conversion and loop gain over the corners), `make curves` (the model's settling against Cx) and `make picture` (the layouts). The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
 ## Getting started
 
@@ -108,7 +108,7 @@ make model-lp                                # the same with lp high
 python3 -m tusqo.code 2.6p --pad 0.2p --lp   # the code and predictions for the low-power mode
 ```
 
-Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners, and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores at commit 746bdc7, `make model` took 140 s, `make curves` 725 s, `make confirm` 659 s, `make crossings` 110 s and `make plots` 70 s.
+Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners (905 s on 8 cores at commit 6b08cac), and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34, on the code ranges of that commit). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores, `make codes-lp` took 89 s (commit 49e4b85), `make model-lp` 142 s (commit 70e58dd) and `make ripple` 135 s (commit 6b08cac), and at commit 746bdc7 `make model` took 140 s, `make curves` 725 s, `make crossings` 110 s and `make plots` 70 s.
 
 pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, feedthrough, supply-ripple, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), and missing, garbled, negative and truncated inputs. The model's port decks (`benches/port_core.sp`, `port_noise.sp` and `port_readout.sp`) are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
@@ -127,7 +127,7 @@ In a shell with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and the stock p
 
 Six planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase (in scnet's schematic and layout alike), a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, an input-pair finger wired with the other side in the layout, which LVS must catch, the grounded shield under `sens` in the macro tied to the `rst` line beside it, which throws 13.5 to 20.1 mV onto the residue, and the switch across the buffer's second nulling section driven by the wrong polarity of `lp` (in th's schematic and layout alike), which drops the buffer's margin with `lp` high to 49.8° at ff_hot.
 
-CI_RUN_SENTENCE
+The clean-clone `.ci/run` of 2026-12-26 (commit 6b08cac), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 794 s on 8 cores, `make test` included. pytest passed its 386 cases, and every configuration (bias, clkgen, core, macro, readout, scnet, th and tusqo) ended in SIGNOFF PASS, with all six planted faults caught.
 
 ## Blocks
 

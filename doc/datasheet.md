@@ -13,9 +13,9 @@ The figures come from three views of the same benches. The macro view simulates 
 | model run | the model bench of the sign-off run at the five corners, which is what `make model` runs, commit 49e4b85 |
 | low-power model run | `make model-lp`, commit 70e58dd |
 | curves run | `make curves` on the parameters of `make model`, commit 70e58dd |
-| confirmation runs | `make confirm` and `make confirm-macro`, commits 746bdc7 and 8d7fd34, before the low-power mode |
+| confirmation runs | `make confirm`, commit 6b08cac, and `make confirm-macro`, commit 8d7fd34, before the low-power mode |
 | ripple run | `signoff sim signoff/ripple/ripple.toml ripple` at the five corners in both power modes, commit 49e4b85 |
-| CI | the clean-clone `.ci/run` named in the README, which gave the same figures as the sign-off run |
+| CI | the clean-clone `.ci/run` of commit 6b08cac, named in the README, which gave the figures of the sign-off run to the digits shown here, with the bias pin's leakage added to the clocked benches |
 
 The corners are tt (3.3 V, 27 °C), ss_cold and ss_hot (3.0 V, −40 and 85 °C, slow devices and worst-case passives) and ff_cold and ff_hot (3.6 V, −40 and 85 °C, fast devices and best-case passives).
 
@@ -135,7 +135,7 @@ With no pad:
 | 7.263 to 7.344 | 0 | 0.317 | window |
 | 7.350 to 8.000 | 0 | 0.317 | trim |
 
-These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code (`benches/code_ranges.csv` and `benches/code_ranges_no_pad.csv`). For pads between 0 and 0.5 pF the edges lie between the two tables, and the model's command gives the code. The confirmation run simulated both edges of every range in both tables and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF with 0.5 pF pads, each on its code, on transistors at the five corners. Every one of the 37 sensors kept its loop-gain Q within 0.521 to 0.693 and settled within 0.390 us at every corner, with no miss, and the edges with no pad gave Q 0.521 to 0.693. The tables are in `doc/confirm.md`. The same 37 sensors were run again on the macro's full extraction at tt, ss_hot and ff_cold (`make confirm-macro`, the layout of commit e3a6bf9 with the command of commit 8d7fd34, 902 s on 3 cores). Q stayed within 0.522 to 0.692 and the settling within 0.390 us, with no miss, and each sensor's Q moved by at most 0.001 and its settling by at most 0.9 % from the run with the blocks extracted. The tables are in `doc/confirm_macro.md`.
+These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code (`benches/code_ranges.csv` and `benches/code_ranges_no_pad.csv`). For pads between 0 and 0.5 pF the edges lie between the two tables, and the model's command gives the code. The confirmation run simulated both edges of every range in both tables and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF with 0.5 pF pads, each on its code, on transistors at the five corners at full power (`make confirm`, commit 6b08cac, 905 s on 8 cores). Every one of the 39 sensors kept its loop-gain Q within 0.518 to 0.690 and settled within 0.379 us at every corner, with no miss. The model's settling differed from the transistors' by at most 19.8 %, and by more than 15 % in 4 of the 195 runs, all at ff_cold or ff_hot near a ring crossing of the band. The tables are in `doc/confirm.md`. The sensors of the earlier code ranges were run on the macro's full extraction at tt, ss_hot and ff_cold before the low-power mode (`make confirm-macro`, the layout of commit e3a6bf9 with the command of commit 8d7fd34, 902 s on 3 cores): Q stayed within 0.522 to 0.692 and the settling within 0.390 us, with no miss, and each sensor's Q moved by at most 0.001 and its settling by at most 0.9 % from the run with the blocks extracted. The tables are in `doc/confirm_macro.md`.
 
 The three table sensors on their codes at tt, from the model run and the trim bench of `make codes` (commit 49e4b85, which gave the same codes):
 
@@ -153,7 +153,7 @@ Over the five corners the pole Q of the three sensors on their codes stays withi
 
 The plot gives the model's 0.1 % settling for every code over 1 to 8 pF at each corner at full power (curves run), with the code that each sensor with 0.5 pF pads takes drawn bold. On its code every sensor settles in 0.198 to 0.357 us over the five corners in the model, against the 1.5 us of the specification. The model reads 3 to 9 % short of the transistors (next table). The data are in `doc/plots/settling_vs_cx.csv`.
 
-The model predicts the bench's own quantity. It starts from the measured clock-to-excitation delay, solves the nodes c1, vo and sens with the first stage clipped to its slew currents, shares the hold capacitor's charge with vo at the start of tracking, passes vo through the track-and-hold buffer as a two-pole section, and takes the last exit of `out` from ±1 mV of its final value. Against the transistors it agrees as follows (model bench of the sign-off run, and with `lp` high the low-power model run, for 1, 4 and 8 pF on their codes and 8 pF on the 1 pF sensor's code):
+The model predicts the bench's own quantity. It starts from the measured clock-to-excitation delay, solves the nodes c1, vo and sens with the first stage clipped to its slew currents, shares the hold capacitor's charge with vo at the start of tracking, passes vo through the track-and-hold buffer as a two-pole section, and takes the last exit of `out` from ±1 mV of its final value. Against the transistors it agrees as follows (model bench of the CI run, and with `lp` high the low-power model run, for 1, 4 and 8 pF on their codes and 8 pF on the 1 pF sensor's code):
 
 | corner | worst settling error | model phase margin against the loop-gain bench | worst settling error, `lp` high |
 |---|---|---|---|
@@ -161,11 +161,11 @@ The model predicts the bench's own quantity. It starts from the measured clock-t
 | ss_cold | 8.7 % (1 pF) | within 0.29° | 19.9 % (1 pF), 5.5 % for the others |
 | ss_hot | 8.3 % (1 pF) | within 0.73° | 20.2 % (1 pF), 5.0 % for the others |
 | ff_cold | 6.2 % (1 pF) | within 0.36° | 17.9 % (1 pF), 4.2 % for the others |
-| ff_hot | 5.1 % (1 pF) | within 0.26° | 20.4 % (1 pF), 4.0 % for the others |
+| ff_hot | 5.8 % (1 pF) | within 0.26° | 20.4 % (1 pF), 4.0 % for the others |
 
 The model reads low because it leaves out the hold switch's R·C, which grew to up to 9 ns when the hold switches were cut to the 10 ns rule (design notes). With `lp` high the 1 pF sensor on its low-power code 5 settles near a ring crossing of the ±1 mV band, where the model's settling is 18 to 20 % short. There is no row on the low-power model; its code choice is covered in the section Low-power mode.
 
-The limit on the settling error is 15 %. For sensors at the edges of the code ranges and in the bands of the window rule, a ring of the step lies close to the ±1 mV band, and there the model's settling differs from the transistors' by up to 25 % (5.906 pF with no pad on code 1 at tt: 0.288 us against 0.229 us, confirmation run, `doc/confirm.md`), and 58 of its 185 runs differ by more than 15 %. Both stay far below 1.5 us. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
+The limit on the settling error is 15 %. For sensors at the edges of the code ranges and in the bands of the window rule, a ring of the step lies close to the ±1 mV band, and there the model's settling differs from the transistors' by up to 19.8 % (3.219 pF with 0.5 pF pads on code 2 at ff_cold: 0.231 us against 0.193 us, confirmation run, `doc/confirm.md`), and 4 of its 195 runs differ by more than 15 %. Both stay far below 1.5 us. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
 
 ## Static gain error
 
