@@ -78,12 +78,17 @@ def test_code_command_without_parameters_names_the_run(tmp_path, monkeypatch, ca
     assert "make model" in error and "--corner tt" in error
 
 
+def recorded_run(folder):
+    """A model run folder holding the recorded tt parameters."""
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "ports_tt.json", folder / "params.json")
+    return folder / "params.json"
+
+
 def test_code_command_low_power_without_its_run_names_it(tmp_path, monkeypatch, capsys):
     print("checking that the code command with --lp and only a full-power model run names the lp run")
     monkeypatch.chdir(tmp_path)
-    full_power = tmp_path / "build/signoff/tusqo.sim.model/spec/model/tt"
-    full_power.mkdir(parents=True)
-    shutil.copy(CASES / "ports_tt.json", full_power / "params.json")
+    recorded_run(tmp_path / "build/signoff/tusqo.sim.model/spec/model/tt")
     assert code.main(["2.6p", "--lp"]) == 1
     error = capsys.readouterr().err
     assert "make model-lp" in error and "--at lp=1" in error
@@ -92,12 +97,10 @@ def test_code_command_low_power_without_its_run_names_it(tmp_path, monkeypatch, 
 def test_code_command_low_power_reads_its_own_run(tmp_path, monkeypatch, capsys):
     print("checking that the code command with --lp reads the lp run and says so")
     monkeypatch.chdir(tmp_path)
-    low_power = tmp_path / "build/signoff/tusqo.sim.model_lp/spec/model/tt_lp_1.0"
-    low_power.mkdir(parents=True)
-    shutil.copy(CASES / "ports_tt.json", low_power / "params.json")
+    params = recorded_run(tmp_path / "build/signoff/tusqo.sim.model_lp/spec/model/tt_lp_1.0")
     assert code.main(["4p", "--lp"]) == 0
     report = capsys.readouterr().out
-    assert "lp high" in report and str(low_power / "params.json") in report
+    assert "lp high" in report and str(params) in report
     assert code.main(["4p"]) == 1
 
 

@@ -323,27 +323,22 @@ def test_mirror_pole_refuses_a_lead(phase_deg):
         ports.mirror_pole_hz(phase_deg)
 
 
-def test_corner_name_from_header(tmp_path):
-    print("reading the corner from the header's title line, and refusing a header without one")
+@pytest.mark.parametrize("title, corner", [("* ss_cold", "ss_cold"), ("* tt lp=1.0", "tt"),
+                                           ("* ff_hot lp=1.0 csens=8p", "ff_hot")])
+def test_corner_name_from_header(tmp_path, title, corner):
+    print(f"reading the corner from the header's title line {title!r}")
     header = tmp_path / "header.spice"
-    header.write_text("* ss_cold\n.param vdd=3.0\n")
-    assert ports.corner_name(header) == "ss_cold"
-    header.write_text(".param vdd=3.0\n")
+    header.write_text(f"{title}\n.param vdd=3.0\n")
+    assert ports.corner_name(header) == corner
+
+
+@pytest.mark.parametrize("title", [".param vdd=3.0", "* tt lp", "* tt, lp=1.0", "*"])
+def test_corner_name_refuses_a_header_without_one(tmp_path, title):
+    print(f"refusing a header whose first line is {title!r}")
+    header = tmp_path / "header.spice"
+    header.write_text(f"{title}\n.param vdd=3.0\n")
     with pytest.raises(ports.PortError, match="header.spice"):
         ports.corner_name(header)
-
-
-def test_corner_name_from_header_of_a_run_with_parameters(tmp_path):
-    print("reading the corner from a title line that also names the run's parameters")
-    header = tmp_path / "header.spice"
-    header.write_text("* tt lp=1.0\n.param vdd=3.3\n")
-    assert ports.corner_name(header) == "tt"
-    header.write_text("* ff_hot lp=1.0 csens=8p\n")
-    assert ports.corner_name(header) == "ff_hot"
-    for title in ("* tt lp", "* tt, lp=1.0", "*"):
-        header.write_text(title + "\n")
-        with pytest.raises(ports.PortError, match="header.spice"):
-            ports.corner_name(header)
 
 
 # Port benches and their decks
