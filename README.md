@@ -30,7 +30,7 @@ Every figure comes from a sign-off run at the five corners of the specification,
 | run | command |
 |---|---|
 | sign-off run | `make signoff` of 2026-12-26, commit 49e4b85, which took 675 s on 8 cores (`signoff run` of every configuration in `signoff/`) |
-| CI run | the clean-clone `.ci/run` of commit 6b08cac named under Sign-off, which ran `signoff run` on every configuration and gave every figure below to the digits shown; its clocked benches give the bias pin the pad's leakage, which moved single settling points by up to 0.8 % (where a ring crosses the ±1 mV band) and no worst figure of the table |
+| CI run | the clean-clone `.ci/run` of commit 75f7155 named under Sign-off, which ran `signoff run` on every configuration and gave every figure below to the digits shown; its clocked benches give the bias pin the pad's leakage, which moved single settling points by up to 0.8 % (where a ring crosses the ±1 mV band) and no worst figure of the table |
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
@@ -127,7 +127,7 @@ In a shell with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and the stock p
 
 Six planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase (in scnet's schematic and layout alike), a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, an input-pair finger wired with the other side in the layout, which LVS must catch, the grounded shield under `sens` in the macro tied to the `rst` line beside it, which throws 13.5 to 20.1 mV onto the residue, and the switch across the buffer's second nulling section driven by the wrong polarity of `lp` (in th's schematic and layout alike), which drops the buffer's margin with `lp` high to 49.8° at ff_hot.
 
-The clean-clone `.ci/run` of 2026-12-26 (commit 6b08cac), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 794 s on 8 cores, `make test` included. pytest passed its 386 cases, and every configuration (bias, clkgen, core, macro, readout, scnet, th and tusqo) ended in SIGNOFF PASS, with all six planted faults caught.
+The clean-clone `.ci/run` of 2026-12-26 (commit 75f7155), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 751 s on 8 cores, `make test` included. pytest passed its 391 cases, and every configuration (bias, clkgen, core, macro, readout, scnet, th and tusqo) ended in SIGNOFF PASS, with all six planted faults caught.
 
 ## Blocks
 

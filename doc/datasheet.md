@@ -15,7 +15,7 @@ The figures come from three views of the same benches. The macro view simulates 
 | curves run | `make curves` on the parameters of `make model`, commit 70e58dd |
 | confirmation runs | `make confirm`, commit 6b08cac, and `make confirm-macro`, commit 8d7fd34, before the low-power mode |
 | ripple run | `signoff sim signoff/ripple/ripple.toml ripple` at the five corners in both power modes, commit 49e4b85 |
-| CI | the clean-clone `.ci/run` of commit 6b08cac, named in the README, which gave the figures of the sign-off run to the digits shown here, with the bias pin's leakage added to the clocked benches |
+| CI | the clean-clone `.ci/run` of commit 75f7155, named in the README, which gave the figures of the sign-off run to the digits shown here, with the bias pin's leakage added to the clocked benches |
 
 The corners are tt (3.3 V, 27 °C), ss_cold and ss_hot (3.0 V, −40 and 85 °C, slow devices and worst-case passives) and ff_cold and ff_hot (3.6 V, −40 and 85 °C, fast devices and best-case passives).
 
