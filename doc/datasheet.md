@@ -225,7 +225,7 @@ With `lp` high the bias cell switches two more units in parallel with its refere
 | output noise at 8 pF, tt and worst corner (estimate) | 2 mV (stretch) | 1.03 and 1.25 mV rms | 1.02 and 1.23 mV rms |
 | supply current of the bias cell | | 10.5 to 11.2 uA | 8.9 to 9.5 uA |
 
-The rows come from the sign-off run, the noise with `lp` high from `signoff sim signoff/tusqo.toml noise --at lp=1` at the five corners (commit 70e58dd), and the bias cell's current from its own bench. On the schematics the power with `lp` high is 0.178 mW at tt and at most 0.197 mW at ff_hot (schematic run), and the noise is 1.05 mV rms at tt. The noise hardly changes: the OTA's noise density rises as its gm falls, while the closed-loop bandwidth falls with the same gm, so the integrated noise stays near its full-power value.
+The rows come from the sign-off run, the noise with `lp` high from `signoff sim signoff/tusqo.toml noise --at lp=1` at the five corners (commit 70e58dd), and the bias cell's current from operating-point decks of the drawn bias cell alone at the five corners in both modes, run while it was drawn and not kept. On the schematics the power with `lp` high is 0.178 mW at tt and at most 0.197 mW at ff_hot (schematic run), and the noise is 1.05 mV rms at tt. The noise hardly changes: the OTA's noise density rises as its gm falls, while the closed-loop bandwidth falls with the same gm, so the integrated noise stays near its full-power value.
 
 The trim search at tt with `lp` high (`make codes-lp`, commit 49e4b85) keeps code 1 for 4 pF and code 0 for 8 pF. For 1 pF no code passes its rule: code 4 still has Q 0.650 and settles in 0.403 us, but its settling moves by 20 % for ±5 % of Cc, because a ring of the slower step lies on the edge of the band. The 1 pF sensor therefore takes code 5 by the window rule (Q 0.610, 0.516 us), and `benches/codes_lp.inc` holds the low-power table that every bench reads with `lp` high:
 

@@ -144,10 +144,10 @@ The model's port runs were decks typed as Python string lists in `tusqo/ports.py
 Keep the element order of `port_core.sp`. A trial deck with the same elements but the trim pins and the core ahead of the AC holds read c1_f 0.3 % lower on code 0 at tt (156.698 against 157.143 fF) and c2_f 0.2 % lower on code 5, while every conductance and Cc stayed the same to six digits. The 1 F holds on the driven ports are about twelve decades larger in admittance than the ports, so the port currents keep only a few digits, and the pivot order that follows from the element order decides the last of them.
 
 ## Low-power bias and the cascode line
-With `lp` high, M1A and M1B (each 2 um × 2 um like M1) join the reference device through their own drain switches, so the 5 uA feed splits three ways. With the vbc generator left as it was, its M3 branch fell to a third as well and vbc dropped to about 0.96 V at tt. The reference device's drain fell to about 0.03 V and left saturation, the tail copy drew 8.0 to 9.4 uA in place of 6.7 uA, and the sinks sat within 0.05 V of VDSAT. Full power already had only 0.061 V of margin at ff_hot. A half unit M3A now joins M3 with `lp` high, so that the vbc branch keeps 2.0 uA, and the replica M5 went from 1 um × 1 um to 0.5 um × 1 um. Every sink's drain now stands at least 0.14 V above VDSAT in both modes (`signoff run signoff/bias.toml`, a copy of the OTA sink under its cascode at the five corners). The bias cell draws 8.9 to 9.5 uA with `lp` high, above the plan's 8 uA, because of that branch.
+With `lp` high, M1A and M1B (each 2 um × 2 um like M1) join the reference device through their own drain switches, so the 5 uA feed splits three ways. With the vbc generator left as it was, its M3 branch fell to a third as well and vbc dropped to about 0.96 V at tt. The reference device's drain fell to about 0.03 V and left saturation, the tail copy drew 8.0 to 9.4 uA in place of 6.7 uA, and the sinks sat within 0.05 V of VDSAT. Full power already had only 0.061 V of margin at ff_hot. A half unit M3A now joins M3 with `lp` high, so that the vbc branch keeps 2.0 uA, and the replica M5 went from 1 um × 1 um to 0.5 um × 1 um. Every sink's drain now stands at least 0.14 V above VDSAT in both modes (`signoff run signoff/bias.toml`, a copy of the OTA sink under its cascode at the five corners). The bias cell draws 8.9 to 9.5 uA with `lp` high and 10.5 to 11.2 uA at full power (operating-point decks of the drawn cell alone at the five corners, run while it was drawn and not kept), above the plan's 8 uA in low power because of that branch.
 
 ## Nulling resistors with lp high
-At a third of the current gmo falls to 0.52 to 0.54 of its full-power value and the buffer's gm5 to 0.55 to 0.56 (port runs of the core and of th with the bias cell's own `lp` units at the five corners). With the resistors left at their full-power values the reset loop at 8 pF gave 52.7° at tt and 47.9° at ff_hot, and the buffer 59.5° at tt and 51.1° at ff_hot, on the schematics. Each resistor is now two rppd sections, the second shorted by a transmission gate while `lp` is low. The reset branch keeps 7.21 kΩ (1 um × 27.8 um) beside Crst and puts the 8.60 kΩ section (1 um × 33.2 um) and its switch between the reset switch and vo, so that the switch's junctions load vo and not c1 through Crst. The extracted c1 stayed at 72.7 fF. The buffer's sections are 0.5 um × 28.95 um and 0.5 um × 27.25 um, 15.9 kΩ at full power and 28.8 kΩ with `lp` high. Rz·gm then holds within 3 % between the modes at every corner, and with every block extracted the reset loop keeps at least 59.1° and the buffer at least 65.7° with `lp` high (sign-off run of commit 49e4b85).
+At a third of the current gmo falls to 0.52 to 0.54 of its full-power value and the buffer's gm5 to 0.55 to 0.56 (the core's port deck and an AC deck of th, run with the bias cell's own `lp` units at the five corners while the sections were sized, not kept). With the resistors left at their full-power values the reset loop at 8 pF gave 52.7° at tt and 47.9° at ff_hot, and the buffer 59.5° at tt and 51.1° at ff_hot, on the schematics (resetloop and bufferloop with `lp` high on the earlier sheets, runs not kept). Each resistor is now two rppd sections, the second shorted by a transmission gate while `lp` is low. The reset branch keeps 7.21 kΩ (1 um × 27.8 um) beside Crst and puts the 8.60 kΩ section (1 um × 33.2 um) and its switch between the reset switch and vo, so that the switch's junctions load vo and not c1 through Crst. The extracted c1 stayed at 72.7 fF. The buffer's sections are 0.5 um × 28.95 um and 0.5 um × 27.25 um, 15.9 kΩ at full power and 28.8 kΩ with `lp` high. Rz·gm then holds within 3 % between the modes at every corner, and with every block extracted the reset loop keeps at least 59.1° and the buffer at least 65.7° with `lp` high (sign-off run of commit 49e4b85).
 
 ## Low-power code for the 1 pF sensor
 The trim search at tt with `lp` high (`make codes-lp`, commit 49e4b85) kept code 1 for 4 pF and code 0 for 8 pF, but found no code for 1 pF that passes its rule. Code 4 has Q 0.650 and settles in 0.403 us, but its settling moves by 20.5 % for ±5 % of Cc, because a ring of the slower step now lies on the edge of the ±1 mV band. Codes 5, 6 and 7 move by 8.3, 7.5 and 6.7 %. The search now falls back on the window rule of the model for a sensor that no code serves, and writes code 5 (Q 0.610, 0.516 us) into `benches/codes_lp.inc`, which every bench reads with `lp` high. The model's command with `--lp` picks code 4 for the same sensor. Both codes were run on transistors at the five corners with `lp` high (`signoff sim signoff/tusqo.toml conversion loopgain --at csens=1p --at lp=1 --at code=4,5`): code 4 gave Q 0.644 to 0.650 and 0.352 to 0.559 us, and code 5 gave Q 0.605 to 0.610 and 0.451 to 0.599 us. Each meets every low-power row.
@@ -160,7 +160,7 @@ The hold transmission gate was two 4 um NMOS and four 4 um PMOS fingers, with an
 | extracted vo to hold-node coupling | 1.999 fF | 0.272 fF |
 | feedthrough, tt / ss_cold / ss_hot / ff_cold / ff_hot | 2.011 / 1.850 / 1.845 / 2.193 / 2.189 mV/V | 0.283 / 0.260 / 0.259 / 0.311 / 0.311 mV/V |
 | pedestal, same corners | −0.254 / −0.127 / −0.092 / −0.452 / −0.444 mV | −0.148 / −0.118 / −0.122 / −0.194 / −0.187 mV |
-| worst R·C of the hold node over vo 1.4 to 2.4 V | 0.98 ns (ss_hot) | 8.98 ns (ss_hot, vo at 2.0 V) |
+| worst R·C of the hold node over vo 1.4 to 2.4 V (time constant of a 10 mV step, a scratch deck not kept) | 0.98 ns (ss_hot) | 8.98 ns (ss_hot, vo at 2.0 V) |
 | held step at tt, 1, 4 and 8 pF | 0.98569, 0.98561, 0.98557 V | 0.98693, 0.98691, 0.98687 V |
 | held output minus its settled value during track, tt | −1.7 mV | −0.5 mV |
 
