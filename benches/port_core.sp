@@ -52,8 +52,9 @@ xcore inp inn c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd 0 core
 * Give the open reset branch a DC path
 .option rshunt=1e12
 
-* Hand the phase to the control section
+* Hand the phase to the control section, and sweep the pair and the stage in the code 0 run alone
 .csparam reset_on={reset}
+.csparam tables_on={1 - min(code, 1)}
 
 .control
 set num_threads=1
@@ -132,6 +133,7 @@ echo "c2_f = $&c2_f"
 op
 let c1_op = v(c1)
 let vo_op = v(vo)
+set c1_rest = $&c1_op
 alter vhold_c1 dc = c1_op
 alter vhold_vo dc = vo_op
 alter rhold_c1 = 1
@@ -146,5 +148,40 @@ alter vloop dc = 1.5
 op
 let islew_down_a = -i(vhold_c1)
 echo "islew_down_a = $&islew_down_a"
+
+if tables_on > 0.5
+
+  * Step inn from 0.4 V below vref to 0.4 V above it and read the pair's current into c1
+  * Each point is its own operating point, since a DC sweep with lp high once jumped to a solution with the holds open.
+  alter vloop dc = 1
+  op
+  let pair_rest = i(vhold_c1)
+  set pair_rest = $&pair_rest
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+    let loop_level = 1.4 - 0.025*$k
+    alter vloop dc = loop_level
+    op
+    let pair_v = v(inn) - v(inp)
+    let pair_i = i(vhold_c1) - $pair_rest
+    echo "pair_v_$k = $&pair_v"
+    echo "pair_i_a_$k = $&pair_i"
+  end
+
+  * Step c1 from 0.4 V below its operating point to 0.3 V above it and read the stage's current into vo
+  alter vloop dc = 1
+  alter vhold_c1 dc = $c1_rest
+  op
+  let stage_rest = i(vhold_vo)
+  set stage_rest = $&stage_rest
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+    let c1_level = $c1_rest + 0.025*$k - 0.4
+    alter vhold_c1 dc = c1_level
+    op
+    let stage_v = v(c1) - $c1_rest
+    let stage_i = i(vhold_vo) - $stage_rest
+    echo "stage_v_$k = $&stage_v"
+    echo "stage_i_a_$k = $&stage_i"
+  end
+end
 .endc
 .end

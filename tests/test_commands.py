@@ -2,12 +2,14 @@
 
 import shutil
 import subprocess
+import types
 from pathlib import Path
 
 import pytest
 
-from tusqo import agreement, code, confirm, curves, model, ports
+from tusqo import agreement, code, confirm, curves, model, ports, trim
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -37,6 +39,46 @@ def test_worst_error_of_nothing_fails():
     print("checking that an empty comparison is an error, not a zero")
     with pytest.raises(agreement.AgreementError):
         agreement.worst_error({})
+
+
+# Model settling of each edge at the two hold starts, the slower one taken, against 0.25 us on transistors
+EDGE_MODEL_S = {(3, 2.113e-12): (0.26e-6, 0.20e-6), (2, 3.219e-12): (0.27e-6, 0.23e-6),
+                (2, 3.3e-12): (0.22e-6, 0.28e-6)}
+
+
+@pytest.mark.parametrize("edges", [agreement.EDGES, agreement.EDGES[::-1]])
+def test_edge_comparison_takes_the_worst_edge(tmp_path, monkeypatch, capsys, edges):
+    print(f"checking that edge_error_pct is the worst of the edges {[name for name, _, _ in edges]}: "
+          "4, 8 and 12 % with the slower hold start taken")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(agreement, "EDGES", edges)
+    params = ports.Params.load(CASES / "ports_tt.json")
+    monkeypatch.setattr(ports, "measure", lambda *args: params)
+    monkeypatch.setattr(trim, "Runner", lambda *args: None)
+    monkeypatch.setattr(agreement, "model_codes", lambda *args: ({}, 0))
+    monkeypatch.setattr(model, "predict", lambda *args: types.SimpleNamespace(
+        settle_s=0.3e-6, pm_deg=68.0, q_pm=0.64, q_pair=0.6))
+    monkeypatch.setattr(model, "hold_start_settling", lambda params, code, cx: EDGE_MODEL_S[(code, cx)])
+
+    # Transistor runs: 0.3 us for the cases, 0.25 us for the edges
+    def transistor_runs(root, runner, jobs, head, committed, lp=0):
+        runs = {}
+        for name, _, _ in agreement.CASES:
+            runs[(name, "conversion")] = {"settle_us": 0.3, "step_v": 0.987}
+            runs[(name, "loopgain")] = {"pm_deg": 68.0, "q": 0.64}
+        for name, _, _ in edges:
+            runs[(name, "conversion")] = {"settle_us": 0.25, "step_v": 0.987}
+        return runs
+
+    monkeypatch.setattr(agreement, "transistor_runs", transistor_runs)
+    (tmp_path / "work").mkdir()
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    agreement.compare(ROOT, 1, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work")
+    report = capsys.readouterr().out
+    assert "edge_2.113p_code3      3           0.2600         0.2500     4.00" in report
+    assert "worst settling error at the range edges: edge_3.3p_code2" in report
+    assert "edge_error_pct = 12.000" in report
+    assert "settle_error_pct = 0.000" in report
 
 
 def test_model_bench_needs_signoff(monkeypatch, capsys):

@@ -33,15 +33,18 @@ MIRROR_C = 1e-12
 RZ = 600.0
 RSW = 2e3
 
-# Half of inn reaches the stage through an RC pole, so gmd from inn is the doublet with its pole at
-# MIRROR_POLE; inp stays direct, which keeps the input noise of the noise test flat
-FAKE_CORE = f""".param vdd=3.3
-.subckt bias ibias vbn vbc lp vdd vss
+# Known bias: resistors on every pin
+FAKE_BIAS = """.subckt bias ibias vbn vbc lp vdd vss
 rbias ibias vss 100k
 rbn vbn vss 1meg
 rbc vbc vss 1meg
 .ends bias
-.subckt core inp inn c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd vss
+"""
+
+# Half of inn reaches the stage through an RC pole, so gmd from inn is the doublet with its pole at
+# MIRROR_POLE; inp stays direct, which keeps the input noise of the noise test flat
+FAKE_CORE = f""".param vdd=3.3
+{FAKE_BIAS}.subckt core inp inn c1 vo t0 t1 t2 rst rstb lp vbn vbc vdd vss
 einn inn_copy vss inn vss 1
 rmirror inn_copy inn_late {1 / (2 * math.pi * MIRROR_POLE * MIRROR_C)} noisy=0
 cmirror inn_late vss {MIRROR_C}
@@ -96,6 +99,26 @@ rtrack trk trkb 1meg
 """
 
 
+# Known track-and-hold: a switch whose resistance rises with the level of vo, the hold capacitor, and
+# a buffer whose output current clips at unequal currents into the bench's 2 pF
+SWITCH_R0 = 1000.0
+SWITCH_R_PER_V = 1500.0
+HOLD_C = 0.8e-12
+BUFFER_GM = 1e-3
+BUFFER_DOWN = 36e-6
+BUFFER_UP = 54e-6
+BENCH_LOAD = 2e-12
+VREF = 1.4
+
+FAKE_HOLD = f""".param vdd=3.3
+{FAKE_BIAS}.subckt th vo out fb trk trkb lp vbn vbc vdd vss
+bswitch vo h i=v(vo,h)/({SWITCH_R0}+{SWITCH_R_PER_V}*v(vo,vss))*(v(trk,trkb) > 1.65 ? 1 : 1e-9)
+chold h vss {HOLD_C}
+bbuffer vss out i=min(max({BUFFER_GM}*v(h,fb), -{BUFFER_DOWN}), {BUFFER_UP})
+.ends th
+"""
+
+
 def fake_head(offset=0.0):
     return FAKE_CORE.replace("OFFSET", f"{offset:g}").splitlines()
 
@@ -136,7 +159,7 @@ def doublet_phase_deg(pole_hz, frequency_hz=1e6):
 @pytest.mark.parametrize("code", [0, 5, 6])
 def test_core_port_figures_known_answer(tmp_path, code):
     print(f"port figures of a known core on code {code}, each within 2 %")
-    figures = run_deck(tmp_path, f"ports_code{code}", port_deck(code, fake_head()), ports.CORE_NAMES)
+    figures = run_deck(tmp_path, f"ports_code{code}", port_deck(code, fake_head()), ports.RUNS[code].figures)
     expected = {"vdd_v": 3.3, "temp_c": 27.0, "gmd_s": GMD, "gmo_s": GMO, "g1_s": G1, "g2_s": G2,
                 "c1_f": C1, "c2_f": C2, "cc_f": bank(code), "cin_f": CIN,
                 "islew_up_a": IUP, "islew_down_a": IDOWN, "bank_r_ohm": bank_series_ohm(code),
@@ -144,6 +167,41 @@ def test_core_port_figures_known_answer(tmp_path, code):
     for name, value in expected.items():
         assert figures[name] == near(value), name
     assert ports.mirror_pole_hz(figures["gmd_phase_deg"]) == near(MIRROR_POLE)
+
+
+def test_core_port_tables_known_answer(tmp_path):
+    print("pair and stage tables of a known core on code 0: the clipped pair and -gmo at the printed offsets")
+    figures = run_deck(tmp_path, "ports_code0", port_deck(0, fake_head()), ports.RUNS[0].figures)
+
+    # Pair current relative to the rest point, clipped at the unequal slew currents
+    def pair(offset):
+        return min(max(GMD * offset, -IDOWN), IUP)
+
+    pair_v = [figures[f"pair_v_{k}"] for k in range(ports.PAIR_POINTS)]
+    rest = pair(pair_v[16])
+    for k, offset in enumerate(pair_v):
+        assert figures[f"pair_i_a_{k}"] == pytest.approx(pair(offset) - rest, rel=1e-4, abs=1e-10), k
+    assert pair_v[0] == pytest.approx(-0.4, abs=1e-4) and pair_v[-1] == pytest.approx(0.4, abs=1e-4)
+    assert figures["pair_i_a_0"] == near(-IDOWN, 1e-4) and figures["pair_i_a_32"] == near(IUP, 1e-4)
+
+    # Stage current into vo from the held c1 offsets
+    stage_v = [figures[f"stage_v_{k}"] for k in range(ports.STAGE_POINTS)]
+    for k, offset in enumerate(stage_v):
+        assert figures[f"stage_i_a_{k}"] == pytest.approx(-GMO * offset, rel=1e-4, abs=1e-10), k
+    assert stage_v[0] == pytest.approx(-0.4, abs=1e-4) and stage_v[-1] == pytest.approx(0.3, abs=1e-4)
+    assert stage_v[16] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_hold_port_known_answer(tmp_path):
+    print("hold switch at nine levels, hold capacitor and both buffer slew rates of a known track-and-hold")
+    figures = run_deck(tmp_path, "ports_hold", port_deck("hold", FAKE_HOLD.splitlines()), ports.HOLD_NAMES)
+    levels = [figures[f"hold_level_v_{k}"] for k in range(ports.HOLD_POINTS)]
+    assert levels == pytest.approx([0.2 * k - 0.2 for k in range(ports.HOLD_POINTS)], abs=1e-9)
+    for k, level in enumerate(levels):
+        assert figures[f"hold_r_ohm_{k}"] == near(SWITCH_R0 + SWITCH_R_PER_V * (VREF + level), 1e-4), k
+    assert figures["hold_c_f"] == near(HOLD_C, 1e-4)
+    assert figures["buffer_slew_down_v_s"] == near(BUFFER_DOWN / BENCH_LOAD, 1e-3)
+    assert figures["buffer_slew_up_v_s"] == near(BUFFER_UP / BENCH_LOAD, 1e-3)
 
 
 def test_reset_branch_known_answer(tmp_path):
@@ -227,11 +285,55 @@ def test_reader_takes_the_reset_and_readout_logs():
 
 
 def test_reader_refuses_a_log_of_the_other_phase():
-    print("a reset log read as a code run lacks cc_f, and a code log read as the reset run lacks cc_reset_f")
+    print("a reset log read as code 3 lacks cc_f, read as code 0 also the tables, and a code log read as "
+          "the reset run lacks cc_reset_f")
+    reset_log = (CASES / "ports_reset_tt.log").read_text()
     with pytest.raises(trim.TrimError, match="missing figures: cc_f$"):
-        trim.parse_figures((CASES / "ports_reset_tt.log").read_text(), ports.RUNS[0].figures)
+        trim.parse_figures(reset_log, ports.RUNS[3].figures)
+    with_tables = re.escape("missing figures: " + ", ".join(["cc_f"] + ports.LARGE_NAMES)) + "$"
+    with pytest.raises(trim.TrimError, match=with_tables):
+        trim.parse_figures(reset_log, ports.RUNS[0].figures)
     with pytest.raises(trim.TrimError, match="missing figures: cc_reset_f$"):
         trim.parse_figures((CASES / "ports_code3_tt.log").read_text(), ports.RUNS["reset"].figures)
+
+
+def test_reader_takes_the_tables_and_the_hold_log():
+    print("reading the recorded code 0 and hold logs at tt, whose tables and hold figures ports_tt.json holds")
+    record = recorded()
+    tables = trim.parse_figures((CASES / "ports_code0_tt.log").read_text(), ports.RUNS[0].figures)
+    hold = trim.parse_figures((CASES / "ports_hold_tt.log").read_text(), ports.RUNS["hold"].figures)
+    assert set(tables) == set(ports.CORE_NAMES + ports.LARGE_NAMES) and set(hold) == set(ports.HOLD_NAMES)
+    for key, figures in (("pair_v", tables), ("pair_i_a", tables), ("stage_v", tables), ("stage_i_a", tables),
+                         ("hold_level_v", hold), ("hold_r_ohm", hold)):
+        read = [figures[f"{key}_{k}"] for k in range(len(record[key]))]
+        assert read == pytest.approx(record[key], rel=1e-6, abs=0.0), key
+    for key in ("hold_c_f", "buffer_slew_down_v_s", "buffer_slew_up_v_s"):
+        assert hold[key] == near(record[key], rel=1e-6), key
+    assert hold["buffer_slew_up_v_s"] > hold["buffer_slew_down_v_s"]
+
+
+def drop_line(name):
+    return lambda text: re.sub(rf"^{name} = .*\n", "", text, flags=re.MULTILINE)
+
+
+def set_line(name, value):
+    return lambda text: re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.MULTILINE)
+
+
+@pytest.mark.parametrize("case, key, edit, message", [
+    ("ports_hold_tt.log", "hold", drop_line("hold_c_f"), "missing figures: hold_c_f$"),
+    ("ports_hold_tt.log", "hold", set_line("hold_r_ohm_3", "nan"), "figure hold_r_ohm_3 is not finite"),
+    ("ports_hold_tt.log", "hold", set_line("buffer_slew_up_v_s", "3.1E+07V/s"),
+     "figure buffer_slew_up_v_s is not a number"),
+    ("ports_code0_tt.log", 0, drop_line("pair_i_a_7"), "missing figures: pair_i_a_7$"),
+    ("ports_code0_tt.log", 0, set_line("stage_v_28", "-nan"), "figure stage_v_28 is not finite"),
+])
+def test_reader_fails_on_a_bad_table_or_hold_log(case, key, edit, message):
+    print(f"checking that {case} with one line edited fails with {message!r}")
+    text = (CASES / case).read_text()
+    assert edit(text) != text
+    with pytest.raises(trim.TrimError, match=message):
+        trim.parse_figures(edit(text), ports.RUNS[key].figures)
 
 
 @pytest.mark.parametrize("case, message", [("ports_code3_missing.log", "missing figures: g2_s"),
@@ -244,24 +346,31 @@ def test_reader_fails_on_a_bad_log(case, message):
 
 
 def test_measure_names_every_missing_input(tmp_path):
-    print("measuring with three bench files, the netlist and the header absent")
+    print("measuring with four bench files, the netlist and the header absent")
     root = tmp_path / "root"
     shutil.copytree(ROOT / "spice", root / "spice")
     shutil.copytree(ROOT / "benches", root / "benches")
-    for name in ("clktiming.sp", "sens_load.inc", "port_noise.sp"):
+    for name in ("clktiming.sp", "sens_load.inc", "port_noise.sp", "port_hold.sp"):
         (root / "benches" / name).unlink()
     with pytest.raises(ports.PortError) as error:
         ports.measure(root, 1, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work")
-    for name in ("clktiming.sp", "sens_load.inc", "port_noise.sp", "header.spice", "cells.spice"):
+    for name in ("clktiming.sp", "sens_load.inc", "port_noise.sp", "port_hold.sp", "header.spice", "cells.spice"):
         assert name in str(error.value)
 
 
 def every_run(phases_deg):
-    """Figures of every run: unequal per code, with the gmd phases given."""
+    """Figures of every run: unequal per code, with the gmd phases given, and the tables on code 0 alone."""
     results = {}
     for code in range(8):
         results[code] = {name: (code + 1) * 1e-6 for name in ports.CORE_NAMES}
         results[code].update(vdd_v=3.3, temp_c=27.0, gmd_phase_deg=phases_deg[code])
+    for k in range(ports.PAIR_POINTS):
+        results[0].update({f"pair_v_{k}": 0.025 * k - 0.4, f"pair_i_a_{k}": 1e-6 * (k - 16) + 1e-8 * k * k})
+    for k in range(ports.STAGE_POINTS):
+        results[0].update({f"stage_v_{k}": 0.025 * k - 0.4, f"stage_i_a_{k}": -5e-6 * (k - 16) - 1e-8 * k * k})
+    results["hold"] = {f"hold_level_v_{k}": 0.2 * k - 0.2 for k in range(ports.HOLD_POINTS)}
+    results["hold"].update({f"hold_r_ohm_{k}": 2000.0 + 100.0 * k * k for k in range(ports.HOLD_POINTS)})
+    results["hold"].update(hold_c_f=0.97e-12, buffer_slew_down_v_s=2e7, buffer_slew_up_v_s=3e7)
     results["reset"] = {"cc_reset_f": 4.9e-12}
     results["noise"] = {f"noise_freq_hz_{k}": 1e5 * 10 ** (k / 5) for k in range(21)}
     results["noise"].update({f"noise_en_v_rthz_{k}": (k + 1) * 1e-9 for k in range(21)})
@@ -284,6 +393,13 @@ def test_assemble_places_every_figure():
     assert params.buffer_ugf_hz == near(13e6, rel=1e-9)
     assert params.exc_delay_s == near(15.5e-9, rel=1e-9)
     assert params.cc_reset_f == 4.9e-12
+    assert params.pair_v == [0.025 * k - 0.4 for k in range(33)]
+    assert params.pair_i_a == [1e-6 * (k - 16) + 1e-8 * k * k for k in range(33)]
+    assert params.stage_v == [0.025 * k - 0.4 for k in range(29)]
+    assert params.stage_i_a == [-5e-6 * (k - 16) - 1e-8 * k * k for k in range(29)]
+    assert params.hold_level_v == [0.2 * k - 0.2 for k in range(9)]
+    assert params.hold_r_ohm == [2000.0 + 100.0 * k * k for k in range(9)]
+    assert (params.hold_c_f, params.buffer_slew_down_v_s, params.buffer_slew_up_v_s) == (0.97e-12, 2e7, 3e7)
 
 
 @pytest.mark.parametrize("phase_deg, message", [(0.9, "is not a lag"), (0.0, "is not a lag"),
@@ -526,6 +642,54 @@ def edit_zero_rexc(record):
     record["rexc_ohm"] = 0.0
 
 
+def edit_missing_hold_c(record):
+    del record["hold_c_f"]
+
+
+def edit_zero_slew(record):
+    record["buffer_slew_down_v_s"] = 0.0
+
+
+def edit_pair_nan(record):
+    record["pair_i_a"][5] = math.nan
+
+
+def edit_pair_order(record):
+    record["pair_v"][20], record["pair_v"][21] = record["pair_v"][21], record["pair_v"][20]
+
+
+def edit_stage_above(record):
+    record["stage_v"] = [value + 0.5 for value in record["stage_v"]]
+
+
+def edit_hold_below(record):
+    record["hold_level_v"] = [value - 1.5 for value in record["hold_level_v"]]
+
+
+def edit_pair_turns_back(record):
+    record["pair_i_a"][30] = record["pair_i_a"][29] - 1e-9
+
+
+def edit_pair_flat(record):
+    record["pair_i_a"] = [0.0] * len(record["pair_i_a"])
+
+
+def edit_stage_turns_back(record):
+    record["stage_i_a"][3] = record["stage_i_a"][2] + 1e-9
+
+
+def edit_zero_hold_r(record):
+    record["hold_r_ohm"][4] = 0.0
+
+
+def edit_short_hold(record):
+    record["hold_r_ohm"] = record["hold_r_ohm"][:8]
+
+
+def edit_text_table(record):
+    record["stage_v"] = " ".join(str(value) for value in record["stage_v"])
+
+
 @pytest.mark.parametrize("edit, key", [(edit_missing, "cl_f"), (edit_text, "cf_f"),
                                        (edit_negative, r"c2_f\[3\]"), (edit_zero_gm, r"gmo_s\[0\]"),
                                        (edit_short, "gmd_s"), (edit_nan, r"g1_s\[2\]"),
@@ -535,7 +699,19 @@ def edit_zero_rexc(record):
                                        (edit_zero_pole, r"mirror_pole_hz\[0\]: 0.0 is not positive"),
                                        (edit_short_pole, "mirror_pole_hz: 7 entries"),
                                        (edit_missing_rexc, "rexc_ohm"),
-                                       (edit_zero_rexc, "rexc_ohm: 0.0 is not positive")])
+                                       (edit_zero_rexc, "rexc_ohm: 0.0 is not positive"),
+                                       (edit_missing_hold_c, "missing hold_c_f$"),
+                                       (edit_zero_slew, "buffer_slew_down_v_s: 0.0 is not positive"),
+                                       (edit_pair_nan, r"pair_i_a\[5\]: nan is not finite"),
+                                       (edit_pair_order, r"pair_v: point 21 \(.* V\) does not rise"),
+                                       (edit_stage_above, "stage_v: the sweep from 0.1 to 0.8 V does not span 0"),
+                                       (edit_hold_below, "hold_level_v: .* does not span 0"),
+                                       (edit_pair_turns_back, "pair_i_a: the current does not rise"),
+                                       (edit_pair_flat, "pair_i_a: the current does not rise"),
+                                       (edit_stage_turns_back, "stage_i_a: the current does not fall"),
+                                       (edit_zero_hold_r, r"hold_r_ohm\[4\]: 0.0 is not positive"),
+                                       (edit_short_hold, "hold_r_ohm: 8 entries, one for each of the 9 sweep"),
+                                       (edit_text_table, "stage_v: .* is not a list")])
 def test_load_refuses_a_bad_copy(tmp_path, edit, key):
     print(f"checking that a copy with {edit.__name__.replace('edit_', '')} fails naming {key}")
     record = recorded()

@@ -14,6 +14,14 @@ CASES = (
     ("8p_on_1p_code", 8e-12, "1p"),
 )
 
+# Sensors at code-range edges of the confirmation, where a ring of the step lies near the
+# edge of the band, each with 0.5 pF pads on the code it ran there
+EDGES = (
+    ("edge_2.113p_code3", 2.113e-12, 3),
+    ("edge_3.219p_code2", 3.219e-12, 2),
+    ("edge_3.3p_code2", 3.3e-12, 2),
+)
+
 
 class AgreementError(RuntimeError):
     pass
@@ -62,10 +70,12 @@ def sensor_tasks(root, head, key, label, farads, code, pad=model.CPAD, lp=0):
 
 
 def transistor_runs(root, runner, jobs, head, committed, lp=0):
-    """Conversion and loop gain of every case on the sign-off netlist."""
+    """Conversion and loop gain of every case, and the conversion of every edge, on the sign-off netlist."""
     tasks = []
     for name, farads, code_of in CASES:
         tasks += sensor_tasks(root, head, name, name, farads, committed[code_of], lp=lp)
+    for name, farads, code in EDGES:
+        tasks += sensor_tasks(root, head, name, name, farads, code, lp=lp)[:1]
     return runner.run_all(jobs, tasks)
 
 
@@ -122,6 +132,16 @@ def compare(root, jobs, header_path, netlist_path, work, lp=0):
         print(f"pm_model_{name}_deg = {predictions[name].pm_deg:.3f}", flush=True)
         print(f"pm_loopgain_{name}_deg = {simulated[(name, 'loopgain')]['pm_deg']:.3f}", flush=True)
 
+    # Compare settling at the range edges
+    print("edge                code  settle model/us  transistor/us  error/%", flush=True)
+    edge_errors = {}
+    for name, farads, code in EDGES:
+        predicted = max(model.hold_start_settling(params, code, farads))
+        transistor = simulated[(name, "conversion")]["settle_us"]
+        edge_errors[name] = relative_error(predicted * 1e6, transistor)
+        print(f"{name:19s} {code:4d}  {predicted * 1e6:15.4f}  {transistor:13.4f}  {100 * edge_errors[name]:7.2f}",
+              flush=True)
+
     # Choose the table sensors' codes with the model
     print("== model code choice for the table sensors", flush=True)
     picks, changed = model_codes(params, committed)
@@ -132,6 +152,9 @@ def compare(root, jobs, header_path, netlist_path, work, lp=0):
     case, error = worst_error(errors)
     print(f"worst settling error: {case}", flush=True)
     print(f"settle_error_pct = {100 * error:.3f}", flush=True)
+    edge, edge_error = worst_error(edge_errors)
+    print(f"worst settling error at the range edges: {edge}", flush=True)
+    print(f"edge_error_pct = {100 * edge_error:.3f}", flush=True)
     print(f"model_codes_changed = {changed}", flush=True)
 
 

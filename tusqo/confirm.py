@@ -198,6 +198,8 @@ def main(argv=None):
                         help="the run that wrote the folders, which names the record's title and configuration")
     parser.add_argument("--extracted", metavar="CELL",
                         help="stop unless every run simulated CELL from the sign-off netlist")
+    parser.add_argument("--model", action="store_true",
+                        help="measure the model's parameters at the corner and hold its settling to the transistors")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -226,6 +228,12 @@ def main(argv=None):
         runner = trim.Runner(root, work, args.jobs, spiceinit)
         results = runner.run_all(args.jobs, tasks)
 
+        # Measure the model's parameters on the same netlist
+        if args.model:
+            params = ports.measure(root, args.jobs, header, netlist, work / "ports")
+            params.save(work / "params.json")
+            print(f"wrote {work / 'params.json'}", flush=True)
+
         # Check which readout the runs simulated
         if args.extracted:
             decks = {name: deck for _, name, deck, _ in tasks}
@@ -235,7 +243,7 @@ def main(argv=None):
                 if len(found) == 1:
                     logs[name] = found[0].read_text()
             check_extracted(args.extracted, netlist, decks, logs)
-    except (ports.PortError, trim.TrimError) as error:
+    except (ports.PortError, trim.TrimError, ValueError) as error:
         print(f"confirmation failed: {error}", file=sys.stderr, flush=True)
         return 1
 
@@ -249,6 +257,22 @@ def main(argv=None):
         print(f"{value:6.3f}  {pad:6.1f}  {code:4d}  {loop['pm_deg']:6.2f}  {loop['q']:5.3f}"
               f"  {conversion['settle_us']:9.4f}  {conversion['step_v']:6.4f}", flush=True)
     write_rows(work / "confirm.csv", rows)
+
+    # Set the model's settling beside the transistors'
+    if args.model:
+        with multiprocessing.get_context("fork").Pool(args.jobs) as pool:
+            predicted = pool.map(model_settling, [(params, row["cx_pf"] * 1e-12, row["code"],
+                                                   row["pad_pf"] * 1e-12) for row in rows])
+        errors = {}
+        print(" Cx/pF  pad/pF  code  model/us  transistor/us  error/%", flush=True)
+        for row, settle in zip(rows, predicted):
+            key = f"{row['cx_pf']:g} pF with {row['pad_pf']:g} pF pads on code {row['code']}"
+            errors[key] = agreement.relative_error(settle * 1e6, row["settle_us"])
+            print(f"{row['cx_pf']:6.3f}  {row['pad_pf']:6.1f}  {row['code']:4d}  {settle * 1e6:8.4f}"
+                  f"  {row['settle_us']:13.4f}  {100 * errors[key]:7.2f}", flush=True)
+        worst, error = agreement.worst_error(errors)
+        print(f"worst model settling error: {worst}", flush=True)
+        print(f"model_error_pct = {100 * error:.3f}", flush=True)
     for row in misses(rows):
         print(f"miss: {row['cx_pf']} pF with {row['pad_pf']} pF pads on code {row['code']}: Q {row['q']:.3f}, "
               f"settling {row['settle_us']:.3f} us", flush=True)

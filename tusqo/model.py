@@ -7,6 +7,7 @@ import control
 import numpy as np
 from scipy.constants import Boltzmann, zero_Celsius
 from scipy.integrate import simpson, solve_ivp
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from tusqo.trim import CC_STEP, CODES, Q_WINDOW, TrimError, choose_code, q_from_pm, sensitivity, window_code
@@ -28,6 +29,8 @@ NOISE_LOW = 1e5
 NOISE_HIGH = 1e9
 NOISE_POINTS = 801
 FAST_TAU = 0.2e-9
+CURVE_POINTS = 2001
+DIODE_FLOOR = 0.01
 
 
 @dataclass(frozen=True)
@@ -47,6 +50,8 @@ class Network:
     cs: float
     cx: float
     rexc: float
+    hold_r: float = 0.0
+    hold_c: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -152,6 +157,58 @@ def input_noise(params):
     return frequency, density
 
 
+def swept_table(params, x_name, y_name):
+    """A swept table as two arrays, the voltages rising and spanning 0."""
+    columns = []
+    for name in (x_name, y_name):
+        if not hasattr(params, name):
+            raise ValueError(f"parameter {name} is missing")
+        try:
+            values = np.array(getattr(params, name), dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"parameter {name} is not a list of numbers")
+        if values.ndim != 1 or values.size < 4:
+            raise ValueError(f"parameter {name} is not a list of four or more values")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"parameter {name} has a value that is not finite")
+        columns.append(values)
+    x, y = columns
+    if x.size != y.size:
+        raise ValueError(f"parameters {x_name} and {y_name} differ in length")
+    if np.any(np.diff(x) <= 0.0):
+        raise ValueError(f"parameter {x_name} does not rise")
+    if not x[0] < 0.0 < x[-1]:
+        raise ValueError(f"parameter {x_name} does not span 0")
+    return x, y
+
+
+def large_signal(params, x_name, y_name):
+    """Current against drive on a fine grid, scaled so that its slope at 0 is 1.
+
+    The small-signal gain stays the AC figure of the port run, and the table adds only the curvature.
+    A monotone cubic keeps the slope continuous through 0, where a kink would change the loop gain
+    between the two signs of a small step, and keeps a current that flattens at full switching flat.
+    """
+    x, y = swept_table(params, x_name, y_name)
+    curve = PchipInterpolator(x, y)
+    slope = float(curve(0.0, 1))
+    if slope == 0.0:
+        raise ValueError(f"parameter {y_name} has no slope at 0")
+    grid = np.linspace(x[0], x[-1], CURVE_POINTS)
+    shape = (curve(grid) - float(curve(0.0))) / slope
+    if np.any(np.diff(shape) < 0.0):
+        raise ValueError(f"parameter {y_name} does not run one way over its sweep")
+    return grid, shape
+
+
+def hold_switch(params):
+    """Hold capacitor and the switch resistance against vo's offset from vref."""
+    levels, resistance = swept_table(params, "hold_level_v", "hold_r_ohm")
+    if np.any(resistance <= 0.0):
+        raise ValueError("parameter hold_r_ohm has a value that is not positive")
+    return parameter(params, "hold_c_f"), levels, resistance
+
+
 # Small-signal loop
 
 def amplify_network(params, code, cx, cc_scale=1.0, pad=CPAD):
@@ -162,18 +219,23 @@ def amplify_network(params, code, cx, cc_scale=1.0, pad=CPAD):
     cf = parameter(params, "cf_f")
     cs = pad + parameter(params, "csens_chip_f")
     beta = cf / (cf + cs + cx)
+    hold_c, levels, resistance = hold_switch(params)
+    cl = parameter(params, "cl_f")
+    if hold_c >= cl:
+        raise ValueError(f"parameter hold_c_f {hold_c!r} is not below cl_f {cl!r}")
     return Network(gmd=parameter(params, "gmd_s", code),
                    gmo=parameter(params, "gmo_s", code),
                    r1=1.0 / parameter(params, "g1_s", code),
                    r2=1.0 / parameter(params, "g2_s", code),
                    c1=parameter(params, "c1_f", code),
-                   c2=parameter(params, "c2_f", code) + parameter(params, "cl_f") + cf * (1.0 - beta),
+                   c2=parameter(params, "c2_f", code) + cl - hold_c + cf * (1.0 - beta),
                    cc=cc_scale * parameter(params, "cc_f", code),
                    beta=beta,
                    mirror_pole=2.0 * math.pi * parameter(params, "mirror_pole_hz", code),
                    bank_r=parameter(params, "bank_r_ohm", code, zero=True),
                    cf=cf, cs=cs, cx=cx,
-                   rexc=parameter(params, "rexc_ohm", zero=True))
+                   rexc=parameter(params, "rexc_ohm", zero=True),
+                   hold_r=float(np.interp(0.0, levels, resistance)), hold_c=hold_c)
 
 
 def reset_network(params, cx, pad=CPAD):
@@ -193,7 +255,8 @@ def reset_network(params, cx, pad=CPAD):
 
 
 def open_loop(net):
-    """Miller gain A(s) with its right-half-plane zero, the mirror doublet and the bank's switches.
+    """Miller gain A(s) with its right-half-plane zero, the mirror doublet, the bank's switches and
+    the hold capacitor behind its switch.
 
     With no switch resistance and the mirror pole far away this is the two-pole
     gmd·R1·gmo·R2·(1 − s·Cc/gmo)/(1 + s·a1 + s²·a2).
@@ -202,8 +265,11 @@ def open_loop(net):
     g1, g2 = 1.0 / net.r1, 1.0 / net.r2
     first_stage = net.gmd * (1 + s / (2 * net.mirror_pole)) / (1 + s / net.mirror_pole)
     miller = s * net.cc / (1 + s * net.bank_r * net.cc)
+    output = g2 + s * net.c2
+    if net.hold_c > 0.0:
+        output = output + s * net.hold_c / (1 + s * net.hold_r * net.hold_c)
     return (first_stage * (net.gmo - miller)
-            / ((g1 + s * net.c1) * (g2 + s * net.c2) + miller * (g1 + g2 + net.gmo + s * (net.c1 + net.c2))))
+            / ((g1 + s * net.c1) * output + miller * (g1 + s * net.c1 + output + net.gmo)))
 
 
 def feedback_factor(net):
@@ -278,20 +344,22 @@ def buffer_section(params):
     return math.sqrt(k * p2), math.sqrt(k / p2)
 
 
-def buffer_acceleration(out, slope, vo, wb, qb):
-    return wb ** 2 * (vo - out) - (wb / qb) * slope
+def buffer_rates(hold, inner, out, wb, qb, slew_down, slew_up):
+    """Rates of the T/H buffer as a slew-limited integrator and its output pole.
 
-
-def transient(derivatives, start, duration, slopes=1):
-    """Integrate the node equations from 0 to duration on a fixed sample grid.
-
-    The last `slopes` states are time derivatives in V/s and take their own absolute tolerance.
+    Unlimited, it is ωb²/(s² + s·ωb/Qb + ωb²) from the hold node to out. The limit sits on the
+    integrator, as the first stage's tail current over the buffer's Cc does, so that it cannot
+    wind up while out is still on its way.
     """
+    integrator = np.clip(wb * qb * (hold - out), -slew_down, slew_up)
+    return integrator, (wb / qb) * (inner - out)
+
+
+def transient(derivatives, start, duration):
+    """Integrate the node equations from 0 to duration on a fixed sample grid."""
     samples = int(round(duration / SAMPLE)) + 1
-    atol = np.full(len(start), 1e-9)
-    atol[len(start) - slopes:] = 1.0
     result = solve_ivp(derivatives, (0.0, duration), start, method="RK45", max_step=MAX_STEP,
-                       rtol=1e-6, atol=atol, t_eval=np.linspace(0.0, duration, samples))
+                       rtol=1e-6, atol=1e-9, t_eval=np.linspace(0.0, duration, samples))
     if not result.success:
         raise RuntimeError(f"transient failed: {result.message}")
     return result.t, result.y
@@ -313,13 +381,18 @@ def conversions(params, cx, cases, pad=CPAD):
     mirror_pole, bank_r = column("mirror_pole"), column("bank_r")
     islew_up = np.array([parameter(params, "islew_up_a", code) for code, _, _ in cases])
     islew_down = np.array([parameter(params, "islew_down_a", code) for code, _, _ in cases])
+    tail = (islew_up + islew_down) / 2
     hold_start = np.array([start for _, start, _ in cases], dtype=float)
     cf = parameter(params, "cf_f")
-    cl = parameter(params, "cl_f")
     cs = pad + parameter(params, "csens_chip_f")
     rexc = parameter(params, "rexc_ohm", zero=True)
-    cvo = np.array([parameter(params, "c2_f", code) for code, _, _ in cases]) + cl
+    hold_c, levels, resistance = hold_switch(params)
+    cvo = np.array([parameter(params, "c2_f", code) for code, _, _ in cases]) + parameter(params, "cl_f") - hold_c
     wb, qb = buffer_section(params)
+    slew_down = parameter(params, "buffer_slew_down_v_s")
+    slew_up = parameter(params, "buffer_slew_up_v_s")
+    pair_grid, pair_shape = large_signal(params, "pair_v", "pair_i_a")
+    stage_grid, stage_shape = large_signal(params, "stage_v", "stage_i_a")
 
     # End where the bench reads the final value, counted from the falling clock
     duration = READ_TIME - parameter(params, "exc_delay_s")
@@ -344,26 +417,38 @@ def conversions(params, cx, cases, pad=CPAD):
                        [zero, np.full(count, -cf), np.full(count, cf + cs + sensor_plain)]])
     inverse = np.linalg.inv(np.moveaxis(matrix, (0, 1), (1, 2)))
 
-    # Share the hold charge on vo, and a directly driven sensor's step on sens, at t = 0
-    charge = np.stack([zero, cl * hold_start, np.full(count, -sensor_plain * excitation)], axis=-1)
+    # Step a directly driven sensor's charge onto sens at t = 0
+    charge = np.stack([zero, zero, np.full(count, -sensor_plain * excitation)], axis=-1)
     jump = np.einsum("nij,nj->ni", inverse, charge)
 
-    # Node equations with the pair clipped to its slew currents
+    # Node equations with the pair and the stage on their swept curves, the pair clipped to its slew currents
     def derivatives(t, state):
-        v1, vo, vs, sensor, capacitor, mirror, out, slope = state.reshape(8, -1)
-        pair = np.clip(gmd * vs, -islew_down, islew_up)
+        v1, vo, vs, sensor, capacitor, mirror, hold, inner, out = state.reshape(9, -1)
+        pair = np.clip(gmd * np.interp(vs, pair_grid, pair_shape, left=-np.inf, right=np.inf),
+                       -islew_down, islew_up)
         i1 = np.where(delayed, pair / 2 + mirror, pair)
+
+        # Scale the mirror's pole with its diode's current
+        # The diode carries half the tail and half the pair's imbalance, and its gm goes with the
+        # square root of its current.
+        diode = np.sqrt(np.maximum(1.0 + pair / tail, DIODE_FLOOR))
+
+        stage = -gmo * np.interp(v1, stage_grid, stage_shape)
         miller = conductance * (v1 - vo - capacitor)
         drive = (-excitation - vs - sensor) / rexc if driven else zero
-        currents = np.stack([i1 - v1 / r1 - miller, -gmo * v1 - vo / r2 + miller, drive], axis=-1)
+        switch = (vo - hold) / np.interp((vo + hold) / 2, levels, resistance)
+        currents = np.stack([i1 - v1 / r1 - miller, stage - vo / r2 + miller - switch, drive], axis=-1)
         dv1, dvo, dvs = np.einsum("nij,nj->in", inverse, currents)
+        dinner, dout = buffer_rates(hold, inner, out, wb, qb, slew_down, slew_up)
         return np.concatenate([dv1, dvo, dvs, drive / cx, miller / cc,
-                               np.where(delayed, mirror_pole, 0.0) * (pair / 2 - mirror), slope,
-                               buffer_acceleration(out, slope, vo, wb, qb)])
+                               np.where(delayed, mirror_pole, 0.0) * diode * (pair / 2 - mirror),
+                               switch / hold_c, dinner, dout])
 
-    start = np.concatenate([jump[:, 0], jump[:, 1], jump[:, 2], zero, zero, zero, hold_start, zero])
-    time, states = transient(derivatives, start, duration, slopes=count)
-    v1, vo, _, _, _, _, out, _ = states.reshape(8, count, -1)
+    # Start from the reset state, with the hold capacitor and the buffer at the held result
+    start = np.concatenate([jump[:, 0], jump[:, 1], jump[:, 2], zero, zero, zero,
+                            hold_start, hold_start, hold_start])
+    time, states = transient(derivatives, start, duration)
+    v1, vo, _, _, _, _, _, _, out = states.reshape(9, count, -1)
     return [Waveform(time=time, v1=v1[n], vo=vo[n], out=out[n]) for n in range(count)]
 
 

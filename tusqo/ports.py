@@ -14,6 +14,9 @@ from tusqo.trim import (CODES, SUBCKT_CORE, Runner, TrimError, bench_deck, inclu
                         lp_from_environment, read_codes, signoff_paths)
 
 NOISE_POINTS = 21
+PAIR_POINTS = 33
+STAGE_POINTS = 29
+HOLD_POINTS = 9
 PHASE_HZ = 1e6
 DOUBLET_LIMIT_DEG = -math.degrees(math.atan(1 / math.sqrt(8)))
 
@@ -24,12 +27,20 @@ CORE_NAMES = ["vdd_v", "temp_c"] + CORE_FIGURES + ["gmd_phase_deg"]
 RESET_NAMES = ["cc_reset_f"]
 NOISE_NAMES = ([f"noise_freq_hz_{k}" for k in range(NOISE_POINTS)]
                + [f"noise_en_v_rthz_{k}" for k in range(NOISE_POINTS)])
+LARGE_NAMES = ([f"pair_v_{k}" for k in range(PAIR_POINTS)] + [f"pair_i_a_{k}" for k in range(PAIR_POINTS)]
+               + [f"stage_v_{k}" for k in range(STAGE_POINTS)] + [f"stage_i_a_{k}" for k in range(STAGE_POINTS)])
+HOLD_NAMES = ([f"hold_level_v_{k}" for k in range(HOLD_POINTS)] + [f"hold_r_ohm_{k}" for k in range(HOLD_POINTS)]
+              + ["hold_c_f", "buffer_slew_down_v_s", "buffer_slew_up_v_s"])
 READOUT_NAMES = ["cf_f", "csens_chip_f", "cl_f", "rexc_ohm"]
 BUFFER_NAMES = ["pm_deg", "ugf_mhz"]
 CLOCK_NAMES = ["exc_delay_ns"]
 
 POSITIVE = {"vdd_v", "cc_reset_f", "cf_f", "csens_chip_f", "cl_f", "rexc_ohm", "buffer_ugf_hz",
-            "exc_delay_s"}
+            "exc_delay_s", "hold_c_f", "buffer_slew_down_v_s", "buffer_slew_up_v_s"}
+# Tables against a swept voltage: the voltage list, its current or resistance list, and how that must run
+TABLES = {"pair": ("pair_v", "pair_i_a", PAIR_POINTS, "rising"),
+          "stage": ("stage_v", "stage_i_a", STAGE_POINTS, "falling"),
+          "hold": ("hold_level_v", "hold_r_ohm", HOLD_POINTS, "positive")}
 ZERO_ALLOWED = {"bank_r_ohm"}
 CORNER_LINE = re.compile(r"^\*\s*([A-Za-z]\w*)((?:\s+[A-Za-z_]\w*=\S+)*)\s*$")
 CORE_INCLUDE = ".include $ROOT/spice/core.spice"
@@ -48,11 +59,14 @@ class PortRun(typing.NamedTuple):
 
 
 # Port runs: the bench in benches/, the .param values that the run sets, the figures it prints
-RUNS = {code: PortRun(f"ports_code{code}", "port_core.sp", {"code": code, "reset": 0}, CORE_NAMES)
+# The pair and stage sweeps are the same at every code, so only the code 0 run's are read.
+RUNS = {code: PortRun(f"ports_code{code}", "port_core.sp", {"code": code, "reset": 0},
+                      CORE_NAMES + (LARGE_NAMES if code == 0 else []))
         for code in CODES}
 RUNS["reset"] = PortRun("ports_reset", "port_core.sp", {"code": 0, "reset": 1}, RESET_NAMES)
 RUNS["noise"] = PortRun("ports_noise", "port_noise.sp", {"code": 0, "reset": 0}, NOISE_NAMES)
 RUNS["readout"] = PortRun("ports_readout", "port_readout.sp", {}, READOUT_NAMES)
+RUNS["hold"] = PortRun("ports_hold", "port_hold.sp", {}, HOLD_NAMES)
 RUNS["clock"] = PortRun("ports_clktiming", "clktiming.sp", {}, CLOCK_NAMES)
 
 
@@ -85,14 +99,26 @@ class Params:
     buffer_pm_deg: float
     buffer_ugf_hz: float
     exc_delay_s: float
+    pair_v: list
+    pair_i_a: list
+    stage_v: list
+    stage_i_a: list
+    hold_level_v: list
+    hold_r_ohm: list
+    hold_c_f: float
+    buffer_slew_down_v_s: float
+    buffer_slew_up_v_s: float
 
     def validate(self):
         """Refuse a value that is missing, not a finite number, or not physical."""
         if not isinstance(self.corner, str) or not self.corner.strip():
             raise PortError(f"corner: {self.corner!r} is not a corner name")
         for key in ("vdd_v", "temp_c", "cc_reset_f", "cf_f", "csens_chip_f", "cl_f", "rexc_ohm",
-                    "buffer_pm_deg", "buffer_ugf_hz", "exc_delay_s"):
+                    "buffer_pm_deg", "buffer_ugf_hz", "exc_delay_s", "hold_c_f", "buffer_slew_down_v_s",
+                    "buffer_slew_up_v_s"):
             check_number(key, getattr(self, key), key in POSITIVE)
+        for table in TABLES.values():
+            check_table(self, *table)
         for key in PER_CODE:
             check_list(key, getattr(self, key), len(CODES), key in ZERO_ALLOWED)
         check_list("noise_freq_hz", self.noise_freq_hz, None)
@@ -148,13 +174,31 @@ def check_number(key, value, positive, index=None, zero_allowed=False):
         raise PortError(f"{where}: {value!r} is not positive")
 
 
-def check_list(key, values, length, zero_allowed=False):
+def check_list(key, values, length, zero_allowed=False, positive=True, what="codes"):
     if not isinstance(values, list):
         raise PortError(f"{key}: {values!r} is not a list")
     if length is not None and len(values) != length:
-        raise PortError(f"{key}: {len(values)} entries, one for each of the {length} codes is needed")
+        raise PortError(f"{key}: {len(values)} entries, one for each of the {length} {what} is needed")
     for index, value in enumerate(values):
-        check_number(key, value, True, index, zero_allowed)
+        check_number(key, value, positive, index, zero_allowed)
+
+
+def check_table(params, x_key, y_key, length, kind):
+    """A swept table: rising voltages that span both sides of the operating point, and its values."""
+    x_values, y_values = getattr(params, x_key), getattr(params, y_key)
+    check_list(x_key, x_values, length, positive=False, what="sweep points")
+    check_list(y_key, y_values, length, positive=kind == "positive", what="sweep points")
+    for k in range(1, length):
+        if x_values[k] <= x_values[k - 1]:
+            raise PortError(f"{x_key}: point {k} ({x_values[k]:g} V) does not rise above the one before")
+    if not x_values[0] < 0.0 < x_values[-1]:
+        raise PortError(f"{x_key}: the sweep from {x_values[0]:g} to {x_values[-1]:g} V does not span 0")
+    # A current may flatten where the pair or the stage switches fully, but never turns back
+    steps = [b - a for a, b in zip(y_values, y_values[1:])]
+    if kind == "rising" and (any(step < 0.0 for step in steps) or y_values[-1] <= y_values[0]):
+        raise PortError(f"{y_key}: the current does not rise with the voltage over the sweep")
+    if kind == "falling" and (any(step > 0.0 for step in steps) or y_values[-1] >= y_values[0]):
+        raise PortError(f"{y_key}: the current does not fall with the voltage over the sweep")
 
 
 def mirror_pole_hz(phase_deg, frequency_hz=PHASE_HZ, index=None):
@@ -239,6 +283,15 @@ def assemble(corner, results):
     values["buffer_pm_deg"] = results["buffer"]["pm_deg"]
     values["buffer_ugf_hz"] = results["buffer"]["ugf_mhz"] * 1e6
     values["exc_delay_s"] = results["clock"]["exc_delay_ns"] * 1e-9
+    for name in ("pair", "stage"):
+        x_key, y_key, length, _ = TABLES[name]
+        values[x_key] = [results[0][f"{x_key}_{k}"] for k in range(length)]
+        values[y_key] = [results[0][f"{y_key}_{k}"] for k in range(length)]
+    hold = results["hold"]
+    values["hold_level_v"] = [hold[f"hold_level_v_{k}"] for k in range(HOLD_POINTS)]
+    values["hold_r_ohm"] = [hold[f"hold_r_ohm_{k}"] for k in range(HOLD_POINTS)]
+    for key in ("hold_c_f", "buffer_slew_down_v_s", "buffer_slew_up_v_s"):
+        values[key] = hold[key]
     return Params(**values).validate()
 
 
@@ -292,9 +345,16 @@ def print_table(params):
               f" {params.mirror_pole_hz[code] * 1e-6:7.2f} {params.bank_r_ohm[code]:10.1f}",
               flush=True)
     for key in ("corner", "vdd_v", "temp_c", "cc_reset_f", "cf_f", "csens_chip_f", "cl_f",
-                "rexc_ohm", "buffer_pm_deg", "buffer_ugf_hz", "exc_delay_s"):
+                "rexc_ohm", "buffer_pm_deg", "buffer_ugf_hz", "exc_delay_s", "hold_c_f",
+                "buffer_slew_down_v_s", "buffer_slew_up_v_s"):
         value = getattr(params, key)
         print(f"{key} = {value if isinstance(value, str) else format(value, '.5g')}", flush=True)
+    for level, resistance in zip(params.hold_level_v, params.hold_r_ohm):
+        print(f"hold switch at vref {level:+.1f} V: {resistance:8.1f} ohm", flush=True)
+    for offset, current in zip(params.pair_v[::4], params.pair_i_a[::4]):
+        print(f"pair at {offset:+.3f} V: {current * 1e6:+8.3f} uA", flush=True)
+    for offset, current in zip(params.stage_v[::4], params.stage_i_a[::4]):
+        print(f"stage at c1 {offset:+.3f} V: {current * 1e6:+8.3f} uA", flush=True)
     for frequency, density in zip(params.noise_freq_hz, params.noise_en_v_rthz):
         print(f"noise at {frequency:10.4g} Hz: {density * 1e9:8.3f} nV/rtHz", flush=True)
 
