@@ -130,20 +130,28 @@ def check_pad(pad):
         raise ValueError(f"pad capacitance {pad!r} F is outside the range 0 to 0.5 pF")
 
 
+def number_list(params, name, least, words):
+    """One list parameter as an array of finite numbers with at least `least` entries."""
+    if not hasattr(params, name):
+        raise ValueError(f"parameter {name} is missing")
+    try:
+        values = np.array(getattr(params, name), dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"parameter {name} is not a list of numbers")
+    if values.ndim != 1 or values.size < least:
+        raise ValueError(f"parameter {name} is not a list of {words} or more values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"parameter {name} has a value that is not finite")
+    return values
+
+
 def input_noise(params):
     """Input noise density of the core against frequency, rising."""
     spectrum = []
     for name in ("noise_freq_hz", "noise_en_v_rthz"):
-        if not hasattr(params, name):
-            raise ValueError(f"parameter {name} is missing")
-        try:
-            values = np.array(getattr(params, name), dtype=float)
-        except (TypeError, ValueError):
-            raise ValueError(f"parameter {name} is not a list of numbers")
-        if values.ndim != 1 or values.size < 2:
-            raise ValueError(f"parameter {name} is not a list of two or more values")
-        if not np.all(np.isfinite(values)) or np.any(values <= 0.0):
-            raise ValueError(f"parameter {name} has a value that is not finite and positive")
+        values = number_list(params, name, 2, "two")
+        if np.any(values <= 0.0):
+            raise ValueError(f"parameter {name} has a value that is not positive")
         spectrum.append(values)
     frequency, density = spectrum
     if frequency.size != density.size:
@@ -159,20 +167,7 @@ def input_noise(params):
 
 def swept_table(params, x_name, y_name):
     """A swept table as two arrays, the voltages rising and spanning 0."""
-    columns = []
-    for name in (x_name, y_name):
-        if not hasattr(params, name):
-            raise ValueError(f"parameter {name} is missing")
-        try:
-            values = np.array(getattr(params, name), dtype=float)
-        except (TypeError, ValueError):
-            raise ValueError(f"parameter {name} is not a list of numbers")
-        if values.ndim != 1 or values.size < 4:
-            raise ValueError(f"parameter {name} is not a list of four or more values")
-        if not np.all(np.isfinite(values)):
-            raise ValueError(f"parameter {name} has a value that is not finite")
-        columns.append(values)
-    x, y = columns
+    x, y = (number_list(params, name, 4, "four") for name in (x_name, y_name))
     if x.size != y.size:
         raise ValueError(f"parameters {x_name} and {y_name} differ in length")
     if np.any(np.diff(x) <= 0.0):
