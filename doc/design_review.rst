@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), two found while the model was built (rows 18 and 19), a fourth set from runs on the landed design and a reading of the revised plan for the drawn readout, the pad-aware code choice and the modes (rows 20 to 27), and a fifth set from using the signed-off blocks: the sign-off typed by hand, the drawn hold switch and ripple on the supply (rows 28 to 30). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Rows 1 to 19 give results from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout and the other blocks on their schematics, unless a row says otherwise. Rows 20 to 27 give results from the sign-off runs with every block extracted (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores), unless a row says otherwise. Row 26 gives the runs of the drawn macro. Row 24 and rows 28 to 30 give results from ``make signoff`` of 2026-12-26 at commit 49e4b85, which added the low-power mode, with every block extracted.
+The table holds the faults that were found in the plan before any circuit was built, a second set of cases found in the plan later, and a third set found when the code table, the layout and the sign-off configurations were planned after the first cut (rows 10 to 17), two found while the model was built (rows 18 and 19), a fourth set from runs on the landed design and a reading of the revised plan for the drawn readout, the pad-aware code choice and the modes (rows 20 to 27), and a fifth set from using the signed-off blocks: the sign-off typed by hand, the drawn hold switch and ripple on the supply (rows 28 to 30), and one from the confirmation of the code ranges (row 31). Each row gives the failing case as it was found on the plan, its severity, the fix that went into the plan or the design, and the bench or run that covers it with its result so far. Rows 1 to 19 give results from ``signoff run signoff/tusqo.toml`` in the clean-clone CI run of 2026-12-25 (commit def3e33), with the extracted core inside the readout and the other blocks on their schematics, unless a row says otherwise. Rows 20 to 27 give results from the sign-off runs with every block extracted (`make signoff` of 2026-12-25 at commit 746bdc7, which took 484 s on 8 cores), unless a row says otherwise. Row 26 gives the runs of the drawn macro. Row 24 and rows 28 to 30 give results from ``make signoff`` of 2026-12-26 at commit 49e4b85, which added the low-power mode, with every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The table holds the faults that were found in the plan before any circuit was bu
      - A readout beside a switching supply reads its ripple.
      - The single-ended macro measures and states its supply rejection in both power modes. No limit is set on it here.
      - The ripple bench at the five corners in both power modes (commit 49e4b85): at 1 MHz the held results move by up to 50.7 mV at tt and 55.9 mV at ff_hot at full power, and by up to 84.1 and 99.3 mV with ``lp`` high. At the same two corners 5.0 to 10.0 mV at 100 kHz and 10.9 to 17.0 mV at 10 MHz, and over the five corners up to 10.8 mV at 100 kHz and 23.6 mV at 10 MHz. ``make ripple`` (tt and ff_hot, commit 6b08cac) gave the same figures within 0.1 mV. The datasheet gives the table, the design notes the cause and the remedies.
+   * - 31
+     - Range-edge sensors, a ring on the ±1 mV band: model settling 19.8 % off.
+     - Misses the model's 15 %.
+     - Hold switch, buffer slew, swept stage curves in the model.
+     - ``model_agreement_edges``: 19.3 %, out of reach after three attempts.

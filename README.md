@@ -40,14 +40,14 @@ Every figure comes from a sign-off run at the five corners of the specification,
 | amplify-phase phase margin | 55 to 80° | 67.6 to 71.3° | every corner | macro |
 | pole Q, each sensor on its code | 0.5 to 0.707 | 0.598 to 0.668 | every corner | macro |
 | reset-phase phase margin | at least 45° | 58.9° | ff_hot, 8 pF | macro |
-| buffer phase margin | at least 55° | 62.8° | ff_hot | macro |
+| buffer phase margin with 2 pF on `out` | at least 55° | 62.8° | ff_hot | macro |
 | zero-input residue at `out`, 4 pF | within ±3 mV | −0.70 mV (−0.28 to −0.70 mV) | tt | macro, and the macro with its straps |
 | phase generator gap, on the macro's phase nets | at least 10 ns | 12.00 ns | ff_cold | macro |
 | macro area | at most 0.05 mm² | 0.0358 mm² | | macro |
 | amplify-phase phase margin with `lp` high | 55 to 80° | 67.4 to 70.9° | every corner | blocks |
 | pole Q with `lp` high | 0.5 to 0.707 | 0.605 to 0.671 | every corner | blocks |
 | reset-phase phase margin with `lp` high | at least 45° | 59.1° | ff_hot, 8 pF | blocks |
-| buffer phase margin with `lp` high | at least 55° | 65.7° | ff_hot | blocks |
+| buffer phase margin with 2 pF on `out` and `lp` high | at least 55° | 65.7° | ff_hot | blocks |
 | held step with `lp` high, tt | 0.97 to 1.03 V | 0.987 V | tt | blocks |
 | power with `lp` high | at most 0.2 mW | 0.179 mW | tt | blocks |
 | DC gain of the core alone | at least 68 dB | 86.6 dB | ss_hot | core alone (bias on its schematic) |
@@ -66,7 +66,8 @@ Every figure comes from a sign-off run at the five corners of the specification,
 | third conversion after a supply ramp against the steady value | at most 1 mV | 0.003 mV | ff_hot | blocks |
 | trim picks against the code table | 0 changed | 0 | tt | blocks |
 | model's picks against the code table | 0 changed | 0 | tt | blocks |
-| model's 0.1 % settling against the transistors, 1, 4 and 8 pF on their codes and 8 pF on the 1 pF code | at most 15 % | 8.7 % | ss_cold | blocks |
+| model's 0.1 % settling against the transistors, 1, 4 and 8 pF on their codes and 8 pF on the 1 pF code | at most 15 % | 1.17 % | ss_cold, 8 pF | blocks |
+| model's 0.1 % settling against the transistors at code-range edges: 2.113 pF on code 3, 3.219 and 3.3 pF on code 2 | at most 15 % | 19.3 %, not met: the model's agreement fails at the range edges | ss_hot, 3.3 pF | blocks |
 | Cref/Cf of scnet alone | 0.99 to 1.01 | 0.998 | ff_cold | scnet alone |
 | pedestal of th alone, vo at 1.4, 1.9 and 2.4 V | within ±2 mV | −0.194 mV | ff_cold | th alone |
 | held output's move per volt of vo in hold, th alone | within ±0.5 mV/V | 0.311 mV/V | ff_cold | th alone |
@@ -88,7 +89,7 @@ The same full-power rows of `signoff/tusqo.toml` on the blocks view gave 0.365 u
 
 The held step reads about 1.3 % low at tt, mostly because the extraction adds 11 fF from sens to vo beside the Cf units. It moves by about 10 % at the slow and fast corners because Cf follows the capacitor corner while the bench sensor does not. The offsets are from fixed-seed mismatch on the extracted devices. The same benches were run once at the crossings of the corner ranges with every block extracted, before the low-power mode (`doc/crossings.md`).
 
-The settling and noise model in `tusqo/` takes its parameters from port runs (plain decks in `benches/`) on the extracted blocks at each corner, picks the code for any sensor from 1 to 8 pF and the pads measured on its plates, in either power mode, and predicts settling, Q, phase margin and noise. The code ranges, the pins and the trim procedure are in the datasheet. The sensors between the table values, and the edges of the code ranges for no pad, were run on their model codes at the five corners at full power (`make confirm`, commit 6b08cac: 39 sensors, Q 0.518 to 0.690, settling at most 0.379 us, no miss), and the record is in `doc/confirm.md`. The plots in `doc/plots/` were made by `make plots` (conversion and loop gain over the corners), `make curves` (the model's settling against Cx) and `make picture` (the layouts). The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
+The settling and noise model in `tusqo/` takes its parameters from port runs (plain decks in `benches/`) on the extracted blocks at each corner, picks the code for any sensor from 1 to 8 pF and the pads measured on its plates, in either power mode, and predicts settling, Q, phase margin and noise. The code ranges, the pins and the trim procedure are in the datasheet. The sensors between the table values, and both edges of every code range with and without pads, were run on their model codes at the five corners at full power (`make confirm`, confirmation run named in the datasheet: 43 sensors, Q 0.537 to 0.704, settling at most 0.365 us, no miss), and the record is in `doc/confirm.md`. The model agrees with the transistors within 1.2 % on the table sensors and within 7.1 % in 211 of the 215 confirmation runs, but not at every range edge: where a ring of the step peaks at the edge of the ±1 mV band it misses the specification's 15 % by up to 19.3 %, after three recorded attempts (design notes, The model at the range edges). Both rows stay open in `signoff/pending`. The plots in `doc/plots/` were made by `make plots` (conversion and loop gain over the corners), `make curves` (the model's settling against Cx) and `make picture` (the layouts). The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
 ## Getting started
 
@@ -108,9 +109,9 @@ make model-lp                                # the same with lp high
 python3 -m tusqo.code 2.6p --pad 0.2p --lp   # the code and predictions for the low-power mode
 ```
 
-Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners (905 s on 8 cores at commit 6b08cac), and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34, on the code ranges of that commit). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores, `make codes-lp` took 89 s (commit 49e4b85), `make model-lp` 142 s (commit 70e58dd) and `make ripple` 135 s (commit 6b08cac), and at commit 746bdc7 `make model` took 140 s, `make curves` 725 s, `make crossings` 110 s and `make plots` 70 s.
+Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners, measures the model's parameters in the same runs and sets the model's settling beside the transistors' (1,060 s for the runs on 8 cores and 816 s for the record, commit 53e8186), and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34, on the code ranges of that commit, which an earlier model drew). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores, `make codes-lp` took 89 s (commit 49e4b85) and `make ripple` 135 s (commit 6b08cac), at commit 746bdc7 `make crossings` took 110 s and `make plots` 70 s, and at commit 53e8186, with other runs beside them, `make model` took 287 s, `make model-lp` 331 s and `make curves` 23 to 30 minutes. The model's command takes about half a minute for one sensor, most of it in the transients of the eight codes.
 
-pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, feedthrough, supply-ripple, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), and missing, garbled, negative and truncated inputs. The model's port decks (`benches/port_core.sp`, `port_noise.sp` and `port_readout.sp`) are run on a fake core and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
+pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, feedthrough, supply-ripple, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), the buffer's slew at unequal rates given both ways round, the hold node's R·C at the level the table gives, the swept pair and stage curves, and missing, garbled, negative and truncated inputs. The model's port decks (`benches/port_core.sp`, `port_hold.sp`, `port_noise.sp` and `port_readout.sp`) are run on a fake core, a fake track-and-hold and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
 ## Sign-off
 

@@ -10,10 +10,10 @@ The figures come from three views of the same benches. The macro view simulates 
 |---|---|
 | sign-off run | `signoff run` of every configuration in `signoff/` (`make signoff`) of 2026-12-26, commit 49e4b85, with every block extracted and, for `signoff/readout.toml` and `signoff/macro.toml`, the full extraction of the macro |
 | schematic run | `signoff sim signoff/tusqo.toml` of conversion, conversion_nul, loopgain, resetloop, bufferloop and residue with `--schematic` at the five corners, commit 70e58dd |
-| model run | the model bench of the sign-off run at the five corners, which is what `make model` runs, commit 49e4b85 |
-| low-power model run | `make model-lp`, commit 70e58dd |
-| curves run | `make curves` on the parameters of `make model`, commit 70e58dd |
-| confirmation runs | `make confirm`, commit 6b08cac, and `make confirm-macro`, commit 8d7fd34, before the low-power mode |
+| model run | `make model` at the five corners, commit 53e8186, which runs the model bench of the sign-off |
+| low-power model run | `make model-lp`, commit 53e8186 |
+| curves run | `make curves` on the parameters of the model run, commit 53e8186 |
+| confirmation runs | `make confirm` on the code ranges of commit 53e8186, with the model's settling on the parameters of the model run, and `make confirm-macro`, commit 8d7fd34, on the code ranges of an earlier model and before the low-power mode |
 | ripple run | `signoff sim signoff/ripple/ripple.toml ripple` at the five corners in both power modes, commit 49e4b85 |
 | CI | the clean-clone `.ci/run` of commit 75f7155, named in the README, which gave the figures of the sign-off run to the digits shown here, with the bias pin's leakage added to the clocked benches |
 
@@ -39,7 +39,7 @@ The macro is 228.88 × 156.50 um (35,820 um², 0.0358 mm²). Every pin is a labe
 | lp | input | low: full power. High: every tail and sink at a third of its current, static | bottom | Metal3 | 143.38, 0.50 |
 | sens | input | sensor sense plate, the summing node | top | Metal4 | 78.60, 156.00 |
 | exc | output | sensor drive plate | left | Metal4 | 0.50, 66.40 |
-| out | output | held result, up to 2 pF of load | bottom | Metal3 | 112.90, 0.50 |
+| out | output | held result, for a load of 2 pF. A much lighter load leaves the buffer below 55° of phase margin, and `out` rings after a kick. | bottom | Metal3 | 112.90, 0.50 |
 
 Keep your own routes to `sens` short and away from switching nets: 1 fF from a 3.3 V edge onto `sens` moves `out` by about 3.3 mV. Inside the macro, `sens` runs over a grounded shield and no phase net crosses it.
 
@@ -83,7 +83,7 @@ The readout's main rows in the three views, at the five corners for 1, 4 and 8 p
 | amplify-phase phase margin | 55 to 80° | 70.1 to 74.8° | 67.6 to 71.3° | 67.6 to 71.3° |
 | pole Q | 0.5 to 0.707 | 0.531 to 0.621 | 0.598 to 0.668 | 0.598 to 0.668 |
 | reset-phase phase margin, least | at least 45° | 59.7° at ff_hot, 8 pF | 58.9° at ff_hot, 8 pF | 58.9° at ff_hot, 8 pF |
-| buffer phase margin, least | at least 55° | 64.0° at ff_hot | 62.8° at ff_hot | 62.8° at ff_hot |
+| buffer phase margin with 2 pF on `out`, least | at least 55° | 64.0° at ff_hot | 62.8° at ff_hot | 62.8° at ff_hot |
 | zero-input residue at `out`, 4 pF | within ±3 mV | −1.13 to −1.94 mV | −0.67 to −0.99 mV | −0.28 to −0.70 mV |
 | least break-before-make gap, 4 pF with `nul` high | at least 10 ns | 11.17 ns at ff_cold | 12.09 ns at ff_cold | 12.00 ns at ff_cold |
 | held step at tt | 0.97 to 1.03 V | 0.9974 to 0.9975 V | 0.9869 V | |
@@ -100,7 +100,7 @@ The wiring between the blocks adds about 11 fF to sens, most of it from the grou
 4. Set vexl as printed: vexh − 1 pF·1 V/Cx with `nul` low, or vexh − 1 pF·1 V/(Cx − 1 pF) with `nul` high.
 5. If you run the readout with `lp` high, repeat step 2 with `--lp` (for example `python3 -m tusqo.code 2.6p --pad 0.2p --lp`). It reads the parameters that the low-power model run measured with `lp` high, and without that run it says to make it (`make model-lp`). The low-power code can differ from the full-power one, so a system that switches `lp` switches `t[2:0]` with it.
 
-For a 2.6 pF sensor with 0.5 pF pads, on the parameters of the model run, the command prints code 2 (Q 0.649 from a phase margin of 68.6°, dominant pair Q 0.610), settling of 0.260 us, vexl = 1.615 V (1.375 V with `nul` high) and 0.50 mV rms of noise at tt. With no pad (`--pad 0`) the same sensor also takes code 2, with Q 0.683 and settling of 0.240 us. With `--lp` it takes code 2 as well, with Q 0.648, settling of 0.480 us and 0.51 mV rms of noise (low-power model run). Without the model, the code of the nearest table sensor (4 pF, code 1) gave this sensor Q 0.773 (62.2°) on the loop-gain bench at tt in an earlier run, outside the window.
+For a 2.6 pF sensor with 0.5 pF pads, on the parameters of the model run, the command prints code 2 (Q 0.645 from a phase margin of 68.8°, dominant pair Q 0.615), settling of 0.276 us, vexl = 1.615 V (1.375 V with `nul` high) and 0.50 mV rms of noise at tt. With no pad (`--pad 0`) the same sensor also takes code 2, with Q 0.677 and settling of 0.260 us. The command takes about half a minute, most of it in the model's transients for the eight codes. With `--lp` it takes code 3 by the window rule, with Q 0.585, settling of 0.536 us and 0.49 mV rms of noise (low-power model run), because code 2's settling moves by 19 % for ±5 % of Cc at low power. Without the model, the code of the nearest table sensor (4 pF, code 1) gave this sensor Q 0.773 (62.2°) on the loop-gain bench at tt in an earlier run, outside the window.
 
 ## Code table
 
@@ -112,38 +112,40 @@ With 0.5 pF from each plate to ground:
 
 | Cx (pF) | code | Cc (pF) | rule |
 |---|---|---|---|
-| 1.000 to 1.275 | 4 | 0.905 | trim |
-| 1.281 to 1.306 | 5 | 1.047 | window |
-| 1.313 to 2.113 | 3 | 0.755 | trim |
-| 2.119 to 3.212 | 2 | 0.617 | trim |
-| 3.219 to 3.819 | 2 | 0.617 | window |
-| 3.825 to 5.388 | 1 | 0.459 | trim |
-| 5.394 to 6.900 | 1 | 0.459 | window |
-| 6.906 to 8.000 | 0 | 0.317 | trim |
+| 1.000 to 1.062 | 4 | 0.905 | trim |
+| 1.069 to 1.263 | 5 | 1.047 | window |
+| 1.269 to 1.887 | 3 | 0.755 | trim |
+| 1.894 to 2.044 | 3 | 0.755 | window |
+| 2.050 to 2.944 | 2 | 0.617 | trim |
+| 2.950 to 3.594 | 2 | 0.617 | window |
+| 3.600 to 5.056 | 1 | 0.459 | trim |
+| 5.062 to 6.375 | 1 | 0.459 | window |
+| 6.381 to 8.000 | 0 | 0.317 | trim |
 
 With no pad:
 
 | Cx (pF) | code | Cc (pF) | rule |
 |---|---|---|---|
-| 1.000 to 1.131 | 5 | 1.047 | trim |
-| 1.137 to 1.756 | 4 | 0.905 | trim |
-| 1.762 to 2.562 | 3 | 0.755 | trim |
-| 2.569 to 3.662 | 2 | 0.617 | trim |
-| 3.669 to 4.250 | 2 | 0.617 | window |
-| 4.256 to 5.812 | 1 | 0.459 | trim |
-| 5.819 to 7.256 | 1 | 0.459 | window |
-| 7.263 to 7.344 | 0 | 0.317 | window |
-| 7.350 to 8.000 | 0 | 0.317 | trim |
+| 1.000 to 1.056 | 5 | 1.047 | trim |
+| 1.062 to 1.544 | 4 | 0.905 | trim |
+| 1.550 to 1.725 | 5 | 1.047 | window |
+| 1.731 to 2.356 | 3 | 0.755 | trim |
+| 2.363 to 2.488 | 3 | 0.755 | window |
+| 2.494 to 3.394 | 2 | 0.617 | trim |
+| 3.400 to 4.006 | 2 | 0.617 | window |
+| 4.012 to 5.481 | 1 | 0.459 | trim |
+| 5.487 to 6.731 | 1 | 0.459 | window |
+| 6.738 to 8.000 | 0 | 0.317 | trim |
 
-These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code (`benches/code_ranges.csv` and `benches/code_ranges_no_pad.csv`). For pads between 0 and 0.5 pF the edges lie between the two tables, and the model's command gives the code. The confirmation run simulated both edges of every range in both tables and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF with 0.5 pF pads, each on its code, on transistors at the five corners at full power (`make confirm`, commit 6b08cac, 905 s on 8 cores). Every one of the 39 sensors kept its loop-gain Q within 0.518 to 0.690 and settled within 0.379 us at every corner, with no miss. The model's settling differed from the transistors' by at most 19.8 %, and by more than 15 % in 4 of the 195 runs, all at ff_cold or ff_hot near a ring crossing of the band. The tables are in `doc/confirm.md`. The sensors of the earlier code ranges were run on the macro's full extraction at tt, ss_hot and ff_cold before the low-power mode (`make confirm-macro`, the layout of commit e3a6bf9 with the command of commit 8d7fd34, 902 s on 3 cores): Q stayed within 0.522 to 0.692 and the settling within 0.390 us, with no miss, and each sensor's Q moved by at most 0.001 and its settling by at most 0.9 % from the run with the blocks extracted. The tables are in `doc/confirm_macro.md`.
+These ranges come from the curves run, on a 0.1 pF grid refined to 0.01 pF at each change of code (`benches/code_ranges.csv` and `benches/code_ranges_no_pad.csv`). For pads between 0 and 0.5 pF the edges lie between the two tables, and the model's command gives the code. The confirmation run simulated both edges of every range in both tables and the sensors 1.6, 2.6, 3.3, 5.0 and 6.5 pF with 0.5 pF pads, each on its code, on transistors at the five corners at full power. Every one of the 43 sensors kept its loop-gain Q within 0.537 to 0.704 and settled within 0.365 us at every corner, with no miss. The model's settling, on parameters measured in the same run, differed from the transistors' by at most 7.1 % in 211 of the 215 runs, and by 18.2 to 19.3 % in four (section Settling against the sensor). The tables are in `doc/confirm.md`. The sensors of code ranges drawn on an earlier model were run on the macro's full extraction at tt, ss_hot and ff_cold before the low-power mode (`make confirm-macro`, the layout of commit e3a6bf9 with the command of commit 8d7fd34, 902 s on 3 cores): Q stayed within 0.522 to 0.692 and the settling within 0.390 us, with no miss, and each sensor's Q moved by at most 0.001 and its settling by at most 0.9 % from the run with the blocks extracted. The tables are in `doc/confirm_macro.md`.
 
 The three table sensors on their codes at tt, from the model run and the trim bench of `make codes` (commit 49e4b85, which gave the same codes):
 
 | sensor | code | Q from the loop-gain runs | model Q_pm | model pair Q | settling, transistors | settling, model | settling move for ±5 % of Cc (trim bench) |
 |---|---|---|---|---|---|---|---|
-| 1 pF | 4 | 0.647 | 0.650 | 0.596 | 0.275 us | 0.254 us | 2.2 % |
-| 4 pF | 1 | 0.666 | 0.667 | 0.639 | 0.273 us | 0.255 us | 3.6 % |
-| 8 pF | 0 | 0.629 | 0.625 | 0.612 | 0.304 us | 0.289 us | 3.1 % |
+| 1 pF | 4 | 0.647 | 0.646 | 0.602 | 0.275 us | 0.272 us | 2.2 % |
+| 4 pF | 1 | 0.666 | 0.662 | 0.642 | 0.273 us | 0.272 us | 3.6 % |
+| 8 pF | 0 | 0.629 | 0.621 | 0.616 | 0.304 us | 0.303 us | 3.1 % |
 
 Over the five corners the pole Q of the three sensors on their codes stays within 0.598 to 0.668 and the phase margin within 67.6 to 71.3° (loopgain bench, sign-off run). On the 1 pF code the 8 pF sensor settles about three times slower, so its own code speeds the conversion up by a factor of 0.342 (speedup bench, sign-off run). With `lp` high the table has its own codes (section Low-power mode).
 
@@ -151,21 +153,19 @@ Over the five corners the pole Q of the three sensors on their codes stays withi
 
 ![Model settling against Cx](plots/settling_vs_cx.png)
 
-The plot gives the model's 0.1 % settling for every code over 1 to 8 pF at each corner at full power (curves run), with the code that each sensor with 0.5 pF pads takes drawn bold. On its code every sensor settles in 0.198 to 0.357 us over the five corners in the model, against the 1.5 us of the specification. The model reads 3 to 9 % short of the transistors (next table). The data are in `doc/plots/settling_vs_cx.csv`.
+The plot gives the model's 0.1 % settling for every code over 1 to 8 pF at each corner at full power (curves run), with the code that each sensor with 0.5 pF pads takes drawn bold. On its code every sensor settles in 0.192 to 0.362 us over the five corners in the model, against the 1.5 us of the specification. The data are in `doc/plots/settling_vs_cx.csv`.
 
-The model predicts the bench's own quantity. It starts from the measured clock-to-excitation delay, solves the nodes c1, vo and sens with the first stage clipped to its slew currents, shares the hold capacitor's charge with vo at the start of tracking, passes vo through the track-and-hold buffer as a two-pole section, and takes the last exit of `out` from ±1 mV of its final value. Against the transistors it agrees as follows (model bench of the CI run, and with `lp` high the low-power model run, for 1, 4 and 8 pF on their codes and 8 pF on the 1 pF sensor's code):
+The model predicts the bench's own quantity. It starts from the measured clock-to-excitation delay and solves the nodes c1, vo and sens with the pair and the output stage on their measured large-signal curves and the pair clipped to its slew currents. The hold capacitor joins vo through its switch, whose resistance is measured at nine levels of vo, and the track-and-hold buffer is a two-pole section whose first stage slews at its measured rates. The settling is the last exit of `out` from ±1 mV of its final value. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet, the bank switches' series resistance and the hold capacitor behind its switch, and its feedback factor reaches the sensor through the driver's resistance. Against the transistors it agrees as follows (model run, and with `lp` high the low-power model run, for 1, 4 and 8 pF on their codes and 8 pF on the 1 pF sensor's code):
 
 | corner | worst settling error | model phase margin against the loop-gain bench | worst settling error, `lp` high |
 |---|---|---|---|
-| tt | 7.6 % (1 pF) | within 0.20° | 20.2 % (1 pF), 5.0 % for the others |
-| ss_cold | 8.7 % (1 pF) | within 0.29° | 19.9 % (1 pF), 5.5 % for the others |
-| ss_hot | 8.3 % (1 pF) | within 0.73° | 20.2 % (1 pF), 5.0 % for the others |
-| ff_cold | 6.2 % (1 pF) | within 0.36° | 17.9 % (1 pF), 4.2 % for the others |
-| ff_hot | 5.8 % (1 pF) | within 0.26° | 20.4 % (1 pF), 4.0 % for the others |
+| tt | 0.91 % (1 pF) | within 0.45° | 1.88 % (1 pF on code 5) |
+| ss_cold | 1.17 % (8 pF) | within 0.10° | 0.79 % (8 pF) |
+| ss_hot | 1.13 % (1 pF) | within 0.33° | 0.62 % (1 pF on code 5) |
+| ff_cold | 0.85 % (1 pF) | within 0.46° | 4.07 % (1 pF on code 5) |
+| ff_hot | 0.79 % (1 pF) | within 0.41° | 2.52 % (1 pF on code 5) |
 
-The model reads low because it leaves out the hold switch's R·C, which grew to up to 9 ns when the hold switches were cut to the 10 ns rule (design notes). With `lp` high the 1 pF sensor on its low-power code 5 settles near a ring crossing of the ±1 mV band, where the model's settling is 18 to 20 % short. There is no row on the low-power model; its code choice is covered in the section Low-power mode.
-
-The limit on the settling error is 15 %. For sensors at the edges of the code ranges and in the bands of the window rule, a ring of the step lies close to the ±1 mV band, and there the model's settling differs from the transistors' by up to 19.8 % (3.219 pF with 0.5 pF pads on code 2 at ff_cold: 0.231 us against 0.193 us, confirmation run, `doc/confirm.md`), and 4 of its 195 runs differ by more than 15 %. Both stay far below 1.5 us. The model's gain A(s) is the two-pole Miller gain with its right-half-plane zero, plus the first stage's mirror doublet and the bank switches' series resistance, and its feedback factor reaches the sensor through the driver's resistance. Without those three terms its phase margin read up to 5.6° high.
+The limit on the settling error is 15 %, and the model does not meet it everywhere. Where a ring of the step peaks close to the ±1 mV band, the transistors' last ring is about a fifth higher than the model's, so a sensor whose ring lies between the two settles one ring later than the model predicts. Of the 215 runs of the confirmation, four differ by more than 15 %, all inside or at the edge of a band of the window rule: 3.3 pF with 0.5 pF pads on code 2 at tt (0.230 us against 0.281 us), ss_cold and ss_hot (0.274 us against 0.339 us, 19.3 %), and 2.044 pF with 0.5 pF pads on code 3 at ff_cold (18.2 %). The other 211 agree within 7.1 %. The model bench holds three such edge sensors to the 15 % at every corner, and that row stays open at 19.3 % (README, Sign-off). Every one of these sensors settles far below 1.5 us on transistors.
 
 ## Static gain error
 
@@ -220,7 +220,7 @@ With `lp` high the bias cell switches two more units in parallel with its refere
 | amplify-phase phase margin | 55 to 80° | 67.6 to 71.3° | 67.4 to 70.9° |
 | pole Q | 0.5 to 0.707 | 0.598 to 0.668 | 0.605 to 0.671 |
 | reset-phase phase margin, least | at least 45° | 58.9° at ff_hot, 8 pF | 59.1° at ff_hot, 8 pF |
-| buffer phase margin, least | at least 55° | 62.8° at ff_hot | 65.7° at ff_hot |
+| buffer phase margin with 2 pF on `out`, least | at least 55° | 62.8° at ff_hot | 65.7° at ff_hot |
 | held step at tt, 1, 4 and 8 pF | 0.97 to 1.03 V | 0.9869 V | 0.9867 to 0.9868 V |
 | output noise at 8 pF, tt and worst corner (estimate) | 2 mV (stretch) | 1.03 and 1.25 mV rms | 1.02 and 1.23 mV rms |
 | supply current of the bias cell | | 10.5 to 11.2 uA | 8.9 to 9.5 uA |
@@ -235,17 +235,19 @@ The trim search at tt with `lp` high (`make codes-lp`, commit 49e4b85) keeps cod
 | 4 pF | 1 | 1 | 0.671 | 0.495 us |
 | 8 pF | 0 | 0 | 0.645 | 0.547 us |
 
-The model's command with `--lp` picks code 4 for the 1 pF sensor, where the trim's transistor runs see the 20 % move that the model does not. Both codes were run with `lp` high at the five corners (`signoff sim signoff/tusqo.toml conversion loopgain --at csens=1p --at lp=1 --at code=4,5`, commit 49e4b85): code 4 gave Q 0.644 to 0.650 and 0.352 to 0.559 us, code 5 Q 0.605 to 0.610 and 0.451 to 0.599 us, so either meets every row. Between the table values, take the model's low-power code (Trim procedure, step 5).
+The model's command with `--lp` finds the same for the 1 pF sensor: no code passes the rule, and the window rule gives code 5, as in the table (low-power model run). Both codes 4 and 5 were run with `lp` high at the five corners (`signoff sim signoff/tusqo.toml conversion loopgain --at csens=1p --at lp=1 --at code=4,5`, commit 49e4b85): code 4 gave Q 0.644 to 0.650 and 0.352 to 0.559 us, code 5 Q 0.605 to 0.610 and 0.451 to 0.599 us, so either meets every row. Between the table values, take the model's low-power code (Trim procedure, step 5).
 
 ## Supply rejection
 
-The readout has one supply, and its ripple reaches the result. A sine of 10 mV peak on vdd during three conversions of the 8 pF sensor (a zero step and two full steps) moves the held results as follows, at the worst phase of the ripple against the clock (ripple run, every block extracted; `make ripple` runs tt and ff_hot):
+The readout has one supply, and its ripple reaches the result. A sine of 10 mV peak on vdd during three conversions of the 8 pF sensor (a zero step and two full steps) moves the held results, read in the middle of the hold, as follows, at the worst phase of the ripple against the clock (ripple run, every block extracted; `make ripple` runs tt and ff_hot):
 
 | ripple on vdd | full power, tt | full power, worst corner | `lp` high, tt | `lp` high, worst corner |
 |---|---|---|---|---|
 | 100 kHz | 5.0 mV | 5.7 mV (ss_hot) | 9.4 mV | 10.8 mV (ss_hot) |
 | 1 MHz | 50.7 mV | 55.9 mV (ff_hot) | 84.1 mV | 99.3 mV (ff_hot) |
 | 10 MHz | 16.2 mV | 23.6 mV (ff_cold) | 10.9 mV | 12.5 mV (ff_cold) |
+
+At 10 MHz the held output also carries the ripple, so it moves by more at other instants of the hold.
 
 The zero step moves as much as the full steps, so the error is an offset that the reset takes from the supply, not a gain error. Near 1 MHz the reset-phase follower, which crosses at about 1.8 MHz (0.95 MHz with `lp` high), leaves part of the ripple on `sens`, and the amplify phase multiplies it by 1 + Ctot/Cf, about 11 at 8 pF. Filter the supply: 100 Ω and 10 nF, with about 14 mV of drop at full power, put 1 MHz about 16 dB down. There is no limit on the supply rejection in the specification.
 

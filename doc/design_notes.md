@@ -81,9 +81,6 @@ The noise bench took 1 pF for Cref and 0.3 pF for the OTA input and wiring on se
 The first confirmation run stopped at ff_cold for 5.425 pF on code 1: the transient failed at the first falling clock edge with "timestep too small", naming the node `ibias`. The clocked benches fed the bias pin from an ideal current source with nothing else on the node. The pin now carries 0.5 pF of pad capacitance in the conversion and power-up benches, as the sensor pins do, and the same deck then ran through with a settling of 0.200 us.
 
 The confirmation run after the low-power mode stopped again at ff_cold, for 3.825 pF on code 1, at the same node 12 ns after the falling clock edge. The bias cell's own loop is well damped: a 10 % step of the feed current on the bias cell alone at ff_cold overshoots by 2.6 % with no pad and 2.2 % with 0.5 pF, and by 5.6 % with `lp` high. In the same deck run with gmin lowered to 1e-13, `ibias` moved by 0.5 mV at the edge and the conversion settled in 0.221 us. The failure is therefore the simulator's step control at a node that only an ideal source and a cascode drain drive. A 1 pF pad moved the failure to 1.6 pF at the rising edge, and a current tolerance of 0.1 pA in place of 1 pA moved it to 7.35 pF with no pad, both at ff_cold. At that node only the ideal feed and the cascode's drain carry DC current, so nothing but the drain's output conductance defines its voltage. The pin now carries the pad's leakage as 1 GΩ to ground beside its 0.5 pF, in the conversion and power-up benches, which takes 0.9 nA (0.02 %) from the 5 uA feed. The three failing decks then ran through with settling of 0.220 to 0.224 us.
-## The model near the range edges
-`make confirm` also puts the model's settling beside the transistors' for each of the 21 sensors at every corner (`doc/confirm.md`). Inside the ranges, and for the table sensors, the two agree within a few percent. At the range edges and in the bands of the window rule, 30 of the 105 runs differ by more than 15 %, up to 25.4 % (3.125 pF on code 2 at tt: 0.281 us from the model against 0.224 us). These are the sensors where a ring of the step lies close to the ±1 mV band, which is why the trim's 5 % test switches codes there, and a difference of a few percent in the ring's height moves the last exit by a whole ring. Both figures stay far below 1.5 us. The model bench holds the agreement on the table sensors and on 8 pF with the 1 pF code, as the specification's row asks, and does not run these edge sensors.
-
 ## Bank bit runs spaced from vo and from each other
 On the first drawn core each array row carried its two bottom-plate runs on Metal3 0.3 um apart, and the Metal4 spines of vo and the three bits stood 0.6 um apart in the wiring gap. The extraction put 11.7 fF between the bit 0 net and vo and 16.6 fF between the bit 1 and bit 2 nets. The second run of each row now lies 2.8 um from the first, under the row's own plates, and the spines moved to a pitch of 1.6 um with vo 1.6 um from bit 0. `signoff extract signoff/core.toml core` then gave 6.9 fF from bit 0 to vo and 7.8 fF between bits 1 and 2. The rest is the facing edges of neighbouring plates in the common-centroid array, which the unit pitch sets. Moving the second run to the far side of the row (6.8 um away) took bits 1 and 2 only to 7.1 fF and raised the coupling of bit 1 to c1 from 4.1 to 7.6 fF, so it was not kept.
 
@@ -166,8 +163,33 @@ The hold transmission gate was two 4 um NMOS and four 4 um PMOS fingers, with an
 
 The held steps before come from the conversion bench on commit ffd9759 and after from the sign-off run of commit 49e4b85, which also carries the bias cell's new cascode line. The smaller gate adds about 15 to 20 ns to the settling at full power (0.275 us against 0.256 us for 1 pF at tt).
 
-## Model without the hold switch
-The model passes vo to the buffer without the hold switch's R·C, which was 1 ns and is now up to 9 ns. Its settling now reads 3 to 9 % below the transistors at full power (worst 8.7 % at ss_cold, 1 pF, against 3.7 % before), within the 15 % of model_agreement. With `lp` high (`make model-lp`, commit 49e4b85) it agrees within 1.2 to 5.5 % for 4 and 8 pF and for 8 pF on the 1 pF sensor's code, and reads 18 to 20 % low for 1 pF on code 5, whose settling lies near a ring crossing of the band.
+## The model at the range edges
+The confirmation of commit 6b08cac put the model's settling up to 19.8 % away from the transistors' at the code-range edges (3.219 pF with 0.5 pF pads on code 2 at ff_cold: 0.231 us against 0.193 us), and 3 to 13 % short almost everywhere else. The model bench did not see it, because it ran only the table sensors. It now also runs three edge sensors of that confirmation at every corner (row model_agreement_edges), and `make confirm` holds every confirmed sensor to the same 15 % (row confirm_model_agreement).
+
+The cause was found by laying the model's waveforms over the transistors' for four of those sensors (scratch decks that dumped vo, the hold node, out, sens and c1, not kept). Three large-signal effects were missing.
+
+- The hold switch has an R·C of 0.9 to 7.8 ns over the corners and vo levels, and the model shared the hold charge with vo at once.
+- The buffer slews at 18 to 22 V/us falling and 27 to 36 V/us rising, so out reaches its lowest point about 30 ns after the hold node, and the model's buffer was linear.
+- The output stage follows a square law. At tt, c1 0.2 V below its operating point makes the stage deliver 49 uA, where gmo·0.2 V gives 37 uA, and 0.2 V above gives 25 uA. The linear stage overshot by 3.9 mV where the transistors overshoot by 1.2 mV (2.562 pF with no pad on code 3 at tt).
+
+The port runs now measure what the transient needs. `port_hold.sp` reads the hold switch as R in series with C at nine vo levels from vref − 0.2 V to vref + 1.4 V (2.3 to 4.2 kΩ at tt) and the buffer's steepest slopes for a 1 V step each way, and `port_core.sp` sweeps the pair's input and c1 with the other nodes held. The transient carries the hold node behind its switch, with R taken at the mean of vo and the hold node, the buffer as a slew-limited integrator ahead of its output pole, and the pair and the stage on their swept curves. Each curve is scaled to the AC gm at its operating point, so the small-signal loop is the same as before. The AC loop also carries the hold branch, with R at vref, which brought the model's phase margin within 0.02° of the loop-gain bench for 2.562 pF on code 3 at tt.
+
+A piecewise-linear curve put a kink at the operating point, where the 25 mV points gave 3.5 % more gm below than above, and that alone cut the ring of a 20 mV step by a third. A monotone cubic through the points fixed it.
+
+Three attempts were recorded, each in `doc/attempts/`. The edge row is the model bench's worst over the three edge sensors at the five corners, on the transistor figures of the model bench. The confirmation figures use the transistor runs of `make confirm` on the code ranges of attempt 2. Attempts 1 and 3 were set against those same transistor figures by a scratch script that ran the model variant, not kept.
+
+| attempt | change | edge row | confirmation |
+|---|---|---|---|
+| before | the model of commit 6b08cac | 19.8 % | 4 of 195 runs above 15 %, worst 19.8 % (earlier code ranges) |
+| 1 | hold switch, buffer slew, swept pair and stage | 19.85 % (tt, 2.113 pF on code 3) | 22 of 195 runs above 15 %, worst 19.9 % (earlier code ranges) |
+| 2 | attempt 1, with the mirror's pole following its diode's current | 19.30 % (ss_hot, 3.3 pF on code 2) | 4 of 215 runs above 15 %, worst 19.3 %, the other 211 within 7.1 % |
+| 3 | attempt 2, with the first stage fitted to its measured 10 MHz transfer in place of the doublet | 20.80 % (tt, 3.219 pF on code 2) | 7 of 215 runs above 15 %, worst 20.5 % |
+
+Attempt 2 is the model now. Its settling agrees with the transistors within 1.17 % for the table sensors (model bench, every corner), against 8.7 % before. Attempt 1 moved many of the earlier range edges onto a ring crossing, since those edges were drawn where the earlier model's ring crossed the band. After `make curves` redrew the ranges on attempt 2, the confirmation missed in 4 runs: 3.3 pF on code 2 at tt, ss_cold and ss_hot, inside a band of the window rule, and 2.044 pF on code 3 at ff_cold, at the edge of one.
+
+The pair's table was first read with a DC sweep. With `lp` high at tt one point of the sweep, the one at the operating point, came out with the holds open (vo at 1.69 V in place of 2.40 V), and the table check refused it. Each point is now its own operating point. At full power the two forms gave the same tables within 5·10⁻⁶ at four corners, but at ss_cold the sweep's offsets wandered by up to 0.15 mV, and the step to clean tables, a change of 0.07 % in the pair's current, moved the model's settling of 3.3 pF on code 2 at ss_cold from 0.255 us to 0.224 us. The confirmation's 4th miss is that run.
+
+What remains is the height of the last ring. For a ±20 mV step (a scratch pair of runs, whose difference cancels the charge injection) the model's ring is within 7 % of the transistors', and its loop gain with the network at 2.4 V is within 0.2° of the bench. For the full 1 V step the transistors ring about a fifth higher. The ring is that sensitive to the early, large-signal part of the step: scaling the stage's curvature by 0.7 or 1.3 moved it by a third. A sensor whose ring peaks between the two heights settles one ring later than the model says, which is 15 to 20 %. A stage curve measured at vo of 1.4, 1.9 and 2.4 V changed its shape by less than 0.5 %, so a curve over vo was not tried. The transistors' output also creeps by about 25 uV per us through the amplify phase, the same for a 20 mV and a 1 V step, which the model leaves out. Both rows stay open as out of reach, with attempt 2's figures, and `signoff/pending` lists them.
 
 ## Command benches and the caller's python3
 The trim and model benches ran `python3 -m ...`, which finds the caller's python3. From a shell whose python3 lacks the control package, `signoff run signoff/tusqo.toml` ended in SIGNOFF FAIL although `make test` passed. Every command bench now runs through `benches/run-python`, which executes `build/venv/bin/python3` whatever the PATH, and stops with an error naming `make venv` when that environment is missing or its install did not finish.
