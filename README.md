@@ -30,7 +30,7 @@ Every figure comes from a sign-off run at the five corners of the specification,
 | run | command |
 |---|---|
 | sign-off run | `make signoff` of 2026-12-26, commit 49e4b85, which took 675 s on 8 cores (`signoff run` of every configuration in `signoff/`) |
-| CI run | the clean-clone `.ci/run` of commit 75f7155 named under Sign-off, which ran `signoff run` on every configuration and gave every figure below to the digits shown; its clocked benches give the bias pin the pad's leakage, which moved single settling points by up to 0.8 % (where a ring crosses the ±1 mV band) and no worst figure of the table |
+| CI run | the clean-clone `.ci/run` of commit f140218 named under Sign-off, which ran `signoff run` on every configuration and gave every figure below to the digits shown, the model's rows included; its clocked benches give the bias pin the pad's leakage, which moved single settling points by up to 0.8 % (where a ring crosses the ±1 mV band) and no worst figure of the table |
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
@@ -109,13 +109,13 @@ make model-lp                                # the same with lp high
 python3 -m tusqo.code 2.6p --pad 0.2p --lp   # the code and predictions for the low-power mode
 ```
 
-Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners, measures the model's parameters in the same runs and sets the model's settling beside the transistors' (1,060 s for the runs on 8 cores and 816 s for the record, commit 53e8186), and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34, on the code ranges of that commit, which an earlier model drew). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores, `make codes-lp` took 89 s (commit 49e4b85) and `make ripple` 135 s (commit 6b08cac), at commit 746bdc7 `make crossings` took 110 s and `make plots` 70 s, and at commit 53e8186, with other runs beside them, `make model` took 287 s, `make model-lp` 331 s and `make curves` 23 to 30 minutes. The model's command takes about half a minute for one sensor, most of it in the transients of the eight codes.
+Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners, measures the model's parameters in the same runs and sets the model's settling beside the transistors' (1,060 s for the runs on 8 cores and 821 s for the record, commit 53e8186), and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34, on the code ranges of that commit, which an earlier model drew). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores, `make codes-lp` took 89 s (commit 49e4b85) and `make ripple` 135 s (commit 6b08cac), at commit 746bdc7 `make crossings` took 110 s and `make plots` 70 s, and at commit 53e8186, with other runs beside them, `make model` took 287 s, `make model-lp` 331 s and `make curves` 23 to 30 minutes. The model's command takes about half a minute for one sensor, most of it in the transients of the eight codes.
 
 pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, feedthrough, supply-ripple, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), the buffer's slew at unequal rates given both ways round, the hold node's R·C at the level the table gives, the swept pair and stage curves, and missing, garbled, negative and truncated inputs. The model's port decks (`benches/port_core.sp`, `port_hold.sp`, `port_noise.sp` and `port_readout.sp`) are run on a fake core, a fake track-and-hold and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with every block extracted, in both power modes, and holds each figure to the locked limits of the specification and to the project's own rows for `lp` high. `signoff run signoff/NAME.toml` checks one drawn block alone (core, scnet, th, bias, clkgen): the kit's DRC, LVS against its schematic and the block's own rows at every corner. `signoff run signoff/readout.toml` checks the drawn macro with its loop nodes apart: DRC, LVS and the readout's settling (in both power modes), residue, loop and phase-gap rows on its full extraction at every corner. `signoff run signoff/macro.toml` checks the macro as placed, with the two straps that join the loop nodes: DRC, LVS, its LEF against the layout, its area and the residue. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench, and `--at lp=1` runs it in the low-power mode.
+The project needs `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/tusqo.toml` runs every bench at every corner on the readout with every block extracted, in both power modes, and holds each figure to the locked limits of the specification and to the project's own rows for `lp` high. `signoff run signoff/NAME.toml` checks one drawn block alone (core, scnet, th, bias, clkgen): the kit's DRC, LVS against its schematic and the block's own rows at every corner. `signoff run signoff/readout.toml` checks the drawn macro with its loop nodes apart: DRC, LVS and the readout's settling (in both power modes), residue, loop and phase-gap rows on its full extraction at every corner. `signoff run signoff/macro.toml` checks the macro as placed, with the two straps that join the loop nodes: DRC, LVS, its LEF against the layout, its area and the residue. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which `make test` prints. `signoff run signoff/tusqo.toml` ends in SIGNOFF OPEN: its row model_agreement_edges, the model's settling against the transistors at three code-range edges, misses the 15 % (19.3 % at ss_hot) and stands in `signoff/pending` as out of reach after three recorded attempts (`doc/attempts/`). Every other configuration ends in SIGNOFF PASS. While you design, `signoff sim signoff/tusqo.toml BENCH --corner tt` runs one bench, and `--at lp=1` runs it in the low-power mode.
 
 You can type the sign-off in any shell once the environment, the netlists and the layouts exist. The trim and model benches are commands, and they run through `benches/run-python` on `build/venv`, whatever python3 your PATH finds. Without that environment they stop with an error that names `make venv`.
 
@@ -124,11 +124,11 @@ make venv netlist layout          # once, and after every change to a schematic 
 signoff run signoff/tusqo.toml    # in any shell, from the project's folder
 ```
 
-In a shell with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and the stock python3, which lacks the control package, `signoff run signoff/tusqo.toml` ended in SIGNOFF PASS at commit 70e58dd after 478 s on 8 cores.
+In a shell with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and the stock python3, which lacks the control package, `signoff run signoff/tusqo.toml` ended in SIGNOFF PASS at commit 70e58dd, before the model's edge row was added, after 478 s on 8 cores.
 
 Six planted faults in `tests/faults/` are applied to a copy of the project in every run, and each must make its check fail: a swapped Cref phase (in scnet's schematic and layout alike), a reset switch that bypasses the nulling resistor (in the core's schematic and layout alike), a unit of bit 2 of the bank wired to bit 1 (in both views), which moves the model's code for the 1 pF sensor, an input-pair finger wired with the other side in the layout, which LVS must catch, the grounded shield under `sens` in the macro tied to the `rst` line beside it, which throws 13.5 to 20.1 mV onto the residue, and the switch across the buffer's second nulling section driven by the wrong polarity of `lp` (in th's schematic and layout alike), which drops the buffer's margin with `lp` high to 49.8° at ff_hot.
 
-The clean-clone `.ci/run` of 2026-12-26 (commit 75f7155), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and an empty HOME, took 751 s on 8 cores, `make test` included. pytest passed its 391 cases, and every configuration (bias, clkgen, core, macro, readout, scnet, th and tusqo) ended in SIGNOFF PASS, with all six planted faults caught.
+The clean-clone `.ci/run` of 2026-12-26 (commit f140218), with PATH=/usr/local/bin:/usr/bin:/bin, the stock /usr/bin/python3 and HOME empty, took 1,542 s on 8 cores, `make test` included. pytest passed its 440 cases. Seven configurations (bias, clkgen, core, macro, readout, scnet and th) ended in SIGNOFF PASS, and tusqo ended in SIGNOFF OPEN with model_agreement_edges at 19.296 % as its one open row, listed in `signoff/pending`. All six planted faults were caught.
 
 ## Blocks
 

@@ -15,7 +15,7 @@ The figures come from three views of the same benches. The macro view simulates 
 | curves run | `make curves` on the parameters of the model run, commit 53e8186 |
 | confirmation runs | `make confirm` on the code ranges of commit 53e8186, with the model's settling on the parameters of the model run, and `make confirm-macro`, commit 8d7fd34, on the code ranges of an earlier model and before the low-power mode |
 | ripple run | `signoff sim signoff/ripple/ripple.toml ripple` at the five corners in both power modes, commit 49e4b85 |
-| CI | the clean-clone `.ci/run` of commit 75f7155, named in the README, which gave the figures of the sign-off run to the digits shown here, with the bias pin's leakage added to the clocked benches |
+| CI | the clean-clone `.ci/run` of commit f140218, named in the README, which gave the figures of the sign-off run to the digits shown here, with the bias pin's leakage added to the clocked benches, and the model run's figures for the model's rows |
 
 The corners are tt (3.3 V, 27 °C), ss_cold and ss_hot (3.0 V, −40 and 85 °C, slow devices and worst-case passives) and ff_cold and ff_hot (3.6 V, −40 and 85 °C, fast devices and best-case passives).
 
