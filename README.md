@@ -109,7 +109,7 @@ make model-lp                                # the same with lp high
 python3 -m tusqo.code 2.6p --pad 0.2p --lp   # the code and predictions for the low-power mode
 ```
 
-Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners, measures the model's parameters in the same runs and sets the model's settling beside the transistors' (1,060 s for the runs on 8 cores and 821 s for the record, commit 53e8186), and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34, on the code ranges of that commit, which an earlier model drew). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores, `make codes-lp` took 89 s (commit 49e4b85) and `make ripple` 135 s (commit 6b08cac), at commit 746bdc7 `make crossings` took 110 s and `make plots` 70 s, and at commit 53e8186, with other runs beside them, `make model` took 287 s, `make model-lp` 331 s and `make curves` 23 to 30 minutes. The model's command takes about half a minute for one sensor, most of it in the transients of the eight codes.
+Run it as `build/venv/bin/python3` where your own python3 lacks the packages. `make layout` runs every block's script in `layout/` in Magic and writes `build/layout/NAME.gds`, then `layout/readout.tcl` places the five blocks, wires them and writes the macro: `build/layout/readout.gds` with the loop nodes apart, `build/layout/tusqo.gds` with them joined and the abstract `build/layout/tusqo.lef`. `make rules` measures the substrate-tie distance (LU.b) and the wide-line spacing on every block and on the macro. `make codes` runs the trim bench at tt with every block extracted and copies its picks to `benches/codes.inc`, which every bench reads, and `make codes-lp` runs it with `lp` high and copies its picks to `benches/codes_lp.inc`, which every bench reads with `lp` high. `make ripple` runs three conversions of the 8 pF sensor with 10 mV of ripple on vdd at 0.1, 1 and 10 MHz, in both power modes, at tt and ff_hot. `make curves` draws the model's settling against Cx for every code and corner and writes the code ranges at tt for 0.5 pF pads to `benches/code_ranges.csv` and for no pad to `benches/code_ranges_no_pad.csv`. `make confirm` runs the sensors between the table values, both edges of every range and both edges of every no-pad range on transistors at the five corners, measures the model's parameters in the same runs and sets the model's settling beside the transistors' (on the code ranges of commit 53e8186, 1,060 s for the runs on 8 cores and 821 s for the record), and `make confirm-macro` runs the same sensors on the macro's full extraction at tt, ss_hot and ff_cold (`doc/confirm_macro.md`, 902 s on 3 cores at commit 8d7fd34, on the code ranges of that commit, which an earlier model drew). `make crossings` runs the benches at the crossings of the corner ranges, `make plots` and `make picture` redraw the plots, and `make schematics` types out the phase generator's sheet from `xschem/gen/gen_clkgen.py`. On 8 cores, `make codes-lp` took 89 s (commit 49e4b85) and `make ripple` 135 s (commit 6b08cac), at commit 746bdc7 `make crossings` took 110 s and `make plots` 70 s, and at commit 53e8186, with other runs beside them, `make model` took 287 s, `make model-lp` 331 s and `make curves` 23 to 30 minutes. The model's command takes about half a minute for one sensor, most of it in the transients of the eight codes.
 
 pytest checks the model, its port runs and its commands, the trim rule, the trim search's parsing and deck text, the layout rule script and the measurements inside the bench decks, each on cases with known answers. The deck cases cover the conversion, loop-probe (with the pole Q), DC-gain, offset, noise, power-up, phase-generator, speed-up, residue, pedestal, feedthrough, supply-ripple, Cref/Cf and bias-current decks, and each also has a case with a missing or wrong input, which must end in an error or leave its figure unset, so that the row reads as not measured. The model is checked against a second-order step with its closed-form overshoot and settling, Q and phase margin for one pair of poles given in both orders, the two Q definitions on a loop with a right-half-plane zero, the code rule on both sides of each edge, the code's change with the pad (1.32 pF takes code 3 with 0.5 pF pads and code 4 with none), the buffer's slew at unequal rates given both ways round, the hold node's R·C at the level the table gives, the swept pair and stage curves, and missing, garbled, negative and truncated inputs. The model's port decks (`benches/port_core.sp`, `port_hold.sp`, `port_noise.sp` and `port_readout.sp`) are run on a fake core, a fake track-and-hold and a fake readout of ideal parts with known values, and the recorded parameters of the extracted core at tt are in `tests/cases/ports_tt.json`, with the commands that made them in `tests/cases/ports_README.txt`. The rule script's cases are small GDS files that `tests/cases/make_rule_cases.py` writes at test time, on both sides of each rule's edge.
 

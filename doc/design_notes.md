@@ -172,7 +172,7 @@ The cause was found by laying the model's waveforms over the transistors' for fo
 - The buffer slews at 18 to 22 V/us falling and 27 to 36 V/us rising, so out reaches its lowest point about 30 ns after the hold node, and the model's buffer was linear.
 - The output stage follows a square law. At tt, c1 0.2 V below its operating point makes the stage deliver 49 uA, where gmo·0.2 V gives 37 uA, and 0.2 V above gives 25 uA. The linear stage overshot by 3.9 mV where the transistors overshoot by 1.2 mV (2.562 pF with no pad on code 3 at tt).
 
-The port runs now measure what the transient needs. `port_hold.sp` reads the hold switch as R in series with C at nine vo levels from vref − 0.2 V to vref + 1.4 V (2.3 to 4.2 kΩ at tt) and the buffer's steepest slopes for a 1 V step each way, and `port_core.sp` sweeps the pair's input and c1 with the other nodes held. The transient carries the hold node behind its switch, with R taken at the mean of vo and the hold node, the buffer as a slew-limited integrator ahead of its output pole, and the pair and the stage on their swept curves. Each curve is scaled to the AC gm at its operating point, so the small-signal loop is the same as before. The AC loop also carries the hold branch, with R at vref, which brought the model's phase margin within 0.02° of the loop-gain bench for 2.562 pF on code 3 at tt.
+The port runs now measure what the transient needs. `port_hold.sp` reads the hold switch as R in series with C at nine vo levels from vref − 0.2 V to vref + 1.4 V (2.3 to 4.2 kΩ at tt) and the buffer's steepest slopes for a 1 V step each way, and `port_core.sp` sweeps the pair's input and c1 with the other nodes held. The transient carries the hold node behind its switch, with R taken at the mean of vo and the hold node, the buffer as a slew-limited integrator ahead of its output pole, and the pair and the stage on their swept curves. Each curve is scaled to the AC gm at its operating point, so the small-signal loop is the same as before. The AC loop also carries the hold branch, with R at vref, which brought the model's phase margin within 0.02° of the loop-gain bench for 2.562 pF on code 3 at tt (a scratch run of the loop-gain deck on that sensor, not kept).
 
 A piecewise-linear curve put a kink at the operating point, where the 25 mV points gave 3.5 % more gm below than above, and that alone cut the ring of a 20 mV step by a third. A monotone cubic through the points fixed it.
 
@@ -189,7 +189,7 @@ Attempt 2 is the model now. Its settling agrees with the transistors within 1.17
 
 The pair's table was first read with a DC sweep. With `lp` high at tt one point of the sweep, the one at the operating point, came out with the holds open (vo at 1.69 V in place of 2.40 V), and the table check refused it. Each point is now its own operating point. At full power the two forms gave the same tables within 5·10⁻⁶ at four corners, but at ss_cold the sweep's offsets wandered by up to 0.15 mV, and the step to clean tables, a change of 0.07 % in the pair's current, moved the model's settling of 3.3 pF on code 2 at ss_cold from 0.255 us to 0.224 us. The confirmation's 4th miss is that run.
 
-What remains is the height of the last ring. For a ±20 mV step (a scratch pair of runs, whose difference cancels the charge injection) the model's ring is within 7 % of the transistors', and its loop gain with the network at 2.4 V is within 0.2° of the bench. For the full 1 V step the transistors ring about a fifth higher. The ring is that sensitive to the early, large-signal part of the step: scaling the stage's curvature by 0.7 or 1.3 moved it by a third. A sensor whose ring peaks between the two heights settles one ring later than the model says, which is 15 to 20 %. A stage curve measured at vo of 1.4, 1.9 and 2.4 V changed its shape by less than 0.5 %, so a curve over vo was not tried. The transistors' output also creeps by about 25 uV per us through the amplify phase, the same for a 20 mV and a 1 V step, which the model leaves out. Both rows stay open as out of reach, with attempt 2's figures, and `signoff/pending` lists them.
+What remains is the height of the last ring. For a ±20 mV step (a scratch pair of runs, whose difference cancels the charge injection) the model's ring is within 7 % of the transistors', and its phase margin with the network held at 2.4 V is within 0.2° of the transistors' (a scratch loop-gain deck with vo shifted by 1 V, not kept). For the full 1 V step the transistors ring about a fifth higher. The ring is that sensitive to the early, large-signal part of the step: scaling the stage's curvature by 0.7 or 1.3 in a scratch copy of the model moved it by a quarter to a third. A sensor whose ring peaks between the two heights settles one ring later than the model says, which is 15 to 20 %. A stage curve measured at vo of 1.4, 1.9 and 2.4 V (a scratch variant of the core's port deck) changed its shape by less than 0.5 %, so a curve over vo was not tried. The transistors' output also creeps by about 25 uV per us through the amplify phase, the same for a 20 mV and a 1 V step, which the model leaves out. Both rows stay open as out of reach, with attempt 2's figures, and `signoff/pending` lists them.
 
 ## Command benches and the caller's python3
 The trim and model benches ran `python3 -m ...`, which finds the caller's python3. From a shell whose python3 lacks the control package, `signoff run signoff/tusqo.toml` ended in SIGNOFF FAIL although `make test` passed. Every command bench now runs through `benches/run-python`, which executes `build/venv/bin/python3` whatever the PATH, and stops with an error naming `make venv` when that environment is missing or its install did not finish.
